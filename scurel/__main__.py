@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# __main__.py   Command line of the Scurel tool
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import filter as csfilter
+from . import netlist, sizing
+
+RECORD = "build/csbpf/design.json"
+
+
+def design(args):
+    try:
+        record = sizing.first_cut(if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit)
+    except csfilter.TargetError as error:
+        print(f"scurel: {error}", file=sys.stderr)
+        return 2
+    sizing.write_record(record, args.record)
+    caps = record["caps"]
+    rows = [
+        ("a",                 f"{record['filter']['a']:.5f}"),
+        ("C_H/C_R",           f"{record['filter']['ratio']:.3f}"),
+        ("C_tot effective",   f"{caps['c_tot_eff_ff'] / 1e3:.2f} pF"),
+        ("unit side",         f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.1f} fF)"),
+        ("C_R units",         f"{caps['cr_units']}"),
+        ("C_H units",         f"{caps['ch_units']}"),
+        ("first-cut fc",      f"{caps['fc_first_cut_hz'] / 1e6:.2f} MHz ({caps['fc_first_cut_error_pct']:+.2f}%)"),
+    ]
+    for name, value in rows:
+        print(f"{name:<18} {value}")
+    print(f"record             {args.record}")
+    return 0
+
+
+def write_netlist(args):
+    netlist.write_core(sizing.read_record(args.record), args.out)
+    return 0
+
+
+def layout(args):
+    from .layout import top
+    top.write_core(sizing.read_record(args.record), args.out)
+    return 0
+
+
+def check_layout(args):
+    from .layout import check
+    return check.main(args.rest)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scurel")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("design", help="first-cut sizes and the design record")
+    command.add_argument("--if", dest="if_hz", type=float, default=sizing.DEFAULTS["if_hz"])
+    command.add_argument("--fs", type=float, default=sizing.DEFAULTS["fs_hz"])
+    command.add_argument("--gain-db", type=float, default=sizing.DEFAULTS["gain_db"])
+    command.add_argument("--kit", default=sizing.DEFAULTS["kit"])
+    command.add_argument("--record", default=RECORD)
+    command.set_defaults(run=design)
+
+    command = commands.add_parser("netlist", help="schematic SPICE of the core")
+    command.add_argument("--record", default=RECORD)
+    command.add_argument("--out", default="build/spice/csbpf_core.spice")
+    command.set_defaults(run=write_netlist)
+
+    command = commands.add_parser("layout", help="GDS of the core")
+    command.add_argument("--record", default=RECORD)
+    command.add_argument("--out", default="build/gds/csbpf_core.gds")
+    command.set_defaults(run=layout)
+
+    command = commands.add_parser("check-layout", help="dummy ring and common centroid")
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=check_layout)
+
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+# Scurel
+
+Scurel turns a wanted IF, step rate and gain into a sized, laid-out 8/8-phase charge-sharing band-pass filter on IHP SG13G2 (1.2 V devices). The block it is proved on is `csbpf`, a 20 MHz IF filter at a 1.6 GHz step rate. Its charge-sharing core, `csbpf_core`, holds eight history capacitors, eight rotating capacitors, 64 rotation switches and 16 mixer switches, and is drawn, checked and extracted by the tool.
+
+## 1. Set-up
+
+Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at the kit's install (default `/opt/pdk`).
+
+| command | what it does |
+|---|---|
+| `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 10 dB) |
+| `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
+
+The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs the Python packages into `.venv` and then calls `make check`.
+
+## 2. Tools
+
+The project needs the following tools on the machine.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, RC extraction, the specification's benches and the planted faults |
+| ngspice 45 (KLU built in) | simulation |
+| KLayout and its Python module | layout generation and the own layout check |
+| Magic and netgen | called by `signoff` for extraction and LVS |
+| Python 3.11 with numpy, scipy, jinja2, spicelib, klayout and pytest | the tool and its tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## 3. Targets
+
+Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9`.
+
+| target | output |
+|---|---|
+| `make design` | `build/csbpf/design.json`, the design record that every generator reads |
+| `make netlist` | `build/spice/csbpf_core.spice` |
+| `make layout` | `build/gds/csbpf_core.gds` |
+| `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
+| `make test` | pytest |
+
+## 4. Repository
+
+The repository is laid out as follows.
+
+| path | content |
+|---|---|
+| `scurel/` | the Python package |
+| `templates/` | jinja2 SPICE templates |
+| `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
+| `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review and reports |
