@@ -17,7 +17,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 
-.PHONY: all design netlist layout check-layout test signoff check pending clean
+.PHONY: all design netlist layout check-layout test signoff check pending clean core-report
 
 all: design netlist layout
 
@@ -64,3 +64,11 @@ check: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- core report
+
+build/extracted/csbpf_core.spice: $(GDS) $(SPICE)
+	signoff extract signoff/csbpf.toml csbpf_core
+
+core-report: build/extracted/csbpf_core.spice
+	$(PYTHON) -m scurel node-report --record $(RECORD) --extracted $< --transient

@@ -50,6 +50,11 @@ def check_layout(args):
     return check.main(args.rest)
 
 
+def node_report(args):
+    from . import report
+    return report.main(args.rest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +80,10 @@ def main(argv=None):
     command = commands.add_parser("check-layout", help="dummy ring and common centroid")
     command.add_argument("rest", nargs=argparse.REMAINDER)
     command.set_defaults(run=check_layout)
+
+    command = commands.add_parser("node-report", help="extracted node capacitance against the estimate")
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=node_report)
 
     args = parser.parse_args(argv)
     return args.run(args)

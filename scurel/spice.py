@@ -22,14 +22,15 @@ def kit_root():
     return root
 
 
-def run(deck, folder, timeout=600):
+def run(deck, folder, timeout=600, files=()):
     """Run one deck in `folder` with the kit's .spiceinit; return its figures."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    shutil.copy(deck, folder / Path(deck).name)
+    for path in (deck, *files):
+        shutil.copy(path, folder / Path(path).name)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,

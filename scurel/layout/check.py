@@ -184,7 +184,7 @@ def check(path, top=None, expect=()):
     for key, members in sorted(arrays.items()):
         found, worst = judge(key, members)
         findings += found
-        report.append(f"{key}: {len(members)} units, worst centroid offset {worst:.3f} pitches")
+        report.append(f"{key}: {len(members)} units, worst offset from the centre {worst:.3f} pitches")
     return findings, report
 
 
