@@ -47,11 +47,11 @@ vm_n M_N 0 dc 0.3 ac 0
 .control
 set num_threads=1
 foreach node h0 h1 h2 h3 h4 h5 h6 h7 r0 r1 r2 r3 r4 r5 r6 r7 m_p m_n
-  alter @v$node[acmag] = 1
+  alter @v{$node}[acmag] = 1
   ac lin 1 10meg 10meg
-  let node_ff = -imag(v$node#branch) / (2 * pi * 10e6) * 1e15
-  echo "c_$node = $&node_ff"
-  alter @v$node[acmag] = 0
+  let total_ff = -imag(v{$node}#branch) / (2 * pi * 10e6) * 1e15
+  echo "c_$node = $&total_ff"
+  alter @v{$node}[acmag] = 0
   destroy all
 end
 .endc

@@ -45,17 +45,17 @@ def layout(args):
     return 0
 
 
-def check_layout(args):
-    from .layout import check
-    return check.main(args.rest)
-
-
-def node_report(args):
-    from . import report
-    return report.main(args.rest)
-
-
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # commands with their own argument parsers
+    if argv and argv[0] == "check-layout":
+        from .layout import check
+        return check.main(argv[1:])
+    if argv and argv[0] == "node-report":
+        from . import report
+        return report.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -77,13 +77,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds/csbpf_core.gds")
     command.set_defaults(run=layout)
 
-    command = commands.add_parser("check-layout", help="dummy ring and common centroid")
-    command.add_argument("rest", nargs=argparse.REMAINDER)
-    command.set_defaults(run=check_layout)
-
-    command = commands.add_parser("node-report", help="extracted node capacitance against the estimate")
-    command.add_argument("rest", nargs=argparse.REMAINDER)
-    command.set_defaults(run=node_report)
+    commands.add_parser("check-layout", help="dummy ring and common centroid")
+    commands.add_parser("node-report", help="extracted node capacitance against the estimate")
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -136,7 +136,7 @@ def draw_row(cell, y, width, fingers, length, columns, column_pitch, frame, phas
 # ---------------------------------------------------------------- matrix
 
 def switch_matrix(layout, rotation_finger_um, rotation_fingers, mixer_finger_um, mixer_fingers,
-                  length_um=0.13, name="csbpf_switches"):
+                  length_um=0.13, name="csbpf_switches", rotation_order=None):
     """Draw the 10 by 8 switch matrix; returns the cell and its ports.
 
     Ports map a net name to (metal, DBox) places on the cell boundary.
@@ -162,7 +162,10 @@ def switch_matrix(layout, rotation_finger_um, rotation_fingers, mixer_finger_um,
     # rows, bottom to top
     rows = [("M_N", mixer_width, mixer_fingers, lambda h: (h + 4) % PHASES),
             ("M_P", mixer_width, mixer_fingers, lambda h: h)]
-    for j in range(PHASES):
+    order = list(range(PHASES)) if rotation_order is None else list(rotation_order)
+    if sorted(order) != list(range(PHASES)):
+        raise ValueError(f"rotation rows {order} are not an order of 0 to {PHASES - 1}")
+    for j in order:
         rows.append((f"R{j}", rotation_width, rotation_fingers, lambda h, j=j: (h - j) % PHASES))
 
     # columns across

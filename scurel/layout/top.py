@@ -45,14 +45,16 @@ def build(record, layout=None):
     size = record["caps"]
     rotation, mixer = record["switches"]["rotation"], record["switches"]["mixer"]
 
-    # blocks
-    matrix, matrix_ports = switches.switch_matrix(
-        layout, rotation["finger_um"], rotation["fingers"], mixer["finger_um"], mixer["fingers"],
-        record["switches"]["length_um"])
+    # blocks, with the matrix rows stacked in the order of the C_R ports so
+    # that no two rotating-node routes cross
     history, history_ports = caps.cap_array(
         layout, "csbpf_ch_array", caps.centroid_grid(HISTORY, size["ch_units"]), size["unit_side_um"], port_edge="bottom")
     rotating, rotating_ports = caps.cap_array(
         layout, "csbpf_cr_array", caps.centroid_grid(ROTATING, size["cr_units"]), size["unit_side_um"], port_edge="left")
+    order = sorted(range(PHASES), key=lambda j: rotating_ports[f"R{j}"][0][1].center().y)
+    matrix, matrix_ports = switches.switch_matrix(
+        layout, rotation["finger_um"], rotation["fingers"], mixer["finger_um"], mixer["fingers"],
+        record["switches"]["length_um"], rotation_order=order)
 
     # placement: matrix at the origin, C_R array to its right, C_H array above both
     matrix_box = matrix.dbbox()
