@@ -10,6 +10,7 @@ from pathlib import Path
 from . import sizing, spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+NETLIST = "csbpf_core.spice"
 NODES = [f"R{j}" for j in range(8)] + [f"H{h}" for h in range(8)] + ["M_P", "M_N"]
 VALUE = re.compile(r"^([0-9.eE+-]+)([fpnumkFPNUMK]?)")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -50,7 +51,7 @@ def wiring_ff(extracted):
 
 def node_ff(extracted, folder):
     """Total capacitance of every node, from an AC run of the extracted core."""
-    figures = spice.run(BENCHES / "core_nodes.sp", folder, files=[extracted])
+    figures = spice.run(BENCHES / "core_nodes.sp", folder, files=[(extracted, NETLIST)])
     missing = [node for node in NODES if f"c_{node.lower()}" not in figures]
     if missing:
         raise spice.SimulationError(f"no capacitance printed for {', '.join(missing)}")
@@ -60,7 +61,7 @@ def node_ff(extracted, folder):
 def transient(extracted, folder):
     """The 200 ns transient of the extracted core, and its wall time in seconds."""
     start = time.monotonic()
-    figures = spice.run(BENCHES / "core_transient.sp", folder, timeout=3600, files=[extracted])
+    figures = spice.run(BENCHES / "core_transient.sp", folder, timeout=3600, files=[(extracted, NETLIST)])
     return figures, time.monotonic() - start
 
 

@@ -29,8 +29,9 @@ def run(deck, folder, timeout=600, files=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    for path in (deck, *files):
-        shutil.copy(path, folder / Path(path).name)
+    for entry in (deck, *files):
+        source, name = entry if isinstance(entry, tuple) else (entry, Path(entry).name)
+        shutil.copy(source, folder / name)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,

@@ -36,3 +36,14 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         report.wiring_ff(tmp_path / "absent.spice")
+
+
+def test_node_bench_reads_known_capacitance(tmp_path):
+    # R0 and H0 share a 2 fF coupling, and R1 has 3 fF to a phase held at ground
+    totals = report.node_ff(CASES / "core_known_caps.spice", tmp_path / "run")
+    expected = {f"H{h}": 100 + h for h in range(8)} | {f"R{j}": 10 + j for j in range(8)} | {"M_P": 5, "M_N": 6}
+    expected["R0"] += 2
+    expected["H0"] += 2
+    expected["R1"] += 3
+    for node, value in expected.items():
+        assert totals[node] == pytest.approx(value, rel=1e-3), node

@@ -11,7 +11,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 | `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 10 dB) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
-The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs the Python packages into `.venv` and then calls `make check`.
+The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs the Python packages into `.venv` from PyPI, which serves every package the project names, and then calls `make check`.
 
 ## 2. Tools
 
@@ -38,6 +38,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make layout` | `build/gds/csbpf_core.gds` |
 | `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
 | `make test` | pytest |
+| `make core-report` | extraction of the core, its node capacitance against the tool's estimate, and a timed 200 ns transient (about 8 minutes) |
 
 ## 4. Repository
 
@@ -49,4 +50,5 @@ The repository is laid out as follows.
 | `templates/` | jinja2 SPICE templates |
 | `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `benches/` | ngspice decks |
 | `doc/` | design review and reports |
