@@ -35,7 +35,7 @@ def wiring_ff(extracted):
     count = 0
     for line in text.splitlines():
         words = line.split()
-        if not words or not words[0][0] in "cC" or len(words) < 4:
+        if len(words) < 4 or words[0][0] not in "cC":
             continue
         first, second = base_net(words[1]), base_net(words[2])
         if first == second:

@@ -6,8 +6,7 @@ import klayout.db as db
 
 from . import tech
 
-# Metals walked through from a port to the channel layers, in order.
-ORDER = tech.METALS
+LANDING = 1.0     # room for a via stack between a channel edge and its nearest track
 
 
 class RouteError(Exception):
@@ -25,22 +24,27 @@ def _along(box, vertical):
     return box.center().x if vertical else box.center().y
 
 
+def span(count, width=0.5, space=0.3, margin=1.0):
+    """Channel width that `count` tracks need, landings at both edges included."""
+    return 2 * (margin + LANDING) + count * width + (count - 1) * space
+
+
 def channel(cell, connections, low, high, vertical=True, width=0.5, space=0.3,
             layers=("Metal3", "Metal4", "Metal5"), margin=1.0):
     """Route each (net, low port, high port) across a channel from `low` to `high`.
 
-    Ports are (metal, DBox) on the channel's two edges. Along the channel each
-    net gets its own track on layers[1]; the leg from the low edge runs on
-    layers[0] and the leg from the high edge on layers[2], so legs never cross
-    legs. Returns net -> track box, a place for the net's label.
+    Ports are (metal, DBox) on the channel's two edges. Each net gets its own
+    track on layers[1]; the leg from the low edge runs on layers[0] and the
+    leg from the high edge on layers[2], so legs never cross legs. Returns
+    net -> (metal, track box), a place for the net's label.
     """
     point = _frame(vertical)
     low_leg, track_layer, high_leg = layers
     pitch = width + space
-    first = low + margin + width / 2 + 1.0
-    last = first + (len(connections) - 1) * pitch
-    if last + width / 2 + 1.0 + margin > high:
-        raise RouteError(f"{len(connections)} tracks need {last - low + margin + 1.0:.2f} um, the channel is {high - low:.2f} um")
+    need = span(len(connections), width, space, margin)
+    if need > high - low + 1e-6:
+        raise RouteError(f"{len(connections)} tracks need {need:.2f} um, the channel is {high - low:.2f} um")
+    first = low + margin + LANDING + width / 2
 
     tracks = {}
     for index, (net, (low_metal, low_box), (high_metal, high_box)) in enumerate(connections):
@@ -56,7 +60,8 @@ def channel(cell, connections, low, high, vertical=True, width=0.5, space=0.3,
 
         # track
         tech.wire(cell, track_layer, [point(start, across), point(end, across)], width)
-        tracks[net] = db.DBox(*point(min(start, end), across - width / 2), *point(max(start, end), across + width / 2))
+        tracks[net] = (track_layer, db.DBox(*point(min(start, end), across - width / 2),
+                                            *point(max(start, end), across + width / 2)))
 
         # high leg, from the track to the port edge
         exit_ = high - margin / 2

@@ -35,10 +35,6 @@ def _edge(places, side, cell_box):
     return [(metal, box) for metal, box in places if test(box)]
 
 
-def _channel_span(count):
-    return 2 * 1.0 + 2 * 1.0 + count * (CHANNEL_WIDTH + CHANNEL_SPACE)
-
-
 def build(record, layout=None):
     layout = layout or tech.new_layout()
     core = layout.create_cell("csbpf_core")
@@ -61,11 +57,11 @@ def build(record, layout=None):
     rotating_box = rotating.dbbox()
     history_box = history.dbbox()
     rotating_at = db.DVector(
-        tech.snap(matrix_box.right + _channel_span(PHASES) - rotating_box.left),
+        tech.snap(matrix_box.right + router.span(PHASES, CHANNEL_WIDTH, CHANNEL_SPACE) - rotating_box.left),
         tech.snap(max(matrix_box.center().y - rotating_box.center().y, matrix_box.bottom - rotating_box.bottom)))
     below_history = max(matrix_box.top, rotating_box.top + rotating_at.y)
     history_at = db.DVector(tech.snap(matrix_box.left - TRUNK_GAP - history_box.left),
-                            tech.snap(below_history + _channel_span(PHASES) - history_box.bottom))
+                            tech.snap(below_history + router.span(PHASES, CHANNEL_WIDTH, CHANNEL_SPACE) - history_box.bottom))
     core.insert(db.DCellInstArray(matrix.cell_index(), db.DTrans()))
     core.insert(db.DCellInstArray(rotating.cell_index(), db.DTrans(rotating_at)))
     core.insert(db.DCellInstArray(history.cell_index(), db.DTrans(history_at)))
@@ -94,11 +90,9 @@ def build(record, layout=None):
     tech.pin(core, "Metal5", "VSS", trunk.left, trunk.bottom, trunk.right, trunk.bottom + VSS_WIDTH)
 
     # pins
-    for net, box in labels.items():
-        metal = "Metal4"
-        tech.pin(core, metal, net, box.left, box.bottom, box.right, box.top)
     for net in ["M_P", "M_N"] + [f"P{k}" for k in range(PHASES)]:
-        metal, box = _edge(matrix_ports[net], "bottom", matrix_box)[0]
+        labels[net] = _edge(matrix_ports[net], "bottom", matrix_box)[0]
+    for net, (metal, box) in labels.items():
         tech.pin(core, metal, net, box.left, box.bottom, box.right, box.top)
     return layout, core
 
