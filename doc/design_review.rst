@@ -34,7 +34,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - high
      - ``.options klu`` on every bench, a 200 ns response run, a 500 ns cap on the CI noise record and a recount at 2 core-minutes per response run.
      - The timed transient of the extracted core (core report, section 3), CI printing each step's time, and a KLU against Sparse comparison at tt.
-     - partly; the core alone took 446 s for 200 ns with RC extraction, so the budget does not close yet; ``klu_sparse`` open
+     - partly; the core alone took 446 to 521 s for 200 ns with RC extraction, so the budget does not close yet; ``klu_sparse`` open
    * - 4
      - A dead or stalled ring reads an overlap of 0 ps and a gap taken over no pairs, so both phase rows pass with no phases.
      - medium

@@ -41,7 +41,7 @@ The switch matrix is placed at the origin. Each of its ten rows (M_N, M_P and th
    * - ``make check-layout``
      - 0 findings; worst centroid offset 0.060 pitches (C_H), 0.000 (C_R)
    * - Area of csbpf_core
-     - 53,716 um2
+     - 53,662 um2
 
 The table above is from ``.ci/run`` on a clean clone of main at the landing of this report, which runs ``make check``.
 
@@ -62,9 +62,9 @@ The capacitance of each node was read from the extracted core (``signoff extract
    * - R0, R1
      - 453.5
      - 345.2
-     - 108.3 to 108.4
+     - 108.3
      - 86.0
-     - 37.1
+     - 37.0 to 37.1
    * - R2, R3
      - 451.4 to 451.5
      - 345.2
@@ -72,7 +72,7 @@ The capacitance of each node was read from the extracted core (``signoff extract
      - 86.0
      - 35.0 to 35.1
    * - R4, R5
-     - 449.0 to 449.5
+     - 448.9 to 449.5
      - 345.2
      - 103.8 to 104.3
      - 86.0
@@ -84,11 +84,11 @@ The capacitance of each node was read from the extracted core (``signoff extract
      - 86.0
      - 30.4
    * - H0 to H7
-     - 3645.6 to 3668.5
+     - 3645.7 to 3668.5
      - 3394.4
-     - 251.2 to 274.1
+     - 251.3 to 274.1
      - 105.1
-     - 179.4 to 202.5
+     - 179.5 to 202.5
    * - M_P, M_N
      - 21.7, 20.8
      - 0
@@ -96,9 +96,9 @@ The capacitance of each node was read from the extracted core (``signoff extract
      - 26.4
      - 5.1, 4.3
 
-These figures are from ``make core-report`` on commit a0b19fd. The results against the plan are as follows.
+These figures are from ``make core-report`` on commit ec83378. The results against the plan are as follows.
 
-* The parasitic on each R node is 101.6 to 108.4 fF, which is 23.6 to 25.1% of the effective C_R of 431 fF. The plan's target of under 20% is missed. The switch devices alone give about 71 fF (16.5%), in line with the plan's 60 to 90 fF of off-switch drains, so the 20% target leaves only 15 fF for all wiring. The matrix contributes 14 fF (11.7 fF of it is Metal1 sidewall between the R and H strips of each switch), the C_R array 15 to 21 fF, and the channel the rest.
+* The parasitic on each R node is 101.6 to 108.3 fF, which is 23.6 to 25.1% of the effective C_R of 431 fF. The plan's target of under 20% is missed. The switch devices alone give about 71 fF (16.5%), in line with the plan's 60 to 90 fF of off-switch drains, so the 20% target leaves only 15 fF for all wiring. The matrix contributes 14 fF (11.7 fF of it is Metal1 sidewall between the R and H strips of each switch), the C_R array 15 to 21 fF, and the channel the rest.
 * The R nodes differ by 6.8 fF (1.5% of C_R), because the links inside the C_R array are longer for the outer column pairs (R0, R1) than for the inner ones (R6, R7).
 * The M nodes carry 20.8 and 21.7 fF, under the plan's 60 fF.
 * The first-cut estimate is low by 16 to 22 fF on the R nodes and by 146 to 169 fF on the H nodes, because it takes a fixed wiring guess (15 and 30 fF). The H wiring is mostly the Metal3 and Metal4 tracks under the C_H plane (about 145 fF per node inside the array). Adjacent history nodes are coupled by up to 21 fF (H0 to H1), which is 0.6% of C_H. With these figures and the 50 fF bench load, a = 0.8918 and eq. 8 puts the centre at 20.07 MHz (+0.37%), against +0.52% from the first-cut estimate. The errors on the R and H nodes largely cancel in the ratio, so this agreement says little about the estimate, and C_tot is 4.16 pF instead of 4.0 pF. The estimate from the drawn geometry and the fixed-point iteration are still open (``scurel:review:parasitic_iteration``).
@@ -119,7 +119,7 @@ A 200 ns transient of the extracted core was run with ideal phases (625 ps slots
      - H0 - H4 from 100 to 200 ns (mV p-p)
    * - Extracted, RC (the signed-off view)
      - 812 devices, 4,523 R, 1,344 C
-     - 446
+     - 521
      - 162.8
    * - Extracted, C only
      - 812 devices, 336 C
@@ -130,11 +130,11 @@ A 200 ns transient of the extracted core was run with ideal phases (625 ps slots
      - 42
      - 171.1
 
-The RC row is from ``make core-report`` on commit a0b19fd. The other two rows are from one-off runs of the same deck, the C-only one on an extraction of the same layout. With the RC network, 86% of the run time goes into factoring the matrix (measured on a 5 ns run, 6.6 of 11.3 s).
+The RC row is from ``make core-report`` on commit ec83378. An earlier run of the same deck on commit a0b19fd, whose layout differed only by a 0.3 um shift of the arrays, took 446 s and gave 162.8 mV, so the wall time varies by about 15% between runs on this machine. The other two rows are from one-off runs of the same deck, the C-only one on an extraction of the layout before that shift. With the RC network, 86% of the run time goes into factoring the matrix (measured on a 5 ns run, 6.6 of 11.3 s).
 
 The output agrees with the ideal-filter gain expression 0.245 gm Ts / (C_tot (1 - |p|)). Taking gm v_in as the 60 uA difference of the two side currents, with C_tot = 4.12 pF and |p| = 0.971 from the extracted capacitances, it gives 154 mV p-p against 162.8 mV simulated.
 
-The plan budgets 2 core-minutes for a response run of the whole block. The core alone, with the RC extraction that it is signed off with, takes 7.4 core-minutes for the same 200 ns, so 12 response runs would need at least 89 core-minutes against the 24 that are budgeted. The CI budget does not close with this view. A capacitance-only extraction of the core brings the core to 1.7 minutes, which still leaves little for the gm-cell and the phase generator. The choice (a lighter view of the arrays for the benches, shorter runs, or fewer corners in CI) belongs to the issue that adds the response bench.
+The plan budgets 2 core-minutes for a response run of the whole block. The core alone, with the RC extraction that it is signed off with, takes 7.4 to 8.7 core-minutes for the same 200 ns, so 12 response runs would need at least 89 core-minutes against the 24 that are budgeted. The CI budget does not close with this view. A capacitance-only extraction of the core brings the core to 1.7 minutes, which still leaves little for the gm-cell and the phase generator. The choice (a lighter view of the arrays for the benches, shorter runs, or fewer corners in CI) belongs to the issue that adds the response bench.
 
 4. Not covered here
 ===================
