@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 
 IF       ?= 20e6
 FS       ?= 1.6e9
-GAIN_DB  ?= 10
+GAIN_DB  ?= 12
 
 RECORD   := build/csbpf/design.json
 SPICE    := build/spice/csbpf_core.spice
@@ -17,7 +17,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 
-.PHONY: all design netlist layout check-layout test signoff check pending clean core-report
+.PHONY: all design netlist layout check-layout test paper signoff check pending clean core-report
 
 all: design netlist layout
 
@@ -43,6 +43,9 @@ check-layout: $(GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+paper:
+	$(PYTHON) -m scurel paper --folder build/runs/proof
 
 signoff: all
 	signoff run signoff/csbpf.toml

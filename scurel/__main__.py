@@ -18,20 +18,36 @@ def design(args):
         print(f"scurel: {error}", file=sys.stderr)
         return 2
     sizing.write_record(record, args.record)
-    caps = record["caps"]
+    caps, loss = record["caps"], record["model"]
+    predicted = sizing.predict(record)
     rows = [
-        ("a",                 f"{record['filter']['a']:.5f}"),
-        ("C_H/C_R",           f"{record['filter']['ratio']:.3f}"),
-        ("C_tot effective",   f"{caps['c_tot_eff_ff'] / 1e3:.2f} pF"),
-        ("unit side",         f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.1f} fF)"),
-        ("C_R units",         f"{caps['cr_units']}"),
-        ("C_H units",         f"{caps['ch_units']}"),
-        ("first-cut fc",      f"{caps['fc_first_cut_hz'] / 1e6:.2f} MHz ({caps['fc_first_cut_error_pct']:+.2f}%)"),
+        ("a",                   f"{record['filter']['a']:.5f}"),
+        ("C_H/C_R",             f"{record['filter']['ratio']:.3f}"),
+        ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF at gm {record['gm_cell']['gm_ms']:g} mS"),
+        ("unit side",           f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.1f} fF)"),
+        ("C_R units",           f"{caps['cr_units']}"),
+        ("C_H units",           f"{caps['ch_units']}"),
+        ("drawn-ratio fc",      f"{caps['fc_first_cut_hz'] / 1e6:.2f} MHz ({caps['fc_first_cut_error_pct']:+.2f}%)"),
     ]
     for name, value in rows:
-        print(f"{name:<18} {value}")
-    print(f"record             {args.record}")
+        print(f"{name:<20} {value}")
+    print(f"Step model of the drawn core, C_M {record['parasitics_ff']['M']:.1f} fF, "
+          f"g_o {loss['g_o_us']:g} uS, settling residue {loss['settle']:.4f}:")
+    rows = [
+        ("fc",                  f"{predicted['fc_hz'] / 1e6:.2f} MHz ({predicted['fc_error_pct']:+.2f}%)"),
+        ("image rejection",     f"{predicted['image_rejection_db']:.1f} dB"),
+        ("HR3",                 f"{predicted['hr3_db']:.1f} dB"),
+        ("gain",                f"{predicted['gain_db']:.1f} dB"),
+    ]
+    for name, value in rows:
+        print(f"{name:<20} {value}")
+    print(f"{'record':<20} {args.record}")
     return 0
+
+
+def paper(args):
+    from . import proof
+    return 0 if proof.print_tables(args.folder) else 1
 
 
 def write_netlist(args):
@@ -55,6 +71,9 @@ def main(argv=None):
     if argv and argv[0] == "node-report":
         from . import report
         return report.main(argv[1:])
+    if argv and argv[0] == "measure":
+        from . import measure
+        return measure.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,8 +96,13 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds/csbpf_core.gds")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("paper", help="filter equations and the ideal-switch proof")
+    command.add_argument("--folder", default="build/runs/proof")
+    command.set_defaults(run=paper)
+
     commands.add_parser("check-layout", help="dummy ring and common centroid")
     commands.add_parser("node-report", help="extracted node capacitance against the estimate")
+    commands.add_parser("measure", help="response figures from a bench's waveforms")
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -61,7 +61,7 @@ def node_ff(extracted, folder):
 def transient(extracted, folder):
     """The 200 ns transient of the extracted core, and its wall time in seconds."""
     start = time.monotonic()
-    figures = spice.run(BENCHES / "core_transient.sp", folder, timeout=3600, files=[(extracted, NETLIST)])
+    figures = spice.run(BENCHES / "core_transient.sp", folder, files=[(extracted, NETLIST)])
     return figures, time.monotonic() - start
 
 

@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 
 from . import filter as csfilter
+from . import model
 from .layout.tech import snap
 
 # ---------------------------------------------------------------- process data
@@ -24,14 +25,25 @@ STRIP_UM             = 0.38     # contacted diffusion between two gates
 # Wiring per node, first guess before the drawn geometry is read back.
 WIRING_FF = {"R": 15.0, "H": 30.0, "M": 10.0}
 
+# Array allowance of the area budget, MIM pitch boxes only
+ARRAY_AREA_UM2       = 60000.0
+
+GAIN_PASSES          = 12
+GAIN_TOLERANCE_DB    = 0.01
+
 # ---------------------------------------------------------------- first cut
 
+# g_o and settle are first cuts until the gm-cell and the switches are sized:
+# g_o per side from the 87 to 110 uS seen at L = 0.5 um in the plan review,
+# and the charge left after the 5.3 time constants that the switches target.
 DEFAULTS = {
     "if_hz":           20e6,
     "fs_hz":           1.6e9,
-    "gain_db":         10.0,
+    "gain_db":         12.0,
     "kit":             "ihp-sg13g2",
-    "c_tot_pf":        4.0,
+    "gm_ms":           3.0,
+    "g_o_us":          100.0,
+    "settle":          math.exp(-5.3),
     "cr_units":        6,
     "load_ff":         50.0,
     "rotation_w_um":   13.0,
@@ -59,6 +71,52 @@ def switch_drain_ff(width_um, fingers):
     return DRAIN_EDGE_FF_UM * width_um + DRAIN_AREA_FF_UM2 * strip_area
 
 
+def solve_c_tot(a, f_if, fs, gm, gain_db):
+    """C_tot in F for the wanted gain, by the closed form, confirmed by the step model.
+
+    Both are the ideal filter. The losses that the drawn core adds are left
+    to the gm sizing, so C_tot stays where the gain target alone puts it.
+    """
+    closed = csfilter.gain_constant(a, fs, f_if) * gm / fs / 10 ** (gain_db / 20)
+    c_tot = closed
+    for _ in range(GAIN_PASSES):
+        core = model.Core(fs=fs, c_h=a * c_tot, c_r=(1 - a) * c_tot, gm=gm)
+        error_db = model.gain_db(core, f_if) - gain_db
+        if abs(error_db) < GAIN_TOLERANCE_DB:
+            return c_tot, closed
+        c_tot *= 10 ** (error_db / 20)
+    raise csfilter.TargetError(f"the step model's gain does not settle on {gain_db} dB")
+
+
+def model_core(record, **changes):
+    """Step model of the drawn core, parasitics and first-cut losses included."""
+    caps, estimate, loss = record["caps"], record["parasitics_ff"], record["model"]
+    values = {
+        "fs":     record["target"]["fs_hz"],
+        "c_h":    caps["ch_total_ff"] * 1e-15,
+        "c_r":    caps["cr_total_ff"] * 1e-15,
+        "c_m":    estimate["M"] * 1e-15,
+        "g_o":    loss["g_o_us"] * 1e-6,
+        "settle": loss["settle"],
+        "gm":     record["gm_cell"]["gm_ms"] * 1e-3,
+    }
+    return model.Core(**(values | changes))
+
+
+def predict(record):
+    """Figures of the drawn core from the step model."""
+    core = model_core(record)
+    f_if = record["target"]["if_hz"]
+    fc = model.centre_hz(core, f_if)
+    return {
+        "fc_hz":              fc,
+        "fc_error_pct":       100 * (fc - f_if) / f_if,
+        "image_rejection_db": model.image_rejection_db(core, f_if),
+        "hr3_db":             model.harmonic_rejection_db(core, f_if, 3),
+        "gain_db":            model.gain_db(core, f_if),
+    }
+
+
 def first_cut(**targets):
     spec = dict(DEFAULTS, **targets)
     csfilter.check_kit(spec["kit"])
@@ -67,6 +125,16 @@ def first_cut(**targets):
     if not 0.1e9 <= spec["fs_hz"] <= 3.2e9:
         raise csfilter.TargetError(f"step rate {spec['fs_hz']} Hz is outside 0.1 to 3.2 GHz")
     a = csfilter.solve_ratio_88(spec["if_hz"], spec["fs_hz"])
+    gm = spec["gm_ms"] * 1e-3
+
+    c_tot, closed = solve_c_tot(a, spec["if_hz"], spec["fs_hz"], gm, spec["gain_db"])
+    record = _draw(spec, a, c_tot * 1e15)
+    record["gm_cell"]["closed_form_c_tot_ff"] = closed * 1e15
+    return record
+
+
+def _draw(spec, a, c_tot):
+    """Units and parasitics for an effective C_tot in fF."""
 
     # parasitics
     rotation = switch_drain_ff(spec["rotation_w_um"], spec["rotation_fingers"])
@@ -78,15 +146,20 @@ def first_cut(**targets):
     }
 
     # capacitors
-    c_tot = spec["c_tot_pf"] * 1e3
     ch_eff, cr_eff = a * c_tot, (1 - a) * c_tot
-    side = unit_side_um((cr_eff - parasitic["R"]) / spec["cr_units"])
+    drawn_cr = cr_eff - parasitic["R"]
+    if drawn_cr <= 0:
+        raise csfilter.TargetError(f"gain {spec['gain_db']} dB needs C_R = {cr_eff:.0f} fF, "
+                                   f"under the {parasitic['R']:.0f} fF of switches and wiring")
+    side = unit_side_um(drawn_cr / spec["cr_units"])
+    _check_unit(side, spec["gain_db"])
     unit = unit_cap_ff(side)
     ch_units = round((ch_eff - parasitic["H"] - spec["load_ff"]) / unit)
     cr_total = spec["cr_units"] * unit + parasitic["R"]
     ch_total = ch_units * unit + parasitic["H"] + spec["load_ff"]
     a_drawn = ch_total / (ch_total + cr_total)
     fc = csfilter.centre_88(a_drawn, spec["fs_hz"])
+    _check_area(side, ch_units + spec["cr_units"], spec["gain_db"])
 
     return {
         "target": {key: spec[key] for key in ("if_hz", "fs_hz", "gain_db", "kit")},
@@ -95,6 +168,8 @@ def first_cut(**targets):
             "ratio": a / (1 - a),
             "fc_hz": csfilter.centre_88(a, spec["fs_hz"]),
         },
+        "gm_cell": {"gm_ms": spec["gm_ms"]},
+        "model": {"g_o_us": spec["g_o_us"], "settle": spec["settle"]},
         "caps": {
             "c_tot_eff_ff": c_tot,
             "ch_eff_ff": ch_eff,
@@ -104,6 +179,8 @@ def first_cut(**targets):
             "cr_units": spec["cr_units"],
             "ch_units": ch_units,
             "load_ff": spec["load_ff"],
+            "cr_total_ff": cr_total,
+            "ch_total_ff": ch_total,
             "a_first_cut": a_drawn,
             "fc_first_cut_hz": fc,
             "fc_first_cut_error_pct": 100 * (fc - spec["if_hz"]) / spec["if_hz"],
@@ -117,6 +194,23 @@ def first_cut(**targets):
         },
         "parasitics_ff": {"estimate": "first cut", **parasitic},
     }
+
+
+def _check_unit(side, gain_db):
+    from .layout.caps import Unit
+    try:
+        Unit(side)
+    except ValueError as error:
+        raise csfilter.TargetError(f"gain {gain_db} dB asks for a {side} um MIM unit: {error}") from None
+
+
+def _check_area(side, units_per_pair, gain_db):
+    from .layout.caps import Unit
+    unit = Unit(side)
+    area = csfilter.PHASES * units_per_pair * unit.pitch_x * unit.pitch_y
+    if area > ARRAY_AREA_UM2:
+        raise csfilter.TargetError(f"gain {gain_db} dB needs {area:.0f} um2 of MIM units, "
+                                   f"over the {ARRAY_AREA_UM2:.0f} um2 array allowance")
 
 
 def write_record(record, path):

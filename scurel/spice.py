@@ -22,7 +22,7 @@ def kit_root():
     return root
 
 
-def run(deck, folder, timeout=600, files=()):
+def run(deck, folder, files=()):
     """Run one deck in `folder` with the kit's .spiceinit; return its figures."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
@@ -31,13 +31,11 @@ def run(deck, folder, timeout=600, files=()):
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     for entry in (deck, *files):
         source, name = entry if isinstance(entry, tuple) else (entry, Path(entry).name)
-        shutil.copy(source, folder / name)
+        if not (folder / name).exists() or not (folder / name).samefile(source):
+            shutil.copy(source, folder / name)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise SimulationError(f"{deck} failed; see {folder / 'ngspice.out'}")

@@ -1,0 +1,490 @@
+# ----------------------------------------------------------------------
+# measure.py   Filter figures from ngspice waveform data
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PHASES        = 8
+WIDTH_SLACK   = 100e-12       # s either side of Ts
+RISE_SPACING  = (0.5, 1.5)    # LO periods between rises of one phase
+
+
+class MeasurementError(RuntimeError):
+    """The data cannot give a figure, or a check on them failed."""
+
+
+# ---------------------------------------------------------------- waveform files
+
+def read_waveforms(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames).
+
+    Returns the time array and a dict of lower-case vector name -> array.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    # header
+    names = [name.lower() for name in lines[0].split()]
+    if not names or _is_number(names[0]):
+        raise MeasurementError(f"{path}: no header line with vector names")
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: the first column is {names[0]!r}, not time")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: a vector name is repeated in the header")
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data rows")
+
+    # rows
+    rows = [line.split() for line in lines[1:]]
+    for number, words in enumerate(rows, start=2):
+        if len(words) != len(names):
+            raise MeasurementError(f"{path}: row {number} holds {len(words)} columns, the header {len(names)}")
+    try:
+        table = np.array([word for words in rows for word in words], dtype=float)
+    except ValueError:
+        table = None
+    if table is None or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: {_first_non_number(rows)}")
+    table = table.reshape(len(rows), len(names))
+
+    # wrdata prints 8 decimals unless numdgt is raised, and time points closer
+    # than that come out equal. Benches should set numdgt=12 to avoid this.
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 3
+        raise MeasurementError(f"{path}: time does not rise at row {row}")
+    return time, {name: table[:, column] for column, name in enumerate(names) if column > 0}
+
+
+def vector(vectors, name):
+    """One vector by name, or an error that names it."""
+    try:
+        return vectors[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"no vector {name} in the data") from None
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def _first_non_number(rows):
+    for number, words in enumerate(rows, start=2):
+        for word in words:
+            if not _is_number(word) or not math.isfinite(float(word)):
+                return f"row {number} holds {word!r}, not a number"
+    return "a value is not a number"
+
+
+# ---------------------------------------------------------------- crossings and pulses
+
+def crossings(time, values, level):
+    """Rising and falling times through `level`, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    before, after = values[change], values[change + 1]
+    instants = time[change] + (level - before) * (time[change + 1] - time[change]) / (after - before)
+    rising = above[change + 1]
+    return instants[rising], instants[~rising]
+
+
+def pulses(time, values, level):
+    """(rise, fall) rows for every rise in the data, with a NaN fall where the data end high."""
+    rises, falls = crossings(time, values, level)
+    # rises and falls alternate, so each rise owns the first fall after it
+    index = np.searchsorted(falls, rises, side="right")
+    ends = np.full(len(rises), np.nan)
+    found = index < len(falls)
+    ends[found] = falls[index[found]]
+    return np.column_stack([rises, ends])
+
+
+def pulse_check(time, phases, vdd, fs, start, stop):
+    """Check one pulse per LO period on every phase and return the (rise, fall) list of each."""
+    if len(phases) != PHASES:
+        raise MeasurementError(f"{len(phases)} phase waveforms, expected {PHASES}")
+    time = np.asarray(time, dtype=float)
+    step = 1.0 / fs
+    period = PHASES * step
+    if not stop - start >= period:
+        raise MeasurementError(f"window of {(stop - start) * 1e9:.3f} ns is shorter than one LO period")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the data")
+    cycles = round((stop - start) / period)
+    level = vdd / 2
+    narrow, wide = step - WIDTH_SLACK, step + WIDTH_SLACK
+    inside = (time >= start) & (time < stop)
+
+    # dead ring
+    found = [pulses(time, values, level) for values in phases]
+    in_window = [rows[(rows[:, 0] >= start) & (rows[:, 0] < stop)] for rows in found]
+    if all(len(rows) == 0 for rows in in_window):
+        if all(np.all(np.asarray(values)[inside] <= level) for values in phases):
+            raise MeasurementError("dead ring: every phase stays low in the window")
+        raise MeasurementError("no phase rises in the window")
+
+    checked = []
+    for k, (values, rows) in enumerate(zip(phases, in_window)):
+        name = f"P{k}"
+
+        # count
+        if len(rows) == 0:
+            state = "high" if np.all(np.asarray(values)[inside] > level) else "low"
+            raise MeasurementError(f"{name} is stuck {state} in the window")
+        if len(rows) != cycles:
+            raise MeasurementError(f"{name} shows {len(rows)} pulses in the window, expected {cycles}")
+
+        # spacing
+        spacing = np.diff(rows[:, 0]) / period
+        bad = np.flatnonzero((spacing < RISE_SPACING[0]) | (spacing > RISE_SPACING[1]))
+        if len(bad):
+            at = rows[bad[0] + 1, 0]
+            raise MeasurementError(f"{name} rises at {at * 1e9:.3f} ns, {spacing[bad[0]]:.2f} LO periods after "
+                                   f"its previous rise")
+
+        # width
+        for rise, fall in rows:
+            if math.isnan(fall):
+                raise MeasurementError(f"{name} rises at {rise * 1e9:.3f} ns and has not fallen by the end of the data")
+            width = fall - rise
+            if not narrow <= width <= wide:
+                raise MeasurementError(f"{name} pulse at {rise * 1e9:.3f} ns is {width * 1e12:.1f} ps wide, "
+                                       f"outside {narrow * 1e12:.0f} to {wide * 1e12:.0f} ps")
+        checked.append([(float(rise), float(fall)) for rise, fall in rows])
+    return checked
+
+
+# ---------------------------------------------------------------- gap and overlap
+
+def _partner(fall, rises, step, name):
+    """The rise nearest to `fall`, which must lie within half a step of it."""
+    nearest = rises[np.argmin(np.abs(rises - fall))]
+    if abs(nearest - fall) > step / 2:
+        raise MeasurementError(f"{name} does not rise within half a step of the fall at {fall * 1e9:.3f} ns, "
+                               f"so the phase order is wrong")
+    return nearest
+
+
+def phase_gap_overlap(pulses, fs):
+    """Least fall-to-next-rise gap and longest overlap of adjacent phases, in s.
+
+    A fall of P_k is left out when every listed rise of P_(k+1) lies more than
+    half a step before it, because its partner then rises after the window.
+    """
+    step = 1.0 / fs
+    gap, overlap = math.inf, 0.0
+    for k in range(PHASES):
+        following = (k + 1) % PHASES
+        this = np.asarray(pulses[k], dtype=float).reshape(-1, 2)
+        rises = np.asarray(pulses[following], dtype=float).reshape(-1, 2)
+        if len(this) == 0 or len(rises) == 0:
+            raise MeasurementError(f"no pulses listed for P{k} or P{following}")
+
+        for fall in this[:, 1]:
+            if rises[-1, 0] < fall - step / 2:
+                continue
+            rise = _partner(fall, rises[:, 0], step, f"P{following}")
+            gap = min(gap, rise - fall)
+
+        # both above VDD/2
+        common = (np.minimum.outer(this[:, 1], rises[:, 1]) - np.maximum.outer(this[:, 0], rises[:, 0]))
+        overlap = max(overlap, float(common.max()))
+    if math.isinf(gap):
+        raise MeasurementError("no adjacent pair of pulses lies inside the window")
+    return gap, overlap
+
+
+# ---------------------------------------------------------------- sample instants
+
+def step_times_from_phases(time, phases, vdd, fs, start, steps):
+    """One sample instant per step, in the gap after the phase that ends it.
+
+    The steps are the pulses that rise in [start, start + steps Ts). Each
+    instant is the midpoint between the VDD/2 fall of the pulse and the
+    VDD/2 rise of the next phase.
+    """
+    time = np.asarray(time, dtype=float)
+    step = 1.0 / fs
+    stop = start + steps * step
+    found = [pulses(time, values, vdd / 2) for values in phases]
+
+    owned = []
+    for k, rows in enumerate(found):
+        for rise, fall in rows[(rows[:, 0] >= start) & (rows[:, 0] < stop)]:
+            owned.append((rise, fall, k))
+    owned.sort()
+    if len(owned) != steps:
+        raise MeasurementError(f"{len(owned)} phase pulses rise in the window, expected {steps} steps")
+
+    instants = np.empty(steps)
+    for index, (rise, fall, k) in enumerate(owned):
+        following = (k + 1) % PHASES
+        if math.isnan(fall) or len(found[following]) == 0:
+            raise MeasurementError(f"the data end before the step of P{k} at {rise * 1e9:.3f} ns is over")
+        instants[index] = (fall + _partner(fall, found[following][:, 0], step, f"P{following}")) / 2
+    if np.any(np.diff(instants) <= 0):
+        raise MeasurementError("the step sample instants do not rise")
+    return instants
+
+
+def grid_times(t0, fs, steps, offset=0.0):
+    """Sample instants t0 + n Ts + offset for benches with ideal phases."""
+    return t0 + np.arange(steps) / fs + offset
+
+
+def sample(time, values, instants):
+    """Values at the instants, linearly interpolated."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError(f"sample instants reach {instants.min() * 1e9:.3f} to {instants.max() * 1e9:.3f} ns, "
+                               f"the data {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
+    return np.interp(instants, time, values)
+
+
+# ---------------------------------------------------------------- spectra
+
+def complex_output(samples):
+    """V_C = sum of OUT_h exp(+j h pi/4) for a (steps, 8) array."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != PHASES:
+        raise MeasurementError(f"output samples of shape {samples.shape}, expected (steps, {PHASES})")
+    return samples @ np.exp(1j * np.arange(PHASES) * np.pi / 4)
+
+
+def spectrum(signal):
+    """FFT over the number of points, so a complex tone reads its own amplitude."""
+    signal = np.asarray(signal)
+    return np.fft.fft(signal) / len(signal)
+
+
+@dataclass(frozen=True)
+class Tones:
+    """Coherent tone plan, with bins in units of fs/steps on the V_C axis."""
+    fs: float
+    f_if: float
+    steps: int
+    wanted: tuple
+    image: int
+    amplitudes: dict
+
+    def __post_init__(self):
+        if self.steps % PHASES:
+            raise MeasurementError(f"{self.steps} steps do not hold whole LO periods")
+        if len(self.wanted) < 3 or min(self.wanted) < 1 or len(set(self.wanted)) != len(self.wanted):
+            raise MeasurementError(f"wanted bins {self.wanted}: at least three distinct bins above zero are needed")
+        if self.image >= 0:
+            raise MeasurementError(f"image bin {self.image} is not below zero")
+        missing = [b for b in (*self.wanted, self.image) if not self.amplitudes.get(b, 0) > 0]
+        if missing:
+            raise MeasurementError(f"no positive input amplitude for bins {missing}")
+
+    @classmethod
+    def default(cls, fs=1.6e9, f_if=20e6, amplitude=1.0, steps=160):
+        """Wanted tones one bin below, at and above IF, the image one bin beyond -IF."""
+        centre = max(2, round(f_if * steps / fs))
+        wanted = (centre - 1, centre, centre + 1)
+        image = -(centre + 1)
+        return cls(fs, f_if, steps, wanted, image, {b: amplitude for b in (*wanted, image)})
+
+    @property
+    def grid(self):
+        return self.fs / self.steps
+
+    def hz(self, b):
+        """Frequency of bin b on the V_C axis."""
+        return b * self.grid
+
+    def input_hz(self, b):
+        """Input tone that lands on bin b (fLO - f for wanted, fLO + |f| for image)."""
+        return self.fs / PHASES - b * self.grid
+
+
+# ---------------------------------------------------------------- response figures
+
+@dataclass(frozen=True)
+class FirstOrder:
+    """1/|H|^2 = A - B cos(w - theta), w in rad per step."""
+    big_a: float
+    big_b: float
+    theta: float
+    fs: float
+
+    @property
+    def centre_hz(self):
+        return self.theta * self.fs / (2 * math.pi)
+
+    def magnitude(self, f):
+        w = 2 * math.pi * f / self.fs
+        return 1.0 / math.sqrt(self.big_a - self.big_b * math.cos(w - self.theta))
+
+
+def fit_first_order(frequencies, magnitudes, fs):
+    """Least-squares first-order band-pass through |H| at three or more tones."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    if len(frequencies) < 3:
+        raise MeasurementError("the first-order fit needs at least three tones")
+    if not np.all(magnitudes > 0):
+        raise MeasurementError("a fitted tone has no response")
+    w = 2 * np.pi * frequencies / fs
+    basis = np.column_stack([np.ones_like(w), -np.cos(w), -np.sin(w)])
+    (big_a, b_cos, b_sin), *_ = np.linalg.lstsq(basis, 1.0 / magnitudes ** 2, rcond=None)
+    big_b = math.hypot(b_cos, b_sin)
+    # a flat response leaves B at rounding noise, not at zero
+    if not (big_b > 1e-9 * abs(big_a) and big_a > big_b):
+        raise MeasurementError(f"the tones do not fit a first-order band-pass (A = {big_a:.4g}, B = {big_b:.4g})")
+    return FirstOrder(float(big_a), big_b, math.atan2(b_sin, b_cos), fs)
+
+
+def response_figures(samples, tones, f_ref):
+    """Centre, image rejection and gain from per-step OUT0..OUT7 samples."""
+    samples = np.asarray(samples, dtype=float)
+    if not f_ref > 0:
+        raise MeasurementError(f"reference IF {f_ref} Hz is not positive")
+    if samples.shape != (tones.steps, PHASES):
+        raise MeasurementError(f"output samples of shape {samples.shape}, expected ({tones.steps}, {PHASES})")
+    v_c = spectrum(complex_output(samples))
+
+    magnitudes = {b: abs(v_c[b % tones.steps]) / tones.amplitudes[b] for b in (*tones.wanted, tones.image)}
+    fit = fit_first_order([tones.hz(b) for b in tones.wanted], [magnitudes[b] for b in tones.wanted], tones.fs)
+    fc = fit.centre_hz
+
+    # wanted tone at +IF, or the nearest one moved along the fit
+    nearest = min(tones.wanted, key=lambda b: abs(tones.hz(b) - tones.f_if))
+    if math.isclose(tones.hz(nearest), tones.f_if, rel_tol=1e-9):
+        shift = 1.0
+    else:
+        shift = fit.magnitude(tones.f_if) / fit.magnitude(tones.hz(nearest))
+    wanted = magnitudes[nearest] * shift
+
+    # image moved back to -IF
+    image = magnitudes[tones.image] * fit.magnitude(-tones.f_if) / fit.magnitude(tones.hz(tones.image))
+    if not image > 0:
+        raise MeasurementError("the image tone gives no response")
+
+    # weakest differential output
+    amplitudes = []
+    for h in range(PHASES // 2):
+        differential = samples[:, h] - samples[:, h + PHASES // 2]
+        amplitudes.append(2 * abs(spectrum(differential)[nearest]))
+    weakest = int(np.argmin(amplitudes))
+    output = amplitudes[weakest] * shift / tones.amplitudes[nearest]
+    if not output > 0:
+        raise MeasurementError("the differential outputs carry no IF tone")
+
+    return {
+        "fc_hz":              fc,
+        "fc_error_pct":       100 * abs(fc - f_ref) / f_ref,
+        "image_rejection_db": 20 * math.log10(wanted / image),
+        "gain_db":            20 * math.log10(output),
+        "weakest_output":     weakest,
+        "h":                  {tones.hz(b): value for b, value in magnitudes.items()},
+    }
+
+
+# ---------------------------------------------------------------- supply
+
+def supply_ma(time, current, start, stop):
+    """Mean current delivered by VDD over [start, stop] in mA, from i(vdd)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not stop > start:
+        raise MeasurementError(f"supply window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"supply window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    mean = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start)
+    # ngspice counts the source current as positive into the + terminal
+    if not mean < 0:
+        raise MeasurementError(f"VDD absorbs {mean * 1e3:.4g} mA on average instead of delivering current")
+    return -mean * 1e3
+
+
+# ---------------------------------------------------------------- command line
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasurementError(message)
+
+
+def response(args):
+    if not (args.fs > 0 and args.vdd > 0 and args.steps > 0):
+        raise MeasurementError("--fs, --vdd and --steps must be positive")
+    if not 0 < args.f_if < args.fs / PHASES:
+        raise MeasurementError(f"IF {args.f_if:g} Hz is outside (0, fs/8)")
+    tones = Tones.default(args.fs, args.f_if, args.amplitude, args.steps)
+
+    time, vectors = read_waveforms(args.data)
+    outputs = [vector(vectors, f"v(out{h})") for h in range(PHASES)]
+    phases = [vector(vectors, f"v(p{k})") for k in range(PHASES)]
+    current = vector(vectors, "i(vdd)")
+
+    stop = args.start + args.steps / args.fs
+    checked = pulse_check(time, phases, args.vdd, args.fs, args.start, stop)
+    gap, overlap = phase_gap_overlap(checked, args.fs)
+    instants = step_times_from_phases(time, phases, args.vdd, args.fs, args.start, args.steps)
+    samples = np.column_stack([sample(time, values, instants) for values in outputs])
+    figures = response_figures(samples, tones, args.f_if)
+    return {
+        "fc_error_pct":       figures["fc_error_pct"],
+        "image_rejection_db": figures["image_rejection_db"],
+        "gain_db":            figures["gain_db"],
+        "supply_ma":          supply_ma(time, current, args.start, stop),
+        "phase_gap_ps":       gap * 1e12,
+        "phase_overlap_ps":   overlap * 1e12,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = _Parser(prog="scurel measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("response", help="filter figures from a response run")
+    run.add_argument("data", help="wrdata file with v(out0..7), v(p0..7) and i(vdd)")
+    run.add_argument("--fs", type=float, default=1.6e9, help="step rate in Hz")
+    run.add_argument("--if", dest="f_if", type=float, default=20e6, help="target IF in Hz")
+    run.add_argument("--vdd", type=float, default=1.2, help="phase high level in V")
+    run.add_argument("--amplitude", type=float, required=True, help="differential input amplitude in V")
+    run.add_argument("--start", type=float, required=True, help="window start in s")
+    run.add_argument("--steps", type=int, default=160, help="steps in the window")
+
+    try:
+        args = parser.parse_args(argv)
+        figures = response(args)
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise MeasurementError(f"no finite value for {', '.join(bad)}")
+    except MeasurementError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

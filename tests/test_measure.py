@@ -1,0 +1,436 @@
+# ----------------------------------------------------------------------
+# test_measure.py   Pulse checks, spectra and figures from waveforms
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from scurel import filter as csfilter
+from scurel import measure, model
+
+FS = 1.6e9
+TS = 1 / FS
+F_IF = 20e6
+VDD = 1.2
+EDGE = 20e-12
+RISE = 30e-12
+WIDTH = 585e-12
+CYCLES = 24
+FIRST = 2
+START = FIRST * 8 * TS
+STEPS = 160
+STOP = START + STEPS * TS
+
+
+# ---------------------------------------------------------------- helpers
+
+def ring():
+    """(rise, fall) at VDD/2 of a clean ring, with P_k rising 30 ps into slot k."""
+    return [[(8 * c * TS + k * TS + RISE, 8 * c * TS + k * TS + RISE + WIDTH) for c in range(CYCLES)]
+            for k in range(8)]
+
+
+def corners(rows):
+    times, values = [0.0], [0.0]
+    for rise, fall in rows:
+        times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
+def trapezoids(pulses, end=CYCLES * 8 * TS, extra=()):
+    """Phase waveforms with 20 ps edges, sampled at every corner and on a 50 ps grid."""
+    shapes = [corners(rows) for rows in pulses]
+    knots = np.concatenate([np.arange(0, end, 50e-12), [end], extra, *(times for times, _ in shapes)])
+    time = np.unique(np.round(knots, 16))
+    return time, [np.interp(time, times, values) for times, values in shapes]
+
+
+def design_core(f_if=F_IF, fs=FS):
+    a = csfilter.solve_ratio_88(f_if, fs)
+    return model.Core(fs=fs, c_h=a * 4e-12, c_r=(1 - a) * 4e-12, gm=3e-3)
+
+
+def plan_inputs(tones):
+    return [(tones.input_hz(b), tones.amplitudes[b], 0.4 * b) for b in (*tones.wanted, tones.image)]
+
+
+def plan_samples(core, tones, settle):
+    """Step-model OUT0..OUT7 over the window for every tone of the plan."""
+    return model.simulate(core, plan_inputs(tones), settle + tones.steps)[settle:]
+
+
+def with_amplitudes(tones, image_ratio):
+    amplitudes = {b: 1.0 for b in tones.wanted}
+    amplitudes[tones.image] = image_ratio
+    return measure.Tones(tones.fs, tones.f_if, tones.steps, tones.wanted, tones.image, amplitudes)
+
+
+def write_wrdata(path, time, vectors):
+    names = ["time", *vectors]
+    table = np.column_stack([time, *vectors.values()])
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .12e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- pulse check
+
+@pytest.mark.parametrize("width, passes", [(524e-12, False), (526e-12, True), (724e-12, True), (726e-12, False)])
+def test_width_limits(width, passes):
+    pulses = ring()
+    rise, _ = pulses[3][10]
+    pulses[3][10] = (rise, rise + width)
+    time, phases = trapezoids(pulses)
+    if passes:
+        checked = measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        rise, fall = checked[3][10 - FIRST]
+        assert fall - rise == pytest.approx(width, abs=1e-15)
+    else:
+        with pytest.raises(measure.MeasurementError, match="wide"):
+            measure.pulse_check(time, phases, VDD, FS, START, STOP)
+
+
+@pytest.mark.parametrize("shift", [0.0, 3.5 * TS])
+def test_clean_ring_passes(shift):
+    time, phases = trapezoids(ring())
+    checked = measure.pulse_check(time, phases, VDD, FS, START + shift, STOP + shift)
+    assert [len(rows) for rows in checked] == [20] * 8
+    gap, overlap = measure.phase_gap_overlap(checked, FS)
+    assert gap == pytest.approx(40e-12, abs=1e-15)
+    assert overlap == 0.0
+
+
+def extra_pulse(pulses):
+    rise, fall = pulses[5][10]
+    pulses[5].insert(11, (rise + 4 * TS, fall + 4 * TS))
+
+
+def missing_pulse(pulses):
+    del pulses[5][10]
+
+
+def doubled_pulse(pulses):
+    rise, fall = pulses[2][8]
+    pulses[2][8:9] = [(rise, rise + 250e-12), (rise + 335e-12, fall)]
+
+
+@pytest.mark.parametrize("edit", [extra_pulse, missing_pulse, doubled_pulse])
+def test_pulse_count_off_by_one_fails(edit):
+    pulses = ring()
+    edit(pulses)
+    time, phases = trapezoids(pulses)
+    with pytest.raises(measure.MeasurementError, match="pulses in the window"):
+        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+
+
+@pytest.mark.parametrize("phase, level, reason", [(6, VDD, "P6 is stuck high"), (1, 0.0, "P1 is stuck low")])
+def test_stuck_phase_fails(phase, level, reason):
+    time, phases = trapezoids(ring())
+    phases[phase] = np.full_like(time, level)
+    with pytest.raises(measure.MeasurementError, match=reason):
+        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+
+
+def test_dead_ring_fails():
+    time, phases = trapezoids([[] for _ in range(8)])
+    with pytest.raises(measure.MeasurementError, match="dead ring"):
+        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+
+
+def test_window_shorter_than_lo_period_fails():
+    time, phases = trapezoids(ring())
+    with pytest.raises(measure.MeasurementError, match="shorter than one LO period"):
+        measure.pulse_check(time, phases, VDD, FS, START, START + 7 * TS)
+
+
+def test_swapped_phases_fail():
+    pulses = ring()
+    pulses[1], pulses[2] = pulses[2], pulses[1]
+    time, phases = trapezoids(pulses)
+    checked = measure.pulse_check(time, phases, VDD, FS, START, STOP)
+    with pytest.raises(measure.MeasurementError, match="phase order"):
+        measure.phase_gap_overlap(checked, FS)
+
+
+# ---------------------------------------------------------------- gap and overlap
+
+def late_falls(delays):
+    """Ring with the fall of P_k in one cycle delayed, {k: (cycle, delay)}."""
+    pulses = ring()
+    for k, (cycle, delay) in delays.items():
+        rise, fall = pulses[k][cycle]
+        pulses[k][cycle] = (rise, fall + delay)
+    return pulses
+
+
+@pytest.mark.parametrize("delays", [{7: (12, 25e-12), 0: (5, 10e-12)}, {7: (12, 10e-12), 0: (5, 25e-12)}])
+def test_least_gap_follows_the_worst_pair(delays):
+    time, phases = trapezoids(late_falls(delays))
+    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP), FS)
+    assert gap == pytest.approx(15e-12, abs=1e-15)
+    assert overlap == 0.0
+
+
+@pytest.mark.parametrize("delays", [{7: (12, 60e-12), 0: (5, 50e-12)}, {7: (12, 50e-12), 0: (5, 60e-12)}])
+def test_longest_overlap_follows_the_worst_pair(delays):
+    time, phases = trapezoids(late_falls(delays))
+    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP), FS)
+    assert gap == pytest.approx(-20e-12, abs=1e-15)
+    assert overlap == pytest.approx(20e-12, abs=1e-15)
+
+
+# ---------------------------------------------------------------- sample instants
+
+def test_step_times_follow_the_phases():
+    time, phases = trapezoids(ring())
+    instants = measure.step_times_from_phases(time, phases, VDD, FS, START, STEPS)
+    # the gap after each step runs from 10 ps before to 30 ps after the slot edge
+    assert instants == pytest.approx(measure.grid_times(START, FS, STEPS, offset=TS + 10e-12), abs=1e-15)
+
+    time, phases = trapezoids(late_falls({4: (6, 30e-12)}))
+    moved = measure.step_times_from_phases(time, phases, VDD, FS, START, STEPS)
+    step = 8 * (6 - FIRST) + 4
+    assert moved[step] - instants[step] == pytest.approx(15e-12, abs=1e-15)
+    assert np.delete(moved, step) == pytest.approx(np.delete(instants, step), abs=1e-15)
+
+
+def test_sample_outside_the_data_fails():
+    time = np.linspace(0, 1e-9, 11)
+    assert measure.sample(time, 2 * time, [0.25e-9]) == pytest.approx([0.5e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, time, [1.1e-9])
+
+
+# ---------------------------------------------------------------- spectra and figures
+
+@pytest.mark.parametrize("f_in, lands, empty", [(180e6, 2, -2), (220e6, -2, 2)])
+def test_wanted_and_image_land_on_their_own_side(f_in, lands, empty):
+    core = design_core()
+    samples = model.simulate(core, [(f_in, 1.0, 0.0)], 1000 + STEPS)[1000:]
+    v_c = measure.spectrum(measure.complex_output(samples))
+    expected = abs(model.Response(core, f_in).v_c(lands * 10e6))
+    assert abs(v_c[lands]) == pytest.approx(expected, rel=1e-6)
+    assert abs(v_c[empty]) < 1e-6 * abs(v_c[lands])
+    assert expected == pytest.approx({2: 8.03, -2: 1.444}[lands], abs=0.01)
+
+
+def test_centre_matches_the_model():
+    core = design_core()
+    tones = measure.Tones.default()
+    figures = measure.response_figures(plan_samples(core, tones, settle=1000), tones, F_IF)
+    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
+    assert figures["fc_hz"] == pytest.approx(reference, rel=1e-4)
+    assert figures["fc_error_pct"] == pytest.approx(100 * (reference - F_IF) / F_IF, abs=0.01)
+
+
+@pytest.mark.parametrize("image_ratio", [3.0, 1 / 3])
+def test_unequal_image_amplitude(image_ratio):
+    core = design_core()
+    equal = measure.Tones.default()
+    unequal = with_amplitudes(equal, image_ratio)
+    base = measure.response_figures(plan_samples(core, equal, settle=1000), equal, F_IF)
+    figures = measure.response_figures(plan_samples(core, unequal, settle=1000), unequal, F_IF)
+    # the 230 MHz tone is moved back to -IF along the fit, the model reads 220 MHz directly
+    assert figures["image_rejection_db"] == pytest.approx(base["image_rejection_db"], abs=0.05)
+    assert figures["image_rejection_db"] == pytest.approx(model.image_rejection_db(core, F_IF), abs=0.2)
+    assert figures["gain_db"] == pytest.approx(base["gain_db"], abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(model.gain_db(core, F_IF), abs=1e-6)
+
+
+@pytest.mark.parametrize("weak", [0, 3])
+def test_gain_follows_the_weakest_output(weak):
+    core = design_core()
+    tones = measure.Tones.default()
+    samples = plan_samples(core, tones, settle=1000)
+    samples[:, [weak, weak + 4]] *= 10 ** (-1 / 20)
+    figures = measure.response_figures(samples, tones, F_IF)
+    assert figures["weakest_output"] == weak
+    assert figures["gain_db"] == pytest.approx(model.gain_db(core, F_IF) - 1, abs=1e-6)
+
+
+def test_off_grid_if():
+    fs, f_if = 8e9, 28.04e6
+    core = design_core(f_if, fs)
+    tones = measure.Tones.default(fs, f_if, steps=800)
+    figures = measure.response_figures(plan_samples(core, tones, settle=3000), tones, f_if)
+    assert figures["fc_hz"] == pytest.approx(model.centre_hz(core, f_if), rel=1e-4)
+    assert figures["image_rejection_db"] == pytest.approx(model.image_rejection_db(core, f_if), abs=0.05)
+    assert figures["gain_db"] == pytest.approx(model.gain_db(core, f_if), abs=0.01)
+
+
+@pytest.mark.parametrize("shape", [lambda w: np.ones_like(w), lambda w: 1 / np.sqrt(1 + 2 * np.cos(w))])
+def test_no_band_pass_fails(shape):
+    tones = measure.Tones.default()
+    n = np.arange(STEPS)[:, None]
+    h = np.arange(8)
+    samples = np.zeros((STEPS, 8))
+    for b in (*tones.wanted, tones.image):
+        # a quarter of the amplitude on each output gives V_C that amplitude
+        amplitude = shape(np.array(2 * np.pi * b / STEPS))
+        samples += amplitude / 4 * np.cos(2 * np.pi * b * n / STEPS - h * np.pi / 4)
+    with pytest.raises(measure.MeasurementError, match="band-pass"):
+        measure.response_figures(samples, tones, F_IF)
+
+
+# ---------------------------------------------------------------- supply
+
+def test_supply_mean_and_sign():
+    time = np.linspace(0, 100e-9, 4001)
+    current = -1e-3 - 0.5e-3 * np.sin(2 * np.pi * 200e6 * time)
+    assert measure.supply_ma(time, current, 20e-9, 70e-9) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(measure.MeasurementError, match="absorbs"):
+        measure.supply_ma(time, -current, 20e-9, 70e-9)
+
+
+# ---------------------------------------------------------------- waveform files
+
+def test_read_waveforms(tmp_path):
+    path = tmp_path / "run.txt"
+    time = np.array([0.0, 1e-12, 2e-12])
+    write_wrdata(path, time, {"v(OUT0)": np.array([0.1, 0.2, 0.3]), "i(vdd)": np.array([-1e-3, -2e-3, 0.0])})
+    read_time, vectors = measure.read_waveforms(path)
+    assert read_time == pytest.approx(time)
+    assert measure.vector(vectors, "v(out0)") == pytest.approx([0.1, 0.2, 0.3])
+    with pytest.raises(measure.MeasurementError, match=r"v\(p0\)"):
+        measure.vector(vectors, "v(p0)")
+
+
+GOOD = " time            v(out0)         i(vdd)\n 0.0e+00 1.0e-01 -1.0e-03\n 1.0e-12 2.0e-01 -1.0e-03\n"
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    (" 0.0e+00 1.0e-01 -1.0e-03\n", "header"),
+    (" v(out0)  time  i(vdd)\n 0.0e+00 1.0e-01 -1.0e-03\n", "not time"),
+    (GOOD + " 2.0e-12 abc -1.0e-03\n", "not a number"),
+    (GOOD + " 2.0e-12 -1.0e-03\n", "columns"),
+    (GOOD + " 1.0e-12 3.0e-01 -1.0e-03\n", "does not rise"),
+])
+def test_garbled_file_fails(tmp_path, text, reason):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError, match=reason):
+        measure.read_waveforms(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no such file"):
+        measure.read_waveforms(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------- command line
+
+def bench_file(path, settle, dead=False):
+    """wrdata file of a clean ring clocking step-model outputs, as a response bench writes it."""
+    core = design_core()
+    tones = measure.Tones.default()
+    total = settle + STEPS + 8
+    out = model.simulate(core, plan_inputs(tones), total)
+
+    # each output moves while its own step's phase is high and holds in the gap
+    pulses = [[(n * TS + RISE, n * TS + RISE + WIDTH) for n in range(k, total, 8)] for k in range(8)]
+    knots = np.array([n * TS + edge for n in range(total) for edge in (RISE, RISE + WIDTH)])
+    time, phases = trapezoids([[] for _ in pulses] if dead else pulses, end=total * TS, extra=knots)
+    before = np.vstack([np.zeros(8), out[:-1]])
+    vectors = {f"v(out{h})": np.interp(time, knots, np.column_stack([before[:, h], out[:, h]]).ravel())
+               for h in range(8)}
+    vectors.update({f"v(p{k})": phases[k] for k in range(8)})
+    vectors["i(vdd)"] = -1e-3 - 0.2e-3 * phases[0] / VDD
+    write_wrdata(path, time, vectors)
+    return core
+
+
+def run_cli(path, capsys, settle):
+    code = measure.main(["response", str(path), "--fs", "1.6e9", "--if", "20e6", "--vdd", "1.2",
+                         "--amplitude", "1", "--start", repr(settle * TS), "--steps", str(STEPS)])
+    printed = capsys.readouterr()
+    return code, printed.out, printed.err
+
+
+def test_command_line_figures(tmp_path, capsys):
+    path = tmp_path / "response.txt"
+    core = bench_file(path, settle=1000)
+    code, out, err = run_cli(path, capsys, settle=1000)
+    assert code == 0, err
+    figures = {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines())}
+    assert list(figures) == ["fc_error_pct", "image_rejection_db", "gain_db", "supply_ma",
+                             "phase_gap_ps", "phase_overlap_ps"]
+
+    tones = measure.Tones.default()
+    direct = measure.response_figures(plan_samples(core, tones, settle=1000), tones, F_IF)
+    assert figures["fc_error_pct"] == pytest.approx(direct["fc_error_pct"], rel=1e-5)
+    assert figures["image_rejection_db"] == pytest.approx(direct["image_rejection_db"], rel=1e-5)
+    assert figures["gain_db"] == pytest.approx(direct["gain_db"], rel=1e-5)
+    # P0 is high for 585 ps of every 5 ns
+    assert figures["supply_ma"] == pytest.approx(1.0 + 0.2 * 585 / 5000, rel=1e-5)
+    assert figures["phase_gap_ps"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["phase_overlap_ps"] == 0.0
+
+
+def test_command_line_dead_ring(tmp_path, capsys):
+    path = tmp_path / "dead.txt"
+    bench_file(path, settle=160, dead=True)
+    code, out, err = run_cli(path, capsys, settle=160)
+    assert code != 0
+    assert "=" not in out
+    assert err.startswith("measure: dead ring")
+
+
+def test_command_line_missing_file(tmp_path, capsys):
+    code, out, err = run_cli(tmp_path / "absent.txt", capsys, settle=160)
+    assert code == 2 and out == "" and err.startswith("measure:")
+
+
+# ---------------------------------------------------------------- listed misses
+
+# Both cases below fail with the plan's response run and stay in as listed
+# misses (scurel:review:settling_window and scurel:review:tone_collision in
+# signoff/pending). The bench of the whole block must settle them.
+
+def settled_fc_spread(settle, sets=20):
+    core = design_core()
+    tones = measure.Tones.default()
+    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
+    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
+    worst = 0.0
+    for drawn in phases:
+        inputs = [(tones.input_hz(b), 1.0, phase) for b, phase in zip((*tones.wanted, tones.image), drawn)]
+        samples = model.simulate(core, inputs, settle + tones.steps)[settle:]
+        fc = measure.response_figures(samples, tones, F_IF)["fc_hz"]
+        worst = max(worst, abs(fc / reference - 1))
+    return 100 * worst
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 160 settling steps leave about 1% of the turn-on "
+                                       "transient, which moves fc by up to 0.18%")
+def test_plan_settling_leaves_fc_within_two_hundredths_of_a_percent():
+    assert settled_fc_spread(160) < 0.02
+
+
+def test_three_windows_of_settling_hold_fc():
+    assert settled_fc_spread(480) < 0.02
+
+
+def imbalanced_image_db(image_bin, imbalance, image_ratio):
+    core = design_core()
+    plan = measure.Tones.default()
+    amplitudes = {b: 1.0 for b in plan.wanted} | {image_bin: image_ratio}
+    tones = measure.Tones(plan.fs, plan.f_if, plan.steps, plan.wanted, image_bin, amplitudes)
+    samples = plan_samples(core, tones, settle=1000)
+    samples[:, 0] *= 1 + imbalance
+    return measure.response_figures(samples, tones, F_IF)["image_rejection_db"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the -30 MHz image tone shares the +/-30 MHz bins "
+                                       "with the +30 MHz wanted tone, so output imbalance leaks between them")
+def test_plan_image_tone_is_immune_to_output_imbalance():
+    for image_ratio in (1.0, 1 / 3):
+        assert imbalanced_image_db(-3, 0.03, image_ratio) == pytest.approx(
+            imbalanced_image_db(-3, 0.0, image_ratio), abs=0.05)
+
+
+def test_image_tone_two_bins_beyond_is_immune_to_output_imbalance():
+    for image_ratio in (1.0, 1 / 3):
+        assert imbalanced_image_db(-4, 0.03, image_ratio) == pytest.approx(
+            imbalanced_image_db(-4, 0.0, image_ratio), abs=0.05)
