@@ -22,7 +22,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - high
      - V_C is summed at e^(+j h pi/4), whose pole a + (1 - a) e^(+j pi/4) is that of H88.
      - Sign test of the measurement code on step-model data, and the ideal-switch proof.
-     - open, ``complex_sign``
+     - tests in (release 1 report, section 3); ``complex_sign`` stays open until the block's response bench reads V_C
    * - 2
      - Settling in 4.6 time constants moves fc by -1.03%. The lv NMOS is slowest at ss, -40 C, and a 45/55 clock duty shortens every other slot to 437 ps.
      - high
@@ -40,19 +40,19 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - medium
      - Gap and overlap are measured only after every phase shows exactly one pulse per LO period, 525 to 725 ps wide.
      - Measurement tests with a dead ring, a stuck phase and a doubled pulse.
-     - open, ``dead_ring``
+     - tests in; ``dead_ring`` stays open until a phase bench applies them
    * - 5
      - With a fixed bias, gm falls 21% at ss, 125 C, and the step model gives 6.0 to 6.3 dB there before the input divider.
      - medium
      - A slow-corner gain budget, gm sized for 8 dB at ss, 125 C, cap wcs, loss under 0.006 per step there, and a constant-gm bias.
      - The gain row at the slow corners, and a test of the predicted gain at 10 and 40 MHz against the ideal-switch simulation.
-     - open, ``slow_gain``
+     - 10 and 40 MHz check in (within 0.001 dB); ``slow_gain`` open for the slow-corner row
    * - 6
      - Wanted and image tones both fold to 20 MHz on every real output, so the weakest pair reads 1.3 to 1.7 dB low, varying with the tone phase.
      - medium
      - The image tone is placed one bin beyond -IF and moved back with the fitted response; gain is read at +IF.
      - A measurement test with wanted and image tones of unequal amplitude, in both orders.
-     - open, ``image_tone``
+     - test in; ``image_tone`` open until the response bench places the tone
    * - 7
      - Switch widths follow from C_R and the effective C_R from the switch drains, so a single pass cannot use the parasitics, and CI has no extraction to read back.
      - medium
@@ -83,7 +83,7 @@ A second reading of the plan and the specification raised two cases. Both held f
    * - 1
      - The wanted gain has no defined meaning. The plan sizes gm for 8 dB at ss whatever gain is asked, so a request of 10 dB or 16 dB gives about 12 dB, and the 6 dB row passes either way.
      - The wanted gain is gain_db at tt. The tool sizes gm to it, reports the error, and rejects a target whose predicted slow-corner gain is under 6 dB.
-     - The gm sizing is not built yet.
+     - C_tot is solved from the wanted gain at gm 3 mS and the default is 12 dB. The gm sizing is not built yet.
      - open, ``wanted_gain``
    * - 2
      - ``make check-layout`` only printed its findings and ``make check`` did not run it, so an array moved off its common centroid would pass DRC, LVS and every simulated row.

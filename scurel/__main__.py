@@ -23,7 +23,9 @@ def design(args):
     rows = [
         ("a",                   f"{record['filter']['a']:.5f}"),
         ("C_H/C_R",             f"{record['filter']['ratio']:.3f}"),
-        ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF at gm {record['gm_cell']['gm_ms']:g} mS"),
+        ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF for {args.gain_db:g} dB at gm "
+                                f"{record['gm_cell']['gm_ms']:g} mS (closed form "
+                                f"{record['gm_cell']['closed_form_c_tot_ff'] / 1e3:.3f} pF)"),
         ("unit side",           f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.1f} fF)"),
         ("C_R units",           f"{caps['cr_units']}"),
         ("C_H units",           f"{caps['ch_units']}"),

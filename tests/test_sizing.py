@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from scurel import filter as csfilter
-from scurel import netlist, sizing, spice
+from scurel import model, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,6 +38,13 @@ def test_out_of_range_targets_are_refused(targets):
         sizing.first_cut(**targets)
 
 
+@pytest.mark.parametrize("gain_db", [4.0, 20.0])
+def test_unreachable_gain_is_refused(gain_db):
+    # 4 dB outgrows the array allowance, 20 dB asks for a unit too small to contact
+    with pytest.raises(csfilter.TargetError):
+        sizing.first_cut(gain_db=gain_db)
+
+
 def test_refused_target_writes_no_record(tmp_path):
     from scurel.__main__ import main
     record = tmp_path / "design.json"
@@ -55,6 +62,23 @@ def test_first_cut_sizes():
     assert caps["unit_ff"] == pytest.approx(60, rel=0.06)
     assert abs(caps["fc_first_cut_error_pct"]) < 1.0
     assert record["switches"]["rotation"]["w_um"] == 13.0
+
+
+@pytest.mark.parametrize("gain_db, c_tot_pf", [(10.0, 5.080), (12.0, 4.035)])
+def test_c_tot_from_the_wanted_gain(gain_db, c_tot_pf):
+    # hand value: 8.568 x 3 mS x 625 ps / 10^(gain/20)
+    a = csfilter.solve_ratio_88(20e6, 1.6e9)
+    c_tot, closed = sizing.solve_c_tot(a, 20e6, 1.6e9, 3e-3, gain_db)
+    assert c_tot * 1e12 == pytest.approx(c_tot_pf, abs=0.002)
+    assert c_tot == pytest.approx(closed, rel=1e-4)
+
+
+def test_drawn_core_prediction_carries_the_losses():
+    record = sizing.first_cut()
+    ideal = sizing.model_core(record, c_m=0.0, g_o=0.0, settle=0.0)
+    predicted = sizing.predict(record)
+    assert predicted["gain_db"] < model.gain_db(ideal, 20e6) - 0.5
+    assert predicted["image_rejection_db"] < model.image_rejection_db(ideal, 20e6)
 
 
 def test_unit_side_inverts_unit_cap():

@@ -8,7 +8,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 
 | command | what it does |
 |---|---|
-| `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 10 dB) |
+| `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
 The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs the Python packages into `.venv` from PyPI, which serves every package the project names, and then calls `make check`.
@@ -29,16 +29,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 3. Targets
 
-Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9`.
+Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. A target that the 8/8 filter cannot reach (an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, an unknown kit) stops with an error and writes no record.
 
 | target | output |
 |---|---|
-| `make design` | `build/csbpf/design.json`, the design record that every generator reads |
+| `make design` | `build/csbpf/design.json`, the design record that every generator reads, and a printout of the ratio, C_tot and the step model's figures for the drawn core |
 | `make netlist` | `build/spice/csbpf_core.spice` |
 | `make layout` | `build/gds/csbpf_core.gds` |
 | `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
-| `make test` | pytest |
+| `make test` | pytest, including the ideal-switch ngspice proof |
+| `make paper` | the filter table of the code and the ideal-switch runs against it (`python -m scurel paper`) |
 | `make core-report` | extraction of the core, its node capacitance against the tool's estimate, and a timed 200 ns transient (about 8 minutes) |
+
+Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring or on unreadable data.
 
 ## 4. Repository
 
