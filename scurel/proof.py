@@ -35,6 +35,7 @@ class Case:
     gm: float = 1e-3
     amplitude: float = 1.0
     ron: float = 1.0
+    inputs: tuple = ()
 
     @property
     def steps(self):
@@ -81,9 +82,9 @@ def charges(case):
     ts = 1 / case.fs
     n = np.arange(case.settle_steps + case.steps)
     flo = case.fs / PHASES
+    inputs = case.inputs or [flo - bin_ * case.grid for bin_ in (*case.wanted, case.image)]
     total = np.zeros(n.size)
-    for bin_ in (*case.wanted, case.image):
-        f_in = flo - bin_ * case.grid
+    for f_in in inputs:
         total += case.amplitude * np.real(model.packet(core, f_in) * np.exp(2j * math.pi * f_in * n * ts))
     return total
 
@@ -207,6 +208,25 @@ def settling_comparison(folder, time_constants=4.6):
                       model.centre_hz(core, case.f_if, _offsets(case)) / 1e6, 0.05, relative=True)
 
 
+def harmonic_comparisons(folder, f_if=20e6):
+    """I-channel output at IF for single tones at fLO - IF and 3 fLO -/+ IF."""
+    flo = 1.6e9 / PHASES
+    amplitudes = {}
+    for f_in in (flo - f_if, 3 * flo - f_if, 3 * flo + f_if):
+        case = dataclasses.replace(design_case(f_if), name=f"tone_{f_in / 1e6:g}MHz", inputs=(f_in,))
+        samples = simulate(case, Path(folder) / case.name)
+        spectrum = measure.spectrum(samples[:, 0] - samples[:, PHASES // 2])
+        amplitudes[f_in] = 2 * abs(spectrum[round(f_if / case.grid)])
+    core = design_case(f_if).core()
+    wanted = model.Response(core, flo - f_if).differential(0, f_if)
+    rows = []
+    for f_in in (3 * flo - f_if, 3 * flo + f_if):
+        code = 20 * math.log10(wanted / model.Response(core, f_in).differential(0, f_if))
+        rows.append(Comparison(f"8/8 at {f_if / 1e6:g} MHz", f"HR3 at {f_in / 1e6:g} MHz (dB), step model",
+                               20 * math.log10(amplitudes[flo - f_if] / amplitudes[f_in]), code, 0.2))
+    return rows
+
+
 def _offsets(case):
     return tuple(bin_ * case.grid - case.f_if for bin_ in case.wanted)
 
@@ -253,6 +273,7 @@ def print_tables(folder):
     rows = paper_comparisons(Path(folder) / "paper")
     for f_if in (20e6, 10e6, 40e6):
         rows += design_comparisons(f_if, Path(folder) / f"design_{f_if / 1e6:g}")
+    rows += harmonic_comparisons(Path(folder) / "harmonic")
     rows.append(settling_comparison(Path(folder) / "settling"))
     for row in rows:
         unit = "%" if row.relative else "dB" if "dB" in row.quantity else ""

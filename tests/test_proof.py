@@ -30,6 +30,12 @@ def test_design_point_against_the_step_model(tmp_path, f_if):
     check(proof.design_comparisons(f_if, tmp_path))
 
 
+def test_third_harmonic_against_the_step_model(tmp_path):
+    rows = proof.harmonic_comparisons(tmp_path)
+    check(rows)
+    assert [round(row.code, 1) for row in rows] == [17.8, 20.5]
+
+
 def test_settling_residue_against_slow_switches(tmp_path):
     row = proof.settling_comparison(tmp_path)
     check([row])
