@@ -16,7 +16,7 @@ The ideal-switch proof (``scurel/proof.py``, ``templates/ideal_88.spice.j2``) wr
 2. Filter table
 ===============
 
-The table below is printed by ``python -m scurel paper`` (``make paper``) at commit ae556ea. The 8/8 and 8/16 rows are eqs. 8, 16 and 17. The design-point harmonic columns are the step model at 580 and 620 MHz, which are not equal because each falls on a different 3rd-harmonic mode and the step integration weights them differently.
+The table below is printed by ``python -m scurel paper`` (``make paper``) at commit e12d28f. The 8/8 and 8/16 rows are eqs. 8, 16 and 17. The design-point harmonic columns are the step model at 580 and 620 MHz, which differ because the two tones fall on the two 3rd-harmonic modes, whose poles lie at different distances from the IF, and because the integration over one step weights them differently.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +98,12 @@ The following table is from the same run. Its limits are those of the release (1
      - 40.1180 MHz, 16.0237 dB, 7.2778 dB
      - 0.0000%, +0.059 dB, -0.0009 dB
      - 0.2%, 0.5 dB, 0.1 dB
+   * - 8/8 at 20 MHz, single tones at 180, 580 and 620 MHz
+     - HR3 of OUT0 - OUT4 at 580 and 620 MHz against the step model
+     - 17.8147 dB, 20.4941 dB
+     - 17.8151 dB, 20.4937 dB
+     - -0.0004 dB, +0.0005 dB
+     - 0.2 dB
    * - 8/8 at 20 MHz, switches of 318 ohm (4.6 time constants)
      - fc against the model's settling residue e^-4.6
      - 19.9079 MHz
@@ -105,12 +111,12 @@ The following table is from the same run. Its limits are those of the release (1
      - -0.002%
      - 0.05%
 
-The design points use C_tot = 4 pF and gm = 3 mS. The gain rows at 10, 20 and 40 MHz are also the closed form (17.5071, 12.0761 and 7.2778 dB), so the tool's gain prediction holds where the plan's fixed constant of 8.7 gm Ts / C_tot would be 5.3 dB low at 10 MHz and 4.9 dB high at 40 MHz. The image rows differ by up to 0.06 dB because the simulation reads the image one bin beyond -IF and moves it back along the fit, while the model reads it at -IF directly. The whole command took 23 s of wall time and 31 s of processor time (0.5 core-minutes) on this machine. pytest runs the same comparisons in ``tests/test_proof.py``.
+The design points use C_tot = 4 pF and gm = 3 mS. The gain rows at 10, 20 and 40 MHz are also the closed form (17.5071, 12.0761 and 7.2778 dB), so the tool's gain prediction holds where the plan's fixed constant of 8.7 gm Ts / C_tot would be 5.3 dB low at 10 MHz and 4.9 dB high at 40 MHz. The image rows differ by up to 0.06 dB because the simulation reads the image one bin beyond -IF and moves it back along the fit, while the model reads it at -IF directly. The whole command took 31 s of wall time and 41 s of processor time (0.7 core-minutes) on this machine. pytest runs the same comparisons in ``tests/test_proof.py``.
 
 4. Design command
 =================
 
-``python -m scurel design --if 20e6 --fs 1.6e9 --gain-db 10`` printed the following at commit ae556ea.
+``python -m scurel design --if 20e6 --fs 1.6e9 --gain-db 10`` printed the following at commit ae556ea, whose sizing code is unchanged at e12d28f.
 
 .. code-block:: text
 
