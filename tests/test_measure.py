@@ -124,6 +124,21 @@ def test_pulse_count_off_by_one_fails(edit):
         measure.pulse_check(time, phases, VDD, FS, START, STOP)
 
 
+@pytest.mark.parametrize("spacing, passes", [(0.49, False), (0.51, True), (1.49, True), (1.51, False)])
+def test_rise_spacing_limits(spacing, passes):
+    # one pulse of P4 moved, so its spacing to the one before is `spacing` LO periods
+    pulses = ring()
+    previous, _ = pulses[4][9]
+    rise = previous + spacing * 8 * TS
+    pulses[4][10] = (rise, rise + WIDTH)
+    time, phases = trapezoids(pulses)
+    if passes:
+        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+    else:
+        with pytest.raises(measure.MeasurementError, match="LO periods after"):
+            measure.pulse_check(time, phases, VDD, FS, START, STOP)
+
+
 @pytest.mark.parametrize("phase, level, reason", [(6, VDD, "P6 is stuck high"), (1, 0.0, "P1 is stuck low")])
 def test_stuck_phase_fails(phase, level, reason):
     time, phases = trapezoids(ring())
