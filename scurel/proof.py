@@ -33,7 +33,6 @@ class Case:
     settle_steps: int
     integrating: bool
     gm: float = 1e-3
-    amplitude: float = 1.0
     ron: float = 1.0
     inputs: tuple = ()
 
@@ -48,7 +47,7 @@ class Case:
     def tones(self):
         return measure.Tones(fs=self.fs, f_if=self.f_if, steps=self.steps,
                              wanted=self.wanted, image=self.image,
-                             amplitudes={bin_: self.amplitude for bin_ in (*self.wanted, self.image)})
+                             amplitudes={bin_: 1.0 for bin_ in (*self.wanted, self.image)})
 
     def core(self):
         return model.Core(fs=self.fs, c_h=self.c_h, c_r=self.c_r, gm=self.gm, integrating=self.integrating)
@@ -77,7 +76,7 @@ def design_case(f_if, fs=1.6e9, c_tot=4e-12, gm=3e-3, integrating=True):
 # ---------------------------------------------------------------- deck
 
 def charges(case):
-    """Differential charge of every step for the case's tones."""
+    """Differential charge of every step for unit-amplitude tones."""
     core = case.core()
     ts = 1 / case.fs
     n = np.arange(case.settle_steps + case.steps)
@@ -85,7 +84,7 @@ def charges(case):
     inputs = case.inputs or [flo - bin_ * case.grid for bin_ in (*case.wanted, case.image)]
     total = np.zeros(n.size)
     for f_in in inputs:
-        total += case.amplitude * np.real(model.packet(core, f_in) * np.exp(2j * math.pi * f_in * n * ts))
+        total += np.real(model.packet(core, f_in) * np.exp(2j * math.pi * f_in * n * ts))
     return total
 
 

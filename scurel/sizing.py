@@ -128,13 +128,7 @@ def first_cut(**targets):
     gm = spec["gm_ms"] * 1e-3
 
     c_tot, closed = solve_c_tot(a, spec["if_hz"], spec["fs_hz"], gm, spec["gain_db"])
-    record = _draw(spec, a, c_tot * 1e15)
-    record["gm_cell"]["closed_form_c_tot_ff"] = closed * 1e15
-    return record
-
-
-def _draw(spec, a, c_tot):
-    """Units and parasitics for an effective C_tot in fF."""
+    c_tot, closed = c_tot * 1e15, closed * 1e15
 
     # parasitics
     rotation = switch_drain_ff(spec["rotation_w_um"], spec["rotation_fingers"])
@@ -168,7 +162,7 @@ def _draw(spec, a, c_tot):
             "ratio": a / (1 - a),
             "fc_hz": csfilter.centre_88(a, spec["fs_hz"]),
         },
-        "gm_cell": {"gm_ms": spec["gm_ms"]},
+        "gm_cell": {"gm_ms": spec["gm_ms"], "closed_form_c_tot_ff": closed},
         "model": {"g_o_us": spec["g_o_us"], "settle": spec["settle"]},
         "caps": {
             "c_tot_eff_ff": c_tot,
