@@ -2,7 +2,8 @@
 # Makefile   Build, test and sign off the CS-BPF
 # ----------------------------------------------------------------------
 
-PYTHON   ?= python3
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -16,10 +17,20 @@ GDS      := build/gds/csbpf_core.gds
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
+TOOL     := $(VENV)/installed
 
 .PHONY: all design netlist layout check-layout test paper signoff check pending clean core-report
 
 all: design netlist layout
+
+# ---------------------------------------------------------------- python
+
+# Only the system python3 is needed; the packages are pinned in requirements.txt.
+# A forced rebuild (make -B in the planted faults) keeps an existing venv.
+$(TOOL): requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------- build
 
@@ -27,7 +38,7 @@ design: $(RECORD)
 netlist: $(SPICE)
 layout: $(GDS)
 
-$(RECORD): $(SOURCES)
+$(RECORD): $(SOURCES) $(TOOL)
 	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
 $(SPICE): $(RECORD) $(SOURCES)
@@ -38,13 +49,13 @@ $(GDS): $(RECORD) $(SOURCES)
 
 # ---------------------------------------------------------------- checks
 
-check-layout: $(GDS)
+check-layout: $(GDS) $(TOOL)
 	$(PYTHON) -m scurel check-layout $(GDS) --top csbpf_core --expect $(ARRAYS)
 
-test:
+test: $(TOOL)
 	$(PYTHON) -m pytest -q tests
 
-paper:
+paper: $(TOOL)
 	$(PYTHON) -m scurel paper --folder build/runs/proof
 
 signoff: all
@@ -73,5 +84,5 @@ clean:
 build/extracted/csbpf_core.spice: $(GDS) $(SPICE)
 	signoff extract signoff/csbpf.toml csbpf_core
 
-core-report: build/extracted/csbpf_core.spice
+core-report: build/extracted/csbpf_core.spice $(TOOL)
 	$(PYTHON) -m scurel node-report --record $(RECORD) --extracted $< --transient

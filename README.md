@@ -11,7 +11,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 | `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
-The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs the Python packages into `.venv` from PyPI, which serves every package the project names, and then calls `make check`.
+Only the system `python3` (3.11 or later) is needed on the PATH. The first `make` creates `.venv` and installs the packages pinned in `requirements.txt` from PyPI into it, and every target runs the tool from there. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` checks the tools and calls `make check`.
 
 ## 2. Tools
 
@@ -23,7 +23,7 @@ The project needs the following tools on the machine.
 | ngspice 45 (KLU built in) | simulation |
 | KLayout and its Python module | layout generation and the own layout check |
 | Magic and netgen | called by `signoff` for extraction and LVS |
-| Python 3.11 with numpy, scipy, jinja2, spicelib, klayout and pytest | the tool and its tests |
+| Python 3.11 or later, with numpy, scipy, jinja2, klayout and pytest in `.venv` | the tool and its tests (spicelib is not used) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
