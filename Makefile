@@ -26,10 +26,13 @@ all: design netlist layout
 # ---------------------------------------------------------------- python
 
 # Only the system python3 is needed; the packages are pinned in requirements.txt.
+# The venv sees the system site only for setuptools, which builds the scurel
+# command offline; the pins installed here come first on its path.
 # A forced rebuild (make -B in the planted faults) keeps an existing venv.
-$(TOOL): requirements.txt
-	test -x $(PYTHON) || python3 -m venv $(VENV)
+$(TOOL): requirements.txt pyproject.toml
+	test -x $(PYTHON) || python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-index --no-build-isolation --no-deps -e .
 	touch $@
 
 # ---------------------------------------------------------------- build

@@ -12,39 +12,50 @@ RECORD = "build/csbpf/design.json"
 
 
 def design(args):
+    from . import gmid
     try:
-        record = sizing.first_cut(if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit)
-    except csfilter.TargetError as error:
+        devices = sizing.Devices(args.tables)
+        record = sizing.design(devices, if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit)
+    except (csfilter.TargetError, gmid.GmidError) as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
     sizing.write_record(record, args.record)
-    caps, loss = record["caps"], record["model"]
-    predicted = sizing.predict(record)
-    rows = [
-        ("a",                   f"{record['filter']['a']:.5f}"),
-        ("C_H/C_R",             f"{record['filter']['ratio']:.3f}"),
-        ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF for {args.gain_db:g} dB at gm "
-                                f"{record['gm_cell']['gm_ms']:g} mS (closed form "
-                                f"{record['gm_cell']['closed_form_c_tot_ff'] / 1e3:.3f} pF)"),
-        ("unit side",           f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.1f} fF)"),
-        ("C_R units",           f"{caps['cr_units']}"),
-        ("C_H units",           f"{caps['ch_units']}"),
-        ("drawn-ratio fc",      f"{caps['fc_first_cut_hz'] / 1e6:.2f} MHz ({caps['fc_first_cut_error_pct']:+.2f}%)"),
-    ]
-    for name, value in rows:
-        print(f"{name:<20} {value}")
-    print(f"Step model of the drawn core, C_M {record['parasitics_ff']['M']:.1f} fF, "
-          f"g_o {loss['g_o_us']:g} uS, settling residue {loss['settle']:.4f}:")
-    rows = [
-        ("fc",                  f"{predicted['fc_hz'] / 1e6:.2f} MHz ({predicted['fc_error_pct']:+.2f}%)"),
-        ("image rejection",     f"{predicted['image_rejection_db']:.1f} dB"),
-        ("HR3",                 f"{predicted['hr3_db']:.1f} dB"),
-        ("gain",                f"{predicted['gain_db']:.1f} dB"),
-    ]
-    for name, value in rows:
-        print(f"{name:<20} {value}")
-    print(f"{'record':<20} {args.record}")
+    print_design(record)
+    print(f"{'record':<22} {args.record}")
     return 0
+
+
+def print_design(record):
+    caps, switches, cell = record["caps"], record["switches"], record["gm_cell"]
+    rotation, mixer = switches["rotation"], switches["mixer"]
+    estimate = record["parasitics_ff"]
+    rows = [
+        ("a",                   f"{record['filter']['a']:.5f} (C_H/C_R {record['filter']['ratio']:.3f})"),
+        ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF for {record['target']['gain_db']:g} dB "
+                                f"at the nominal gm of {sizing.DEFAULTS['gm_ms']:g} mS"),
+        ("unit side",           f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.2f} fF), trimmed"),
+        ("C_R / C_H units",     f"{caps['cr_units']} / {caps['ch_units']}"),
+        ("ratio error",         f"{caps['ratio_error_pct']:+.3f}% (step model centre "
+                                f"{caps['fc_model_hz'] / 1e6:.3f} MHz)"),
+        ("parasitic R/H/M",     f"{estimate['R']:.1f} / {estimate['H']:.1f} / {estimate['M']:.1f} fF "
+                                f"({estimate['estimate']}), R {caps['r_share_pct']:.1f}% of C_R"),
+        ("fixed point",         f"{record['fixed_point']['passes']} passes"),
+        ("rotation switch",     f"{rotation['w_um']:g} um ({rotation['fingers']} x {rotation['finger_um']:g}), "
+                                f"{rotation['ron_ohm']:.0f} ohm at {rotation['corner']}, "
+                                f"{rotation['time_constants']:.2f} tau in {switches['on_time_ps']:.0f} ps"),
+        ("mixer switch",        f"{mixer['w_um']:g} um ({mixer['fingers']} x {mixer['finger_um']:g}), "
+                                f"{mixer['ron_ohm']:.0f} ohm at {mixer['corner']}"),
+        ("gm-cell L",           f"{cell['length_um']:g} um, {cell['side_ua']:.1f} uA per side, "
+                                f"{cell['fast_ma']:.2f} mA at fast with the bias"),
+        ("gm-cell NMOS/PMOS/CM", f"{cell['nmos']['w_um']:g} / {cell['pmos']['w_um']:g} / {cell['cm']['w_um']:g} um"),
+    ]
+    for name, value in rows:
+        print(f"{name:<22} {value}")
+    print(f"{'corner':<10}{'gm mS':>8}{'g_o uS':>8}{'settle':>10}{'fc %':>8}{'IR dB':>7}{'gain dB':>9}")
+    for name, figures in record["corners"].items():
+        predicted = record["predicted"][name]
+        print(f"{name:<10}{figures['gm_ms']:8.3f}{figures['g_o_us']:8.1f}{figures['settle']:10.2e}"
+              f"{predicted['fc_error_pct']:+8.2f}{predicted['image_rejection_db']:7.1f}{predicted['gain_db']:9.2f}")
 
 
 def paper(args):
@@ -80,11 +91,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("design", help="first-cut sizes and the design record")
+    command = commands.add_parser("design", help="every size of the block and the design record")
     command.add_argument("--if", dest="if_hz", type=float, default=sizing.DEFAULTS["if_hz"])
     command.add_argument("--fs", type=float, default=sizing.DEFAULTS["fs_hz"])
     command.add_argument("--gain-db", type=float, default=sizing.DEFAULTS["gain_db"])
     command.add_argument("--kit", default=sizing.DEFAULTS["kit"])
+    command.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     command.add_argument("--record", default=RECORD)
     command.set_defaults(run=design)
 

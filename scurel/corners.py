@@ -2,6 +2,8 @@
 # corners.py   Process corners of the specification
 # ----------------------------------------------------------------------
 
+import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,3 +61,20 @@ def get(name, path=LIMITS):
     if name not in corners:
         raise CornerError(f"no corner {name!r}; the specification has {', '.join(corners)}")
     return corners[name]
+
+
+def mim_scale(corner):
+    """Area capacitance of cap_cmim at a corner over its typical value, from the kit's cap corners."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    path = root / "cornerCAP.lib"
+    if not path.is_file():
+        raise CornerError(f"no cap corner library at {path}")
+    text = path.read_text()
+    values = {}
+    for section in (CAP_SECTIONS["typ"], CAP_SECTIONS[corner.cap]):
+        body = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+        match = body and re.search(r"^\.param cap_carea\s*=\s*(?:([0-9.]+)\*)?([0-9.eE+-]+)\s*$", body[1], re.M)
+        if not match:
+            raise CornerError(f"no cap_carea in section {section} of {path}")
+        values[section] = float(match[1] or 1.0) * float(match[2])
+    return values[CAP_SECTIONS[corner.cap]] / values[CAP_SECTIONS["typ"]]

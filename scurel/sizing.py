@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------
-# sizing.py   First-cut sizes of the charge-sharing core
+# sizing.py   Sizes of the CS-BPF from targets and gm/ID tables
 # ----------------------------------------------------------------------
 
 import json
 import math
 from pathlib import Path
 
+import numpy as np
+
+from . import corners
 from . import filter as csfilter
 from . import model
 from .layout.tech import snap
@@ -22,7 +25,7 @@ DRAIN_EDGE_FF_UM     = 0.514
 DRAIN_AREA_FF_UM2    = 0.89
 STRIP_UM             = 0.38     # contacted diffusion between two gates
 
-# Wiring per node, first guess before the drawn geometry is read back.
+# Wiring per node before the first drawing is read back
 WIRING_FF = {"R": 15.0, "H": 30.0, "M": 10.0}
 
 # Array allowance of the area budget, MIM pitch boxes only
@@ -31,31 +34,79 @@ ARRAY_AREA_UM2       = 60000.0
 GAIN_PASSES          = 12
 GAIN_TOLERANCE_DB    = 0.01
 
-# ---------------------------------------------------------------- first cut
+# ---------------------------------------------------------------- timing and levels
 
-# g_o and settle are first cuts until the gm-cell and the switches are sized:
-# g_o per side from the 87 to 110 uS seen at L = 0.5 um in the plan review,
-# and the charge left after the 5.3 time constants that the switches target.
+SETTLING_TAU         = 5.3      # time constants per share at the worse ss corner
+CK_DUTY_TOLERANCE    = 0.02     # CK duty 50 +/- 2 %
+PHASE_GAP_S          = 40e-12
+MIXER_RON_OHM        = 1000.0
+FINGER_MAX_UM        = 8.0
+V_CM_SLOW_MAX        = 0.29     # highest V_CM allowed at the ss corners
+SLOW_CORNERS         = ("slow", "slow_cold")
+
+# ---------------------------------------------------------------- gm-cell choices
+
+GM_ID_N              = 14.0     # 1/V at VDS = V_CM, NMOS of the inverter
+GM_ID_P              = 14.0     # 1/V, PMOS of the inverter
+GM_ID_CM             = 10.0     # 1/V, CM devices
+CM_SHARE             = 0.25     # of the PMOS current, sunk by the CM device
+CM_LENGTH_UM         = 1.0
+COUPLING             = 16.0     # coupling cap over the gate it drives
+BIAS_ALLOWANCE_UA    = 150.0    # IBIAS, its mirrors, the V_CM divider, CM amplifier
+G_O_LIMIT_US         = 150.0
+G_O_TARGET_US        = 120.0    # kept under the limit for the bias devices still to come
+SLOW_GAIN_FLOOR_DB   = 6.0
+GM_CELL_BUDGET_MA    = 1.0
+GM_LENGTHS_UM        = (0.13, 0.18, 0.26, 0.5, 1.0)
+
+# ---------------------------------------------------------------- fixed point
+
+PASSES               = 10
+A_TOLERANCE          = 1e-6
+TRIM_TOLERANCE       = 0.002    # effective C_H/C_R against a/(1 - a)
+SIDE_STEP_UM         = 0.01
+
+NODES = [f"R{j}" for j in range(8)] + [f"H{h}" for h in range(8)] + ["M_P", "M_N"]
+
 DEFAULTS = {
     "if_hz":           20e6,
     "fs_hz":           1.6e9,
     "gain_db":         12.0,
     "kit":             "ihp-sg13g2",
     "gm_ms":           3.0,
-    "g_o_us":          100.0,
-    "settle":          math.exp(-5.3),
     "cr_units":        6,
     "load_ff":         50.0,
-    "rotation_w_um":   13.0,
-    "rotation_fingers": 2,
-    "mixer_w_um":      3.0,
-    "mixer_fingers":   2,
     "length_um":       0.13,
 }
 
 
-def unit_cap_ff(side_um):
-    return MIM_AREA_FF_UM2 * side_um ** 2 + 4 * MIM_PERIMETER_FF_UM * side_um
+class FixedPointError(csfilter.TargetError):
+    """The solve, the sizing and the parasitic estimate do not settle."""
+
+
+# ---------------------------------------------------------------- device tables
+
+class Devices:
+    """gm/ID tables of the lv devices, read once from the sweep's folder."""
+
+    def __init__(self, folder="build/gmid"):
+        self.folder = folder
+        self.tables = {}
+
+    def table(self, device, corner):
+        from . import gmid
+        if (device, corner) not in self.tables:
+            self.tables[device, corner] = gmid.load(device, corner, self.folder)
+        return self.tables[device, corner]
+
+    def ron_ohm_um(self, corner, v_source, length_um=0.13):
+        return self.table("nmos", corner).ron_ohm_um(v_source, length_um)
+
+
+# ---------------------------------------------------------------- capacitors
+
+def unit_cap_ff(side_um, area_scale=1.0):
+    return MIM_AREA_FF_UM2 * area_scale * side_um ** 2 + 4 * MIM_PERIMETER_FF_UM * side_um
 
 
 def unit_side_um(cap_ff):
@@ -69,6 +120,20 @@ def switch_drain_ff(width_um, fingers):
     """Off-switch capacitance on one side, with that side's strips shared."""
     strip_area = width_um / fingers * STRIP_UM * fingers / 2
     return DRAIN_EDGE_FF_UM * width_um + DRAIN_AREA_FF_UM2 * strip_area
+
+
+def first_guess(switches):
+    """Node parasitics before anything is drawn: drains plus a fixed wiring guess."""
+    rotation = switch_drain_ff(switches["rotation"]["w_um"], switches["rotation"]["fingers"])
+    mixer = switch_drain_ff(switches["mixer"]["w_um"], switches["mixer"]["fingers"])
+    kinds = {"R": 8 * rotation + WIRING_FF["R"],
+             "H": 8 * rotation + 2 * mixer + WIRING_FF["H"],
+             "M": 8 * mixer + WIRING_FF["M"]}
+    return {node: kinds[_kind(node)] for node in NODES}
+
+
+def _kind(node):
+    return "M" if node.startswith("M") else node[0]
 
 
 def solve_c_tot(a, f_if, fs, gm, gain_db):
@@ -88,24 +153,144 @@ def solve_c_tot(a, f_if, fs, gm, gain_db):
     raise csfilter.TargetError(f"the step model's gain does not settle on {gain_db} dB")
 
 
-def model_core(record, **changes):
-    """Step model of the drawn core, parasitics and first-cut losses included."""
-    caps, estimate, loss = record["caps"], record["parasitics_ff"], record["model"]
+# ---------------------------------------------------------------- switches
+
+def on_time_s(fs, worst=True):
+    """Time a phase is high: the slot, shortened by the CK duty error, less the gap."""
+    slot = 1.0 / fs
+    if worst:
+        slot *= 1 - 2 * CK_DUTY_TOLERANCE
+    return slot - PHASE_GAP_S
+
+
+def size_switches(devices, fs, ch_eff_ff, cr_eff_ff, length_um):
+    """Rotation switch for 5.3 tau at the worse ss corner, mixer switch for 1 kohm."""
+    series = ch_eff_ff * cr_eff_ff / (ch_eff_ff + cr_eff_ff) * 1e-15
+    worst = max(SLOW_CORNERS, key=lambda name: devices.ron_ohm_um(name, V_CM_SLOW_MAX, length_um))
+    ron_um = devices.ron_ohm_um(worst, V_CM_SLOW_MAX, length_um)
+    ron_max = on_time_s(fs) / SETTLING_TAU / series
+
+    def layout(width):
+        fingers = 2 * max(1, math.ceil(width / (2 * FINGER_MAX_UM)))
+        finger = math.ceil(width / fingers / 0.005 - 1e-9) * 0.005
+        return {"w_um": round(fingers * finger, 4), "fingers": fingers, "finger_um": snap(finger)}
+
+    rotation = layout(ron_um / ron_max)
+    rotation |= {"ron_ohm": ron_um / rotation["w_um"], "corner": worst,
+                 "tau_ps": ron_um / rotation["w_um"] * series * 1e12}
+    rotation["time_constants"] = on_time_s(fs) * 1e12 / rotation["tau_ps"]
+    mixer = layout(ron_um / MIXER_RON_OHM)
+    mixer |= {"ron_ohm": ron_um / mixer["w_um"], "corner": worst}
+    return {"length_um": length_um, "on_time_ps": on_time_s(fs) * 1e12, "v_cm": V_CM_SLOW_MAX,
+            "series_ff": series * 1e15, "rotation": rotation, "mixer": mixer}
+
+
+def settling_fraction(devices, corner, switches, series_ff, worst=False, fs=1.6e9):
+    """Charge left after one share, exp(-t_on / (R_on C_s)), at the corner's V_CM."""
+    v_cm = V_CM_SLOW_MAX if corner.process == "ss" else corner.vdd / 4
+    ron = devices.ron_ohm_um(corner.name, v_cm, switches["length_um"]) / switches["rotation"]["w_um"]
+    return math.exp(-on_time_s(fs, worst) / (ron * series_ff * 1e-15))
+
+
+# ---------------------------------------------------------------- gm-cell
+
+def _bias(table, quantity, target, length, vds):
+    """Gate voltage at which a table quantity reaches target."""
+    return table.vgs_at(quantity, target, length, vds)
+
+
+def inverter_at(devices, corner, cell, v_out):
+    """gm, g_o and currents of one side at a corner, with the tt bias currents held."""
+    figures = {"gm": 0.0, "g_o": 0.0, "cgg": 0.0}
+    vdd = corner.vdd
+    for part, vds in (("nmos", v_out), ("pmos", vdd - v_out), ("cm", v_out)):
+        size = cell[part]
+        table = devices.table("pmos" if part == "pmos" else "nmos", corner.name)
+        density = size["id_ua"] * 1e-6 / size["w_um"]
+        vgs = _bias(table, "id_w", density, size["length_um"], vds)
+        gm = table.value("gm_id", size["length_um"], vds, vgs) * size["id_ua"] * 1e-6
+        gds = gm / table.value("gm_gds", size["length_um"], vds, vgs)
+        figures["g_o"] += gds
+        if part != "cm":
+            figures["gm"] += gm
+            figures["cgg"] += table.value("cgg_w", size["length_um"], vds, vgs) * size["w_um"]
+        figures[f"{part}_vgs"] = vgs
+    return figures
+
+
+def _device(table, gm_id, current_ua, length, vds):
+    vgs = _bias(table, "gm_id", gm_id, length, vds)
+    width = current_ua * 1e-6 / table.value("id_w", length, vds, vgs)
+    return {"w_um": round(width, 2), "length_um": length, "id_ua": current_ua, "vgs": vgs,
+            "gm_id": gm_id, "cgg_ff": table.value("cgg_w", length, vds, vgs) * round(width, 2) * 1e15}
+
+
+def gm_cell(devices, length, current_ua, v_cm=0.3, vdd=1.2):
+    """Inverter pair and CM device of one side for a PMOS current, sized at tt."""
+    nmos, pmos = devices.table("nmos", "tt"), devices.table("pmos", "tt")
+    cell = {
+        "nmos": _device(nmos, GM_ID_N, current_ua * (1 - CM_SHARE), length, v_cm),
+        "pmos": _device(pmos, GM_ID_P, current_ua, length, vdd - v_cm),
+        "cm":   _device(nmos, GM_ID_CM, current_ua * CM_SHARE, CM_LENGTH_UM, v_cm),
+    }
+    for part in ("nmos", "pmos"):
+        cell[part]["coupling_ff"] = COUPLING * cell[part]["cgg_ff"]
+    return cell
+
+
+def divider_db():
+    """Input coupling cap against the gate it drives."""
+    return 20 * math.log10(COUPLING / (COUPLING + 1))
+
+
+def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow):
+    """Shortest L and the current that meet the tt gain, g_o kept under its target at ss."""
+    for length in GM_LENGTHS_UM:
+        current = 100.0
+        for _ in range(GAIN_PASSES):
+            cell = gm_cell(devices, length, current, corner_tt.vdd / 4, corner_tt.vdd)
+            tt = inverter_at(devices, corner_tt, cell, corner_tt.vdd / 4)
+            gain = model.gain_db(_with(core, gm=tt["gm"], g_o=tt["g_o"]), f_if) + divider_db()
+            if abs(gain - gain_db) < GAIN_TOLERANCE_DB:
+                break
+            current *= 10 ** ((gain_db - gain) / 20)
+        else:
+            raise csfilter.TargetError(f"the gm-cell current does not settle on {gain_db} dB")
+        slow = inverter_at(devices, corner_slow, cell, corner_slow.vdd / 4)
+        if slow["g_o"] * 1e6 <= G_O_TARGET_US:
+            return cell, tt, slow
+    raise csfilter.TargetError(f"no gm-cell length keeps g_o at {corner_slow.name} under "
+                               f"{G_O_TARGET_US:g} uS for {gain_db} dB")
+
+
+def _with(core, **changes):
+    values = {name: getattr(core, name) for name in core.__dataclass_fields__}
+    return model.Core(**(values | changes))
+
+
+# ---------------------------------------------------------------- record and model
+
+def model_core(record, corner="tt", **changes):
+    """Step model of the drawn core at a corner, per-node parasitics included."""
+    caps, nodes = record["caps"], record["parasitics_ff"]["nodes"]
+    figures = record["corners"][corner]
+    scale = figures["mim_scale"]
+    unit = unit_cap_ff(caps["unit_side_um"], scale)
     values = {
         "fs":     record["target"]["fs_hz"],
-        "c_h":    caps["ch_total_ff"] * 1e-15,
-        "c_r":    caps["cr_total_ff"] * 1e-15,
-        "c_m":    estimate["M"] * 1e-15,
-        "g_o":    loss["g_o_us"] * 1e-6,
-        "settle": loss["settle"],
-        "gm":     record["gm_cell"]["gm_ms"] * 1e-3,
+        "c_h":    np.array([caps["ch_units"] * unit + nodes[f"H{h}"] + caps["load_ff"] for h in range(8)]) * 1e-15,
+        "c_r":    np.array([caps["cr_units"] * unit + nodes[f"R{j}"] for j in range(8)]) * 1e-15,
+        "c_m":    0.5 * (nodes["M_P"] + nodes["M_N"]) * 1e-15,
+        "g_o":    figures["g_o_us"] * 1e-6,
+        "settle": figures["settle"],
+        "gm":     figures["gm_ms"] * 1e-3,
     }
     return model.Core(**(values | changes))
 
 
-def predict(record):
+def predict(record, corner="tt"):
     """Figures of the drawn core from the step model."""
-    core = model_core(record)
+    core = model_core(record, corner)
     f_if = record["target"]["if_hz"]
     fc = model.centre_hz(core, f_if)
     return {
@@ -113,81 +298,214 @@ def predict(record):
         "fc_error_pct":       100 * (fc - f_if) / f_if,
         "image_rejection_db": model.image_rejection_db(core, f_if),
         "hr3_db":             model.harmonic_rejection_db(core, f_if, 3),
-        "gain_db":            model.gain_db(core, f_if),
+        "gain_db":            model.gain_db(core, f_if) + divider_db(),
     }
 
 
-def first_cut(**targets):
+# ---------------------------------------------------------------- trim
+
+def ratio_for_centre(core, f_if, a):
+    """Capacitance ratio a at which the step model centres on f_if.
+
+    C_M, the losses and the mixer's step integration all move the centre,
+    so the caps are trimmed to the model, not to eq. 8 alone.
+    """
+    c_tot = float(np.mean(core.c_h) + np.mean(core.c_r))
+
+    def centre(a_caps):
+        return model.centre_hz(_with(core, c_h=a_caps * c_tot, c_r=(1 - a_caps) * c_tot), f_if)
+
+    low, high = a, a + 0.002
+    f_low, f_high = centre(low), centre(high)
+    for _ in range(8):
+        guess = low + (f_if - f_low) * (high - low) / (f_high - f_low)
+        f_guess = centre(guess)
+        if abs(f_guess - f_if) < 1e-6 * f_if:
+            return guess
+        low, f_low, high, f_high = high, f_high, guess, f_guess
+    raise FixedPointError(f"no capacitance ratio centres the step model on {f_if / 1e6:g} MHz")
+
+
+def trim(nodes, a_target, c_tot_ff, cr_units, load_ff, previous=None):
+    """Unit side on its grid and C_H unit count for the effective ratio a_target.
+
+    Both arrays use one unit, so the ratio moves only through the fixed
+    parasitic part. The count nearest the wanted C_tot is kept, and the
+    previous side stays while it still meets the ratio, so that the
+    fixed point cannot hop between two grid steps.
+    """
+    p_h = np.mean([nodes[f"H{h}"] for h in range(8)]) + load_ff
+    p_r = np.mean([nodes[f"R{j}"] for j in range(8)])
+    ratio = a_target / (1 - a_target)
+
+    def error(side, count):
+        unit = unit_cap_ff(side)
+        return (count * unit + p_h) / (cr_units * unit + p_r) / ratio - 1
+
+    if previous and abs(error(*previous)) < TRIM_TOLERANCE / 2:
+        return previous
+    best = None
+    nominal = round((a_target * c_tot_ff - p_h) / ((1 - a_target) * c_tot_ff - p_r) * cr_units)
+    for count in range(nominal - 3, nominal + 4):
+        if count <= ratio * cr_units:
+            continue
+        unit = (ratio * p_r - p_h) / (count - ratio * cr_units)
+        if unit <= 0:
+            continue
+        side = _side_for(unit)
+        side = min((side - SIDE_STEP_UM, side, side + SIDE_STEP_UM), key=lambda s: abs(error(s, count)))
+        c_tot = count * unit_cap_ff(side) + p_h + cr_units * unit_cap_ff(side) + p_r
+        score = abs(c_tot - c_tot_ff)
+        if best is None or score < best[0]:
+            best = (score, round(side, 2), count)
+    if best is None:
+        raise FixedPointError(f"the parasitics ({p_r:.0f} fF on R, {p_h:.0f} fF on H) leave no unit "
+                              f"that sets C_H/C_R to {ratio:.3f}")
+    return best[1], best[2]
+
+
+def _side_for(unit_ff):
+    a, b = MIM_AREA_FF_UM2, 4 * MIM_PERIMETER_FF_UM
+    return round((-b + math.sqrt(b * b + 4 * a * unit_ff)) / (2 * a) / SIDE_STEP_UM) * SIDE_STEP_UM
+
+
+# ---------------------------------------------------------------- design
+
+def design(devices, estimate=None, passes=PASSES, **targets):
+    """Every size of the block, iterated with the parasitic estimate to a fixed point.
+
+    `estimate(record)` returns the parasitic of every node in fF from the
+    drawn core; by default the generators' own geometry is read back.
+    """
     spec = dict(DEFAULTS, **targets)
     csfilter.check_kit(spec["kit"])
     if not 0 < spec["gain_db"] < 40:
         raise csfilter.TargetError(f"gain {spec['gain_db']} dB is outside (0, 40) dB")
     if not 0.1e9 <= spec["fs_hz"] <= 3.2e9:
         raise csfilter.TargetError(f"step rate {spec['fs_hz']} Hz is outside 0.1 to 3.2 GHz")
-    a = csfilter.solve_ratio_88(spec["if_hz"], spec["fs_hz"])
-    gm = spec["gm_ms"] * 1e-3
+    if estimate is None:
+        from . import parasitics
+        estimate = parasitics.estimate
+    f_if, fs = spec["if_hz"], spec["fs_hz"]
+    a = csfilter.solve_ratio_88(f_if, fs)
+    table = corners.load()
+    tt, slow = table["tt"], table["slow"]
 
-    c_tot, closed = solve_c_tot(a, spec["if_hz"], spec["fs_hz"], gm, spec["gain_db"])
+    c_tot, closed = solve_c_tot(a, f_if, fs, spec["gm_ms"] * 1e-3, spec["gain_db"])
     c_tot, closed = c_tot * 1e15, closed * 1e15
-
-    # parasitics
-    rotation = switch_drain_ff(spec["rotation_w_um"], spec["rotation_fingers"])
-    mixer = switch_drain_ff(spec["mixer_w_um"], spec["mixer_fingers"])
-    parasitic = {
-        "R": 8 * rotation + WIRING_FF["R"],
-        "H": 8 * rotation + 2 * mixer + WIRING_FF["H"],
-        "M": 8 * mixer + WIRING_FF["M"],
-    }
-
-    # capacitors
     ch_eff, cr_eff = a * c_tot, (1 - a) * c_tot
-    drawn_cr = cr_eff - parasitic["R"]
-    if drawn_cr <= 0:
-        raise csfilter.TargetError(f"gain {spec['gain_db']} dB needs C_R = {cr_eff:.0f} fF, "
-                                   f"under the {parasitic['R']:.0f} fF of switches and wiring")
-    side = unit_side_um(drawn_cr / spec["cr_units"])
-    _check_unit(side, spec["gain_db"])
-    unit = unit_cap_ff(side)
-    ch_units = round((ch_eff - parasitic["H"] - spec["load_ff"]) / unit)
-    cr_total = spec["cr_units"] * unit + parasitic["R"]
-    ch_total = ch_units * unit + parasitic["H"] + spec["load_ff"]
-    a_drawn = ch_total / (ch_total + cr_total)
-    fc = csfilter.centre_88(a_drawn, spec["fs_hz"])
-    _check_area(side, ch_units + spec["cr_units"], spec["gain_db"])
+    switches = size_switches(devices, fs, ch_eff, cr_eff, spec["length_um"])
 
-    return {
+    nodes = first_guess(switches)
+    side, count = None, None
+    history = []
+    record = None
+    for number in range(1, passes + 1):
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table)
+        core = model_core(record)
+        a_target = ratio_for_centre(core, f_if, a)
+        side, count = trim(nodes, a_target, c_tot, spec["cr_units"], spec["load_ff"],
+                           (side, count) if side else None)
+        _check_unit(side, spec["gain_db"])
+        _check_area(side, count + spec["cr_units"], spec["gain_db"])
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table)
+        a_caps = record["caps"]["a_eff"]
+        history.append(a_caps)
+        if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
+            break
+        nodes = {node: float(value) for node, value in estimate(record).items()}
+        if sorted(nodes) != sorted(NODES):
+            raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
+    else:
+        raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
+
+    record["fixed_point"] = {"passes": len(history), "a_eff": history}
+    fc = model.centre_hz(model_core(record), f_if)
+    a_model = csfilter.solve_ratio_88(fc, fs)
+    record["caps"] |= {
+        "fc_model_hz":     fc,
+        "a_model":         a_model,
+        "ratio_error_pct": 100 * ((a_model / (1 - a_model)) / (a / (1 - a)) - 1),
+    }
+    record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
+    gain_slow = record["predicted"]["slow"]["gain_db"]
+    if gain_slow < SLOW_GAIN_FLOOR_DB:
+        raise csfilter.TargetError(f"gain {spec['gain_db']} dB at tt leaves {gain_slow:.1f} dB at slow, "
+                                   f"under {SLOW_GAIN_FLOOR_DB:g} dB")
+    current = record["gm_cell"]["fast_ma"]
+    if current > GM_CELL_BUDGET_MA:
+        raise csfilter.TargetError(f"the gm-cell draws {current:.2f} mA at fast, over its "
+                                   f"{GM_CELL_BUDGET_MA:g} mA share")
+    return record
+
+
+def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table):
+    """The design record for one pass, the gm-cell sized on its caps."""
+    f_if, fs = spec["if_hz"], spec["fs_hz"]
+    if side is None:
+        unit = ((1 - a) * c_tot - np.mean([nodes[f"R{j}"] for j in range(8)])) / spec["cr_units"]
+        if unit <= 0:
+            raise csfilter.TargetError(f"gain {spec['gain_db']} dB needs C_R = {(1 - a) * c_tot:.0f} fF, "
+                                       f"under the parasitic of its switches and wiring")
+        side = unit_side_um(unit)
+        count = round((a * c_tot - np.mean([nodes[f"H{h}"] for h in range(8)]) - spec["load_ff"])
+                      / unit_cap_ff(side))
+    unit = unit_cap_ff(side)
+    mean_h = np.mean([nodes[f"H{h}"] for h in range(8)])
+    mean_r = np.mean([nodes[f"R{j}"] for j in range(8)])
+    ch_total = count * unit + mean_h + spec["load_ff"]
+    cr_total = spec["cr_units"] * unit + mean_r
+    record = {
         "target": {key: spec[key] for key in ("if_hz", "fs_hz", "gain_db", "kit")},
-        "filter": {
-            "a": a,
-            "ratio": a / (1 - a),
-            "fc_hz": csfilter.centre_88(a, spec["fs_hz"]),
-        },
-        "gm_cell": {"gm_ms": spec["gm_ms"], "closed_form_c_tot_ff": closed},
-        "model": {"g_o_us": spec["g_o_us"], "settle": spec["settle"]},
+        "filter": {"a": a, "ratio": a / (1 - a), "fc_hz": csfilter.centre_88(a, fs)},
         "caps": {
             "c_tot_eff_ff": c_tot,
-            "ch_eff_ff": ch_eff,
-            "cr_eff_ff": cr_eff,
+            "closed_form_c_tot_ff": closed,
+            "ch_eff_ff": a * c_tot,
+            "cr_eff_ff": (1 - a) * c_tot,
             "unit_side_um": side,
             "unit_ff": unit,
             "cr_units": spec["cr_units"],
-            "ch_units": ch_units,
+            "ch_units": count,
             "load_ff": spec["load_ff"],
-            "cr_total_ff": cr_total,
             "ch_total_ff": ch_total,
-            "a_first_cut": a_drawn,
-            "fc_first_cut_hz": fc,
-            "fc_first_cut_error_pct": 100 * (fc - spec["if_hz"]) / spec["if_hz"],
+            "cr_total_ff": cr_total,
+            "a_eff": ch_total / (ch_total + cr_total),
+            "r_share_pct": 100 * mean_r / cr_total,
         },
-        "switches": {
-            "length_um": spec["length_um"],
-            "rotation": {"w_um": spec["rotation_w_um"], "fingers": spec["rotation_fingers"],
-                         "finger_um": snap(spec["rotation_w_um"] / spec["rotation_fingers"])},
-            "mixer": {"w_um": spec["mixer_w_um"], "fingers": spec["mixer_fingers"],
-                      "finger_um": snap(spec["mixer_w_um"] / spec["mixer_fingers"])},
-        },
-        "parasitics_ff": {"estimate": "first cut", **parasitic},
+        "switches": switches,
+        "parasitics_ff": {"estimate": "drawn geometry", "nodes": dict(nodes),
+                          "R": mean_r, "H": mean_h, "M": 0.5 * (nodes["M_P"] + nodes["M_N"])},
+        "corners": {},
     }
+    c_m = record["parasitics_ff"]["M"]
+
+    # gm-cell on this pass's caps
+    tt, slow = table["tt"], table["slow"]
+    settle_tt = settling_fraction(devices, tt, switches, switches["series_ff"], worst=False, fs=fs)
+    core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=c_m * 1e-15, settle=settle_tt)
+    cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow)
+    side_ua = cell["pmos"]["id_ua"]
+    record["gm_cell"] = cell | {
+        "gm_ms": at_tt["gm"] * 1e3,
+        "length_um": cell["nmos"]["length_um"],
+        "side_ua": side_ua,
+        "fast_ma": (2 * side_ua + BIAS_ALLOWANCE_UA) * 1e-3,
+        "bias_allowance_ua": BIAS_ALLOWANCE_UA,
+        "divider_db": divider_db(),
+    }
+
+    # the corners the model is run at
+    for name, figures in (("tt", at_tt), ("slow", at_slow)):
+        corner = table[name]
+        series = switches["series_ff"] * (1 if corner.cap == "typ" else corners.mim_scale(corner))
+        record["corners"][name] = {
+            "gm_ms":     figures["gm"] * 1e3,
+            "g_o_us":    figures["g_o"] * 1e6,
+            "settle":    settling_fraction(devices, corner, switches, series, worst=False, fs=fs),
+            "mim_scale": corners.mim_scale(corner),
+        }
+    return record
 
 
 def _check_unit(side, gain_db):
