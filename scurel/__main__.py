@@ -15,7 +15,8 @@ def design(args):
     from . import gmid
     try:
         devices = sizing.Devices(args.tables)
-        record = sizing.design(devices, if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit)
+        record = sizing.design(devices, if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit,
+                               gm_ms=args.gm_ms)
     except (csfilter.TargetError, gmid.GmidError) as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
@@ -32,7 +33,7 @@ def print_design(record):
     rows = [
         ("a",                   f"{record['filter']['a']:.5f} (C_H/C_R {record['filter']['ratio']:.3f})"),
         ("C_tot effective",     f"{caps['c_tot_eff_ff'] / 1e3:.3f} pF for {record['target']['gain_db']:g} dB "
-                                f"at the nominal gm of {sizing.DEFAULTS['gm_ms']:g} mS"),
+                                f"at the nominal gm of {record['target']['gm_ms']:g} mS"),
         ("unit side",           f"{caps['unit_side_um']:.2f} um ({caps['unit_ff']:.2f} fF), trimmed"),
         ("C_R / C_H units",     f"{caps['cr_units']} / {caps['ch_units']}"),
         ("ratio error",         f"{caps['ratio_error_pct']:+.3f}% (step model centre "
@@ -96,6 +97,8 @@ def main(argv=None):
     command.add_argument("--fs", type=float, default=sizing.DEFAULTS["fs_hz"])
     command.add_argument("--gain-db", type=float, default=sizing.DEFAULTS["gain_db"])
     command.add_argument("--kit", default=sizing.DEFAULTS["kit"])
+    command.add_argument("--gm-ms", type=float, default=sizing.DEFAULTS["gm_ms"],
+                         help="nominal gm per side that C_tot is solved for")
     command.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     command.add_argument("--record", default=RECORD)
     command.set_defaults(run=design)

@@ -456,7 +456,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
     ch_total = count * unit + mean_h + spec["load_ff"]
     cr_total = spec["cr_units"] * unit + mean_r
     record = {
-        "target": {key: spec[key] for key in ("if_hz", "fs_hz", "gain_db", "kit")},
+        "target": {key: spec[key] for key in ("if_hz", "fs_hz", "gain_db", "kit", "gm_ms")},
         "filter": {"a": a, "ratio": a / (1 - a), "fc_hz": csfilter.centre_88(a, fs)},
         "caps": {
             "c_tot_eff_ff": c_tot,

@@ -7,13 +7,11 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from scurel import sizing
 from scurel.layout import check, router, switches, tech, top
 
 
 @pytest.fixture(scope="module")
-def core_gds(tmp_path_factory):
-    record = sizing.first_cut()
+def core_gds(tmp_path_factory, record):
     path = tmp_path_factory.mktemp("core") / "csbpf_core.gds"
     top.write_core(record, path)
     return record, path

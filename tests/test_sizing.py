@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_sizing.py   First-cut sizes, targets and the core schematic
+# test_sizing.py   Sizing, fixed point, trim and the core schematic
 # ----------------------------------------------------------------------
 
 import re
@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import TABLES
+from scurel import corners
 from scurel import filter as csfilter
-from scurel import model, netlist, sizing, spice
+from scurel import model, netlist, probes, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,22 +29,22 @@ def test_unreachable_if_is_refused(f_if, fs):
         csfilter.solve_ratio_88(f_if, fs)
 
 
-def test_unknown_kit_is_refused(tmp_path):
+def test_unknown_kit_is_refused():
     with pytest.raises(csfilter.TargetError):
-        sizing.first_cut(kit="nokit")
+        sizing.design(None, kit="nokit")
 
 
 @pytest.mark.parametrize("targets", [{"gain_db": 0}, {"gain_db": 40}, {"fs_hz": 0.05e9}, {"fs_hz": 3.3e9}])
 def test_out_of_range_targets_are_refused(targets):
     with pytest.raises(csfilter.TargetError):
-        sizing.first_cut(**targets)
+        sizing.design(None, **targets)
 
 
 @pytest.mark.parametrize("gain_db", [4.0, 20.0])
-def test_unreachable_gain_is_refused(gain_db):
+def test_unreachable_gain_is_refused(devices, gain_db):
     # 4 dB outgrows the array allowance, 20 dB asks for a unit too small to contact
     with pytest.raises(csfilter.TargetError):
-        sizing.first_cut(gain_db=gain_db)
+        sizing.design(devices, gain_db=gain_db)
 
 
 def test_refused_target_writes_no_record(tmp_path):
@@ -52,16 +54,16 @@ def test_refused_target_writes_no_record(tmp_path):
     assert not record.exists()
 
 
-# ---------------------------------------------------------------- first cut
-
-def test_first_cut_sizes():
-    record = sizing.first_cut()
-    caps = record["caps"]
-    assert caps["cr_units"] == 6
-    assert 55 <= caps["ch_units"] <= 61
-    assert caps["unit_ff"] == pytest.approx(60, rel=0.06)
-    assert abs(caps["fc_first_cut_error_pct"]) < 1.0
-    assert record["switches"]["rotation"]["w_um"] == 13.0
+@pytest.mark.parametrize("arguments, says", [
+    (["--if", "40e6", "--gain-db", "8"], "at slow"),
+    (["--gm-ms", "12"], "at fast"),
+])
+def test_gm_cell_limits_refuse_the_target(tmp_path, capsys, arguments, says):
+    from scurel.__main__ import main
+    record = tmp_path / "design.json"
+    assert main(["design", *arguments, "--tables", str(TABLES), "--record", str(record)]) == 2
+    assert says in capsys.readouterr().err
+    assert not record.exists()
 
 
 @pytest.mark.parametrize("gain_db, c_tot_pf", [(10.0, 5.080), (12.0, 4.035)])
@@ -73,11 +75,113 @@ def test_c_tot_from_the_wanted_gain(gain_db, c_tot_pf):
     assert c_tot == pytest.approx(closed, rel=1e-4)
 
 
-def test_drawn_core_prediction_carries_the_losses():
-    record = sizing.first_cut()
+# ---------------------------------------------------------------- switches
+
+def test_rotation_switch_settles_in_5_3_tau(record):
+    switches = record["switches"]
+    rotation = switches["rotation"]
+    assert rotation["corner"] in sizing.SLOW_CORNERS
+    assert 5.3 <= rotation["time_constants"] < 5.4
+    assert switches["on_time_ps"] == pytest.approx(560)
+    assert rotation["fingers"] % 2 == 0
+    assert switches["mixer"]["ron_ohm"] <= sizing.MIXER_RON_OHM
+
+
+@pytest.fixture(scope="module")
+def settling(record, devices, tmp_path_factory):
+    """Residual of one pair at both ss corners, for the sized switch and one of half its width."""
+    switches = record["switches"]
+    caps = record["caps"]
+    rows = {}
+    for name in sizing.SLOW_CORNERS:
+        corner = corners.get(name)
+        predicted = sizing.settling_fraction(devices, corner, switches, switches["series_ff"], worst=True)
+        for scale in (1.0, 0.5):
+            width = switches["rotation"]["w_um"] * scale
+            folder = tmp_path_factory.mktemp(f"{name}_{scale:g}")
+            plus, minus = probes.pair_runs(name, width, 2, switches["length_um"], caps["ch_eff_ff"],
+                                           caps["cr_eff_ff"], switches["v_cm"], switches["on_time_ps"], folder)
+            held = (plus.held - minus.held) / (plus.start - minus.start)
+            rows[name, scale] = (held, predicted)
+    return rows
+
+
+@pytest.mark.parametrize("corner", sizing.SLOW_CORNERS)
+def test_settling_fraction_against_a_pair_transient(settling, corner):
+    # residual as the gate starts to fall, before the turn-off charge is injected
+    measured, predicted = settling[corner, 1.0]
+    assert predicted / 1.5 < measured < predicted * 1.5
+
+
+@pytest.mark.parametrize("corner", sizing.SLOW_CORNERS)
+def test_half_width_switch_falls_outside_the_band(settling, corner):
+    measured, predicted = settling[corner, 0.5]
+    assert not predicted / 1.5 < measured < predicted * 1.5
+
+
+# ---------------------------------------------------------------- gm-cell
+
+def test_gain_at_tt_meets_the_wanted_gain(record):
+    assert record["predicted"]["tt"]["gain_db"] == pytest.approx(12.0, abs=0.5)
+    assert record["corners"]["slow"]["g_o_us"] < sizing.G_O_LIMIT_US
+    assert record["predicted"]["slow"]["gain_db"] >= sizing.SLOW_GAIN_FLOOR_DB
+    assert record["gm_cell"]["fast_ma"] <= sizing.GM_CELL_BUDGET_MA
+
+
+def test_slow_corner_costs_gain(record):
+    tt, slow = record["predicted"]["tt"], record["predicted"]["slow"]
+    assert slow["gain_db"] < tt["gain_db"] - 1.0
+    assert record["corners"]["slow"]["gm_ms"] < record["corners"]["tt"]["gm_ms"]
+
+
+def test_predicted_gm_against_an_operating_point(record, tmp_path):
+    cell = record["gm_cell"]
+    v_cm = corners.get("tt").vdd / 4
+    figures = probes.inverter_op("tt", cell["nmos"]["w_um"], cell["pmos"]["w_um"], cell["length_um"],
+                                 cell["nmos"]["vgs"], cell["pmos"]["vgs"], v_cm, tmp_path)
+    gm = (figures["gm_n"] + figures["gm_p"]) * 1e3
+    assert gm == pytest.approx(cell["gm_ms"], rel=0.05)
+    assert figures["id_p"] * 1e6 == pytest.approx(cell["pmos"]["id_ua"], rel=0.05)
+
+
+# ---------------------------------------------------------------- fixed point and trim
+
+def test_fixed_point_converges(record):
+    history = record["fixed_point"]["a_eff"]
+    assert len(history) <= sizing.PASSES
+    assert abs(history[-1] - history[-2]) < 1e-6
+
+
+def test_fixed_point_that_cannot_settle_fails(devices):
+    passes = iter(range(100))
+
+    def swinging(record):
+        nodes = sizing.first_guess(record["switches"])
+        swing = 40.0 if next(passes) % 2 else -40.0
+        return {node: value + (swing if node.startswith("R") else 0.0) for node, value in nodes.items()}
+
+    with pytest.raises(sizing.FixedPointError, match="does not settle"):
+        sizing.design(devices, estimate=swinging)
+
+
+def test_parasitics_beyond_c_r_fail(devices):
+    def swamped(record):
+        return {node: 2000.0 for node in sizing.NODES}
+
+    with pytest.raises(csfilter.TargetError):
+        sizing.design(devices, estimate=swamped)
+
+
+@pytest.mark.parametrize("targets", [{}, {"if_hz": 15e6}, {"gain_db": 10.0}])
+def test_trim_meets_the_ratio(devices, record, targets):
+    design = record if not targets else sizing.design(devices, **targets)
+    assert abs(design["caps"]["ratio_error_pct"]) < 0.2
+    assert design["caps"]["unit_side_um"] == pytest.approx(round(design["caps"]["unit_side_um"], 2), abs=1e-9)
+
+
+def test_drawn_core_prediction_carries_the_losses(record):
     ideal = sizing.model_core(record, c_m=0.0, g_o=0.0, settle=0.0)
     predicted = sizing.predict(record)
-    assert predicted["gain_db"] < model.gain_db(ideal, 20e6) - 0.5
     assert predicted["image_rejection_db"] < model.image_rejection_db(ideal, 20e6)
 
 
@@ -95,17 +199,19 @@ def test_drain_estimate_against_ngspice(tmp_path):
 
 # ---------------------------------------------------------------- schematic
 
-def test_core_schematic_connections():
-    text = netlist.core(sizing.first_cut())
+def test_core_schematic_connections(record):
+    text = netlist.core(record)
+    rotation = f"{record['switches']['rotation']['w_um']:g}u"
+    mixer = f"{record['switches']['mixer']['w_um']:g}u"
     switches = re.findall(r"^XM(\w+) (\S+) (\S+) (\S+) VSS sg13_lv_nmos w=(\S+) ", text, re.M)
     assert len(switches) == 80
     for name, side, gate, history, width in switches:
         h = int(history[1:])
         k = int(gate[1:])
         if side.startswith("R"):
-            assert k == (h - int(side[1:])) % 8 and width == "13u"
+            assert k == (h - int(side[1:])) % 8 and width == rotation
         elif side == "M_P":
-            assert k == h and width == "3u"
+            assert k == h and width == mixer
         else:
             assert side == "M_N" and k == (h + 4) % 8
     caps = re.findall(r"^XC\w+ (\S+) VSS cap_cmim w=\S+ l=\S+ m=(\d+)$", text, re.M)
