@@ -10,8 +10,10 @@ export PDK_ROOT ?= /opt/pdk
 IF       ?= 20e6
 FS       ?= 1.6e9
 GAIN_DB  ?= 12
+JOBS     ?= 2
 
 RECORD   := build/csbpf/design.json
+GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
 GDS      := build/gds/csbpf_core.gds
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
@@ -19,7 +21,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design netlist layout check-layout test paper signoff check pending clean core-report
+.PHONY: all design gmid netlist layout check-layout test paper signoff check pending clean core-report
 
 all: design netlist layout
 
@@ -34,11 +36,16 @@ $(TOOL): requirements.txt
 
 # ---------------------------------------------------------------- build
 
+gmid: $(GMID)
 design: $(RECORD)
 netlist: $(SPICE)
 layout: $(GDS)
 
-$(RECORD): $(SOURCES) $(TOOL)
+$(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
+         signoff/csbpf.limits.toml $(TOOL)
+	$(PYTHON) -m scurel gmid --out $(dir $@) --jobs $(JOBS)
+
+$(RECORD): $(SOURCES) $(TOOL) $(GMID)
 	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
 $(SPICE): $(RECORD) $(SOURCES)

@@ -76,6 +76,9 @@ def main(argv=None):
     if argv and argv[0] == "measure":
         from . import measure
         return measure.main(argv[1:])
+    if argv and argv[0] == "gmid":
+        from . import gmid
+        return gmid.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -105,6 +108,7 @@ def main(argv=None):
     commands.add_parser("check-layout", help="dummy ring and common centroid")
     commands.add_parser("node-report", help="extracted node capacitance against the estimate")
     commands.add_parser("measure", help="response figures from a bench's waveforms")
+    commands.add_parser("gmid", help="gm/ID tables of the lv devices at the corners")
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -33,6 +33,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 
 | target | output |
 |---|---|
+| `make gmid` | `build/gmid/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the tt, slow, slow_cold and fast corners and their manifest, which the design record is built after (`JOBS=2` ngspice runs at a time) |
 | `make design` | `build/csbpf/design.json`, the design record that every generator reads, and a printout of the ratio, C_tot and the step model's figures for the drawn core |
 | `make netlist` | `build/spice/csbpf_core.spice` |
 | `make layout` | `build/gds/csbpf_core.gds` |
