@@ -46,9 +46,10 @@ def print_design(record):
                                 f"{rotation['time_constants']:.2f} tau in {switches['on_time_ps']:.0f} ps"),
         ("mixer switch",        f"{mixer['w_um']:g} um ({mixer['fingers']} x {mixer['finger_um']:g}), "
                                 f"{mixer['ron_ohm']:.0f} ohm at {mixer['corner']}"),
-        ("gm-cell L",           f"{cell['length_um']:g} um, {cell['side_ua']:.1f} uA per side, "
-                                f"{cell['fast_ma']:.2f} mA at fast with the bias"),
-        ("gm-cell NMOS/PMOS/CM", f"{cell['nmos']['w_um']:g} / {cell['pmos']['w_um']:g} / {cell['cm']['w_um']:g} um"),
+        ("gm-cell current",     f"{cell['side_ua']:.1f} uA per side, {cell['fast_ma']:.2f} mA at fast with the bias"),
+        ("gm-cell NMOS",        f"{cell['nmos']['w_um']:g} / {cell['nmos']['length_um']:g} um"),
+        ("gm-cell PMOS",        f"{cell['pmos']['w_um']:g} / {cell['pmos']['length_um']:g} um"),
+        ("gm-cell CM device",   f"{cell['cm']['w_um']:g} / {cell['cm']['length_um']:g} um"),
     ]
     for name, value in rows:
         print(f"{name:<22} {value}")

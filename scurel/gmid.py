@@ -232,6 +232,7 @@ class Table:
 
     def __init__(self, data, path):
         self.path, self.device, self.corner = path, data["device"], data["corner"]
+        self.finger_um = float(data["width_um"]) / int(data["fingers"])
         self.lengths = _axis(data["lengths_um"], path, "lengths_um")
         self.vds = _axis(data["vds"], path, "vds")
         self.vgs = _axis(data["vgs"], path, "vgs")

@@ -64,13 +64,19 @@ def pair_residual(corner, width_um, fingers, length_um, c_h_ff, c_r_ff, v_cm, on
 
 # ---------------------------------------------------------------- inverter
 
-def inverter_op(corner, wn_um, wp_um, length_um, vgs_n, vsg_p, v_out, folder):
-    """gm, gds (S) and drain current (A) of each inverter device, from op and a 1 MHz AC run."""
+def inverter_op(corner, wn_um, wp_um, length_um, vgs_n, vsg_p, v_out, folder, length_p_um=None, fingers=(1, 1)):
+    """gm, gds (S) and drain current (A) of each inverter device, from op and a 1 MHz AC run.
+
+    length_um is the NMOS length, and the PMOS length too unless length_p_um is given.
+    fingers holds the NMOS and PMOS finger counts.
+    """
     corner = corners.get(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "inverter_op.sp"
-    deck.write_text(netlist.render("inverter_op.spice.j2", corner=corner, wn=wn_um, wp=wp_um, length=length_um,
+    deck.write_text(netlist.render("inverter_op.spice.j2", corner=corner, wn=wn_um, wp=wp_um, length_n=length_um,
+                                   length_p=length_um if length_p_um is None else length_p_um,
+                                   fingers_n=fingers[0], fingers_p=fingers[1],
                                    vgs_n=vgs_n, vsg_p=vsg_p, v_out=v_out))
     return _figures(spice.run(deck, folder), INVERTER_FIGURES, deck)
 

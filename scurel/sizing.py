@@ -219,18 +219,24 @@ def inverter_at(devices, corner, cell, v_out):
 
 
 def _device(table, gm_id, current_ua, length, vds):
+    """One device at a gm/ID, in fingers as wide as the table's own.
+
+    The kit's model moves ID/W by 17% between 2.5 and 5 um fingers and leaves
+    its range for a single wide finger, so the table's finger width is kept.
+    """
     vgs = _bias(table, "gm_id", gm_id, length, vds)
-    width = current_ua * 1e-6 / table.value("id_w", length, vds, vgs)
-    return {"w_um": round(width, 2), "length_um": length, "id_ua": current_ua, "vgs": vgs,
-            "gm_id": gm_id, "cgg_ff": table.value("cgg_w", length, vds, vgs) * round(width, 2) * 1e15}
+    width = round(current_ua * 1e-6 / table.value("id_w", length, vds, vgs), 2)
+    fingers = max(1, round(width / table.finger_um))
+    return {"w_um": width, "fingers": fingers, "length_um": length, "id_ua": current_ua, "vgs": vgs,
+            "gm_id": gm_id, "cgg_ff": table.value("cgg_w", length, vds, vgs) * width * 1e15}
 
 
-def gm_cell(devices, length, current_ua, v_cm=0.3, vdd=1.2):
+def gm_cell(devices, lengths, current_ua, v_cm=0.3, vdd=1.2):
     """Inverter pair and CM device of one side for a PMOS current, sized at tt."""
     nmos, pmos = devices.table("nmos", "tt"), devices.table("pmos", "tt")
     cell = {
-        "nmos": _device(nmos, GM_ID_N, current_ua * (1 - CM_SHARE), length, v_cm),
-        "pmos": _device(pmos, GM_ID_P, current_ua, length, vdd - v_cm),
+        "nmos": _device(nmos, GM_ID_N, current_ua * (1 - CM_SHARE), lengths[0], v_cm),
+        "pmos": _device(pmos, GM_ID_P, current_ua, lengths[1], vdd - v_cm),
         "cm":   _device(nmos, GM_ID_CM, current_ua * CM_SHARE, CM_LENGTH_UM, v_cm),
     }
     for part in ("nmos", "pmos"):
@@ -243,12 +249,16 @@ def divider_db():
     return 20 * math.log10(COUPLING / (COUPLING + 1))
 
 
-def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow):
-    """Shortest L and the current that meet the tt gain, g_o kept under its target at ss."""
-    for length in GM_LENGTHS_UM:
+def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow, choices=None):
+    """NMOS and PMOS lengths and the current that meet the tt gain with the least gate capacitance.
+
+    Lengths whose g_o at the slow corner exceeds its target are passed over.
+    """
+    best = None
+    for lengths in choices or [(n, p) for n in GM_LENGTHS_UM for p in GM_LENGTHS_UM]:
         current = 100.0
         for _ in range(GAIN_PASSES):
-            cell = gm_cell(devices, length, current, corner_tt.vdd / 4, corner_tt.vdd)
+            cell = gm_cell(devices, lengths, current, corner_tt.vdd / 4, corner_tt.vdd)
             tt = inverter_at(devices, corner_tt, cell, corner_tt.vdd / 4)
             gain = model.gain_db(_with(core, gm=tt["gm"], g_o=tt["g_o"]), f_if) + divider_db()
             if abs(gain - gain_db) < GAIN_TOLERANCE_DB:
@@ -257,10 +267,14 @@ def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow):
         else:
             raise csfilter.TargetError(f"the gm-cell current does not settle on {gain_db} dB")
         slow = inverter_at(devices, corner_slow, cell, corner_slow.vdd / 4)
-        if slow["g_o"] * 1e6 <= G_O_TARGET_US:
-            return cell, tt, slow
-    raise csfilter.TargetError(f"no gm-cell length keeps g_o at {corner_slow.name} under "
-                               f"{G_O_TARGET_US:g} uS for {gain_db} dB")
+        if slow["g_o"] * 1e6 > G_O_TARGET_US:
+            continue
+        if best is None or tt["cgg"] < best[1]["cgg"]:
+            best = (cell, tt, slow)
+    if best is None:
+        raise csfilter.TargetError(f"no gm-cell length keeps g_o at {corner_slow.name} under "
+                                   f"{G_O_TARGET_US:g} uS for {gain_db} dB")
+    return best
 
 
 def _with(core, **changes):
@@ -342,7 +356,7 @@ def trim(nodes, a_target, c_tot_ff, cr_units, load_ff, previous=None):
         unit = unit_cap_ff(side)
         return (count * unit + p_h) / (cr_units * unit + p_r) / ratio - 1
 
-    if previous and abs(error(*previous)) < TRIM_TOLERANCE / 2:
+    if previous and abs(error(*previous)) < TRIM_TOLERANCE / 4:
         return previous
     best = None
     nominal = round((a_target * c_tot_ff - p_h) / ((1 - a_target) * c_tot_ff - p_r) * cr_units)
@@ -397,18 +411,20 @@ def design(devices, estimate=None, passes=PASSES, **targets):
     switches = size_switches(devices, fs, ch_eff, cr_eff, spec["length_um"])
 
     nodes = first_guess(switches)
-    side, count = None, None
+    side, count, lengths = None, None, None
     history = []
     record = None
     for number in range(1, passes + 1):
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table)
+        # the gm-cell lengths found on the first pass are tried first
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
+        lengths = (record["gm_cell"]["nmos"]["length_um"], record["gm_cell"]["pmos"]["length_um"])
         core = model_core(record)
         a_target = ratio_for_centre(core, f_if, a)
         side, count = trim(nodes, a_target, c_tot, spec["cr_units"], spec["load_ff"],
                            (side, count) if side else None)
         _check_unit(side, spec["gain_db"])
         _check_area(side, count + spec["cr_units"], spec["gain_db"])
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table)
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
         a_caps = record["caps"]["a_eff"]
         history.append(a_caps)
         if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
@@ -428,18 +444,27 @@ def design(devices, estimate=None, passes=PASSES, **targets):
         "ratio_error_pct": 100 * ((a_model / (1 - a_model)) / (a / (1 - a)) - 1),
     }
     record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
-    gain_slow = record["predicted"]["slow"]["gain_db"]
-    if gain_slow < SLOW_GAIN_FLOOR_DB:
-        raise csfilter.TargetError(f"gain {spec['gain_db']} dB at tt leaves {gain_slow:.1f} dB at slow, "
-                                   f"under {SLOW_GAIN_FLOOR_DB:g} dB")
-    current = record["gm_cell"]["fast_ma"]
-    if current > GM_CELL_BUDGET_MA:
-        raise csfilter.TargetError(f"the gm-cell draws {current:.2f} mA at fast, over its "
-                                   f"{GM_CELL_BUDGET_MA:g} mA share")
+    check_gm_cell(record)
     return record
 
 
-def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table):
+def check_gm_cell(record):
+    """Refuse a design whose slow-corner gain or fast-corner current is out of bounds."""
+    gain_slow = record["predicted"]["slow"]["gain_db"]
+    if not gain_slow >= SLOW_GAIN_FLOOR_DB:
+        raise csfilter.TargetError(f"gain {record['target']['gain_db']:g} dB at tt leaves {gain_slow:.2f} dB "
+                                   f"at slow, under {SLOW_GAIN_FLOOR_DB:g} dB")
+    current = record["gm_cell"]["fast_ma"]
+    if not current <= GM_CELL_BUDGET_MA:
+        raise csfilter.TargetError(f"the gm-cell draws {current:.3f} mA at fast, over its "
+                                   f"{GM_CELL_BUDGET_MA:g} mA share")
+    g_o = record["corners"]["slow"]["g_o_us"]
+    if not g_o < G_O_LIMIT_US:
+        raise csfilter.TargetError(f"g_o and the CM devices load M_P/M_N with {g_o:.1f} uS at slow, "
+                                   f"over {G_O_LIMIT_US:g} uS")
+
+
+def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths=None):
     """The design record for one pass, the gm-cell sized on its caps."""
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     if side is None:
@@ -484,13 +509,18 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
     tt, slow = table["tt"], table["slow"]
     settle_tt = settling_fraction(devices, tt, switches, switches["series_ff"], worst=False, fs=fs)
     core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=c_m * 1e-15, settle=settle_tt)
-    cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow)
+    try:
+        cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow, lengths and [lengths])
+    except csfilter.TargetError:
+        if not lengths:
+            raise
+        cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow)
     side_ua = cell["pmos"]["id_ua"]
     record["gm_cell"] = cell | {
         "gm_ms": at_tt["gm"] * 1e3,
-        "length_um": cell["nmos"]["length_um"],
         "side_ua": side_ua,
         "fast_ma": (2 * side_ua + BIAS_ALLOWANCE_UA) * 1e-3,
+        "coupling_area_um2": 2 * (cell["nmos"]["coupling_ff"] + cell["pmos"]["coupling_ff"]) / MIM_AREA_FF_UM2,
         "bias_allowance_ua": BIAS_ALLOWANCE_UA,
         "divider_db": divider_db(),
     }

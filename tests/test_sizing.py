@@ -54,16 +54,41 @@ def test_refused_target_writes_no_record(tmp_path):
     assert not record.exists()
 
 
-@pytest.mark.parametrize("arguments, says", [
-    (["--if", "40e6", "--gain-db", "8"], "at slow"),
-    (["--gm-ms", "12"], "at fast"),
-])
-def test_gm_cell_limits_refuse_the_target(tmp_path, capsys, arguments, says):
+def test_slow_gain_refuses_the_target(tmp_path, capsys):
+    # 40 MHz has a gain constant of 4.9, so 8 dB at tt leaves under 6 dB at slow
     from scurel.__main__ import main
     record = tmp_path / "design.json"
-    assert main(["design", *arguments, "--tables", str(TABLES), "--record", str(record)]) == 2
-    assert says in capsys.readouterr().err
+    assert main(["design", "--if", "40e6", "--gain-db", "8", "--tables", str(TABLES), "--record", str(record)]) == 2
+    assert "at slow, under 6 dB" in capsys.readouterr().err
     assert not record.exists()
+
+
+def test_heavy_gm_cell_refuses_the_target(tmp_path, capsys):
+    from scurel.__main__ import main
+    record = tmp_path / "design.json"
+    assert main(["design", "--gm-ms", "12", "--tables", str(TABLES), "--record", str(record)]) == 2
+    assert "uS" in capsys.readouterr().err
+    assert not record.exists()
+
+
+def _limits(gain_slow, fast_ma, g_o_us):
+    return {"target": {"gain_db": 12.0}, "predicted": {"slow": {"gain_db": gain_slow}},
+            "gm_cell": {"fast_ma": fast_ma}, "corners": {"slow": {"g_o_us": g_o_us}}}
+
+
+@pytest.mark.parametrize("gain_slow, fast_ma, g_o_us, says", [
+    (5.99, 0.5, 100.0, "under 6 dB"),
+    (8.0, 1.001, 100.0, "over its 1 mA"),
+    (8.0, 0.5, 150.0, "over 150 uS"),
+    (float("nan"), 0.5, 100.0, "under 6 dB"),
+])
+def test_gm_cell_limits_just_past(gain_slow, fast_ma, g_o_us, says):
+    with pytest.raises(csfilter.TargetError, match=says):
+        sizing.check_gm_cell(_limits(gain_slow, fast_ma, g_o_us))
+
+
+def test_gm_cell_limits_just_inside():
+    sizing.check_gm_cell(_limits(6.0, 1.0, 149.9))
 
 
 @pytest.mark.parametrize("gain_db, c_tot_pf", [(10.0, 5.080), (12.0, 4.035)])
@@ -137,8 +162,10 @@ def test_slow_corner_costs_gain(record):
 def test_predicted_gm_against_an_operating_point(record, tmp_path):
     cell = record["gm_cell"]
     v_cm = corners.get("tt").vdd / 4
-    figures = probes.inverter_op("tt", cell["nmos"]["w_um"], cell["pmos"]["w_um"], cell["length_um"],
-                                 cell["nmos"]["vgs"], cell["pmos"]["vgs"], v_cm, tmp_path)
+    figures = probes.inverter_op("tt", cell["nmos"]["w_um"], cell["pmos"]["w_um"], cell["nmos"]["length_um"],
+                                 cell["nmos"]["vgs"], cell["pmos"]["vgs"], v_cm, tmp_path,
+                                 length_p_um=cell["pmos"]["length_um"],
+                                 fingers=(cell["nmos"]["fingers"], cell["pmos"]["fingers"]))
     gm = (figures["gm_n"] + figures["gm_p"]) * 1e3
     assert gm == pytest.approx(cell["gm_ms"], rel=0.05)
     assert figures["id_p"] * 1e6 == pytest.approx(cell["pmos"]["id_ua"], rel=0.05)
