@@ -12,6 +12,7 @@ from . import sizing, spice
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 NETLIST = "csbpf_core.spice"
 NODES = [f"R{j}" for j in range(8)] + [f"H{h}" for h in range(8)] + ["M_P", "M_N"]
+BAND_PCT = {"R": 5.0, "H": 10.0}
 VALUE = re.compile(r"^([0-9.eE+-]+)([fpnumkFPNUMK]?)")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -65,16 +66,33 @@ def transient(extracted, folder):
     return figures, time.monotonic() - start
 
 
+def estimates(record):
+    """The per-node parasitic estimate of a design record, in fF."""
+    nodes = record.get("parasitics_ff", {}).get("nodes")
+    if not isinstance(nodes, dict):
+        raise ValueError("the design record holds no per-node parasitic estimate (parasitics_ff.nodes)")
+    missing = [node for node in NODES if node not in nodes]
+    if missing:
+        raise ValueError(f"the design record holds no parasitic estimate for {', '.join(missing)}")
+    return nodes
+
+
 def table(record, totals, wiring):
-    """Rows of (node, total, drawn MIM, parasitic, estimate, wiring) in fF."""
+    """Rows of (node, total, drawn MIM, parasitic, estimate, error %, band, wiring), in fF."""
     caps = record["caps"]
-    estimate = record["parasitics_ff"]
+    estimate = estimates(record)
     rows = []
     for node in NODES:
         kind = "M" if node.startswith("M") else node[0]
         units = {"R": caps["cr_units"], "H": caps["ch_units"], "M": 0}[kind]
         drawn = units * sizing.unit_cap_ff(caps["unit_side_um"])
-        rows.append((node, totals[node], drawn, totals[node] - drawn, estimate[kind], wiring.get(node, 0.0)))
+        parasitic = totals[node] - drawn
+        if parasitic <= 0:
+            raise ValueError(f"{node} has no parasitic left over the drawn MIM ({parasitic:.1f} fF)")
+        error = 100 * (estimate[node] - parasitic) / parasitic
+        band = BAND_PCT.get(kind)
+        flag = "-" if band is None else ("in" if abs(error) <= band else "OUT")
+        rows.append((node, totals[node], drawn, parasitic, estimate[node], error, flag, wiring.get(node, 0.0)))
     return rows
 
 
@@ -88,10 +106,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     record = sizing.read_record(args.record)
+    estimates(record)
     rows = table(record, node_ff(args.extracted, Path(args.folder) / "nodes"), wiring_ff(args.extracted))
-    print(f"{'node':<6}{'total':>9}{'MIM':>9}{'parasitic':>11}{'estimate':>10}{'wiring':>9}   fF")
-    for node, total, drawn, parasitic, estimate, wire in rows:
-        print(f"{node:<6}{total:9.1f}{drawn:9.1f}{parasitic:11.1f}{estimate:10.1f}{wire:9.1f}")
+    print(f"{'node':<6}{'total':>9}{'MIM':>9}{'parasitic':>11}{'estimate':>10}{'error':>8}{'band':>6}{'wiring':>9}")
+    print(f"{'':<6}{'fF':>9}{'fF':>9}{'fF':>11}{'fF':>10}{'%':>8}{'':>6}{'fF':>9}")
+    for node, total, drawn, parasitic, estimate, error, flag, wire in rows:
+        print(f"{node:<6}{total:9.1f}{drawn:9.1f}{parasitic:11.1f}{estimate:10.1f}{error:+8.1f}{flag:>6}{wire:9.1f}")
     if args.transient:
         figures, seconds = transient(args.extracted, Path(args.folder) / "transient")
         for name, value in figures.items():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from scurel import report
+from scurel import report, sizing
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -47,3 +47,59 @@ def test_node_bench_reads_known_capacitance(tmp_path):
     expected["R1"] += 3
     for node, value in expected.items():
         assert totals[node] == pytest.approx(value, rel=1e-3), node
+
+
+# ---------------------------------------------------------------- estimate column
+
+CAPS = {"cr_units": 6, "ch_units": 59, "unit_side_um": 6.17}
+
+
+def drawn_ff(node):
+    units = {"R": CAPS["cr_units"], "H": CAPS["ch_units"], "M": 0}[node[0]]
+    return units * sizing.unit_cap_ff(CAPS["unit_side_um"])
+
+
+def estimate_case(error_pct):
+    """Record and node totals with 100 fF of parasitic on every node, estimated off by error_pct."""
+    record = {"caps": CAPS, "parasitics_ff": {"estimate": "drawn geometry", "nodes": {}}}
+    totals = {}
+    for node in report.NODES:
+        totals[node] = drawn_ff(node) + 100.0
+        record["parasitics_ff"]["nodes"][node] = 100.0 * (1 + error_pct.get(node, 0.0) / 100)
+    return record, totals
+
+
+@pytest.mark.parametrize("node, error, flag", [
+    ("R3", 4.99, "in"), ("R3", 5.01, "OUT"), ("R3", -4.99, "in"), ("R3", -5.01, "OUT"),
+    ("H5", 9.99, "in"), ("H5", 10.01, "OUT"), ("H5", -9.99, "in"), ("H5", -10.01, "OUT"),
+    ("M_P", 30.0, "-"),
+])
+def test_estimate_error_and_band(node, error, flag):
+    record, totals = estimate_case({node: error})
+    rows = {row[0]: row for row in report.table(record, totals, {})}
+    _, total, drawn, parasitic, estimate, error_pct, band, _ = rows[node]
+    assert parasitic == pytest.approx(100.0)
+    assert error_pct == pytest.approx(error)
+    assert band == flag
+    assert rows["R0"][6] == "in" and rows["H0"][6] == "in"
+
+
+def test_record_without_node_estimates_fails():
+    record, totals = estimate_case({})
+    record["parasitics_ff"] = {"R": 86.0, "H": 105.1, "M": 26.4, "estimate": "first cut"}
+    with pytest.raises(ValueError, match="per-node"):
+        report.table(record, totals, {})
+
+
+def test_node_missing_from_the_estimate_fails():
+    record, totals = estimate_case({})
+    del record["parasitics_ff"]["nodes"]["H7"]
+    with pytest.raises(ValueError, match="H7"):
+        report.table(record, totals, {})
+
+
+def test_node_without_parasitic_over_the_mim_fails():
+    record, totals = estimate_case({})
+    totals["R2"] = drawn_ff("R2") - 1.0
+    with pytest.raises(ValueError, match="R2"):
+        report.table(record, totals, {})
