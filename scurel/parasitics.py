@@ -217,12 +217,14 @@ def nets(layout, cell):
         if not drawn:
             continue
         place = pieces[drawn[0]].bbox().center().to_dtype(layout.dbu)
-        if not net.name:
-            raise LabelError(f"a net on {drawn[0]} at ({place.x:.3f}, {place.y:.3f}) um carries no label")
-        if net.name in names:
-            raise LabelError(f"{net.name} labels two separate nets, one on {drawn[0]} at "
+
+        # An unlabelled piece is floating metal. It still couples to its
+        # neighbours, so it is kept under a name of its own.
+        name = net.name or f"floating {drawn[0]} ({place.x:.3f}, {place.y:.3f})"
+        if name in names:
+            raise LabelError(f"{name} labels two separate nets, one on {drawn[0]} at "
                              f"({place.x:.3f}, {place.y:.3f}) um")
-        names.append(net.name)
+        names.append(name)
         for name in drawn:
             shapes[name].append((len(names), pieces[name].merged()))
     return names, shapes
@@ -479,7 +481,12 @@ def estimate(record, rules=None):
     drawn = nets(layout, core)
     wiring = wiring_ff(layout, core, rules, drawn)
     drains = drain_ff(layout, core, drawn)
+    require(wiring)
+    return {node: wiring[node] + drains.get(node, 0.0) for node in NODES}
+
+
+def require(wiring):
+    """Every core node must be a labelled net of the drawing."""
     missing = [node for node in NODES if node not in wiring]
     if missing:
         raise LabelError(f"the drawn core has no net {', '.join(missing)}")
-    return {node: wiring[node] + drains.get(node, 0.0) for node in NODES}

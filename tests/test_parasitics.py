@@ -192,10 +192,20 @@ def test_metal4_over_a_metal3_plate_fringes_down(rules):
     assert pair(layout, cell, rules, "A", "substrate") == pytest.approx(expected, rel=1e-9)
 
 
-def test_label_less_net_fails(rules):
+def test_label_less_net_is_floating_metal(rules):
     layout, cell = drawing(("Metal3", "A", (0, 0, 0.5, 20)), ("Metal3", None, (5, 0, 5.5, 20)))
-    with pytest.raises(parasitics.LabelError, match="no label"):
-        parasitics.wiring_ff(layout, cell, rules)
+    wiring = parasitics.wiring_ff(layout, cell, rules)
+    floating = [name for name in wiring if name.startswith("floating Metal3")]
+    assert len(floating) == 1
+    assert pair(layout, cell, rules, "A", floating[0]) > 0
+
+
+def test_core_node_without_its_label_fails():
+    wiring = {node: 1.0 for node in parasitics.NODES if node != "R3"}
+    wiring["floating Metal2 (1.000, 2.000)"] = 1.0
+    with pytest.raises(parasitics.LabelError, match="no net R3"):
+        parasitics.require(wiring)
+    parasitics.require(wiring | {"R3": 1.0})
 
 
 def test_one_label_on_two_separate_nets_fails(rules):
