@@ -62,7 +62,7 @@ $(GDS): $(RECORD) $(SOURCES)
 check-layout: $(GDS) $(TOOL)
 	$(PYTHON) -m scurel check-layout $(GDS) --top csbpf_core --expect $(ARRAYS)
 
-test: $(TOOL)
+test: $(TOOL) $(GMID)
 	$(PYTHON) -m pytest -q tests
 
 paper: $(TOOL)

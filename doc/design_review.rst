@@ -28,7 +28,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - high
      - Rotation switches sized for 5.3 time constants of R_on C_H C_R/(C_H + C_R) at the worse ss corner and the highest V_CM there, CK duty 50 +/- 2%, and a slow_cold corner in the specification.
      - The slow_cold corner of the specification, and a test of the switch sizing against a transient of one C_R, C_H pair at ss.
-     - open, ``switch_settling``
+     - fixed; the rotation switch is 9.54 um for 5.30 time constants at slow_cold, and the pair transient leaves 0.70 to 0.79 of the predicted residual at both ss corners (Release 1 sizing report, section 3)
    * - 3
      - Per-run times of 147 to 278 s with KLU and 248 to 743 s with Sparse put CI at 125 to 300 core-minutes.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - medium
      - A slow-corner gain budget, gm sized for 8 dB at ss, 125 C, cap wcs, loss under 0.006 per step there, and a constant-gm bias.
      - The gain row at the slow corners, and a test of the predicted gain at 10 and 40 MHz against the ideal-switch simulation.
-     - 10 and 40 MHz check in (within 0.001 dB); ``slow_gain`` open for the slow-corner row
+     - 10 and 40 MHz check in (within 0.001 dB); gm sized from the tables with a predicted 9.38 dB at slow (Release 1 sizing report, section 4); ``slow_gain`` open until the gain row is judged at the slow corners
    * - 6
      - Wanted and image tones both fold to 20 MHz on every real output, so the weakest pair reads 1.3 to 1.7 dB low, varying with the tone phase.
      - medium
@@ -57,14 +57,14 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - Switch widths follow from C_R and the effective C_R from the switch drains, so a single pass cannot use the parasitics, and CI has no extraction to read back.
      - medium
      - ``make`` iterates solve, sizing and a parasitic estimate from the drawn geometry; the extraction checks it node by node at each landing.
-     - A test that the iteration converges, and the node report after each landing (core report, section 2, first made from the first-cut estimate).
-     - partly, ``parasitic_iteration`` open
+     - A test that the iteration converges, and the node report after each landing (core report, section 2).
+     - fixed; the fixed point settles in four passes, and the estimate from the drawn geometry lies within +1.6 to +2.1% of the extraction on every node
    * - 8
      - Rounding 59 C_H units leaves up to 0.77%, and the cap corners move fc by -1.5 and +2.0%, so the budget reached 4.5 to 5.0%.
      - medium
      - The unit side is trimmed on the layout grid, the corner line is 2.0%, and the mixer switches stay near 3 um to keep C_M under 60 fF.
      - The centre-frequency row at the fast and slow corners, and a test of the unit-side trim.
-     - open, ``unit_trim``
+     - trim built and tested at three targets (ratio error under 0.012%); the centre-frequency row waits for the response bench
 
 2. Second review
 ================
@@ -83,8 +83,8 @@ A second reading of the plan and the specification raised two cases. Both held f
    * - 1
      - The wanted gain has no defined meaning. The plan sizes gm for 8 dB at ss whatever gain is asked, so a request of 10 dB or 16 dB gives about 12 dB, and the 6 dB row passes either way.
      - The wanted gain is gain_db at tt. The tool sizes gm to it, reports the error, and rejects a target whose predicted slow-corner gain is under 6 dB.
-     - C_tot is solved from the wanted gain at gm 3 mS and the default is 12 dB. The gm sizing is not built yet.
-     - open, ``wanted_gain``
+     - C_tot is solved from the wanted gain at gm 3 mS, and gm is sized from the tables so that the step model of the drawn core gives the wanted gain at tt (11.99 dB for 12 dB). A predicted slow gain under 6 dB is refused, and a test holds it.
+     - fixed
    * - 2
      - ``make check-layout`` only printed its findings and ``make check`` did not run it, so an array moved off its common centroid would pass DRC, LVS and every simulated row.
      - ``make check`` runs ``make check-layout`` on the layout just built, which exits non-zero on any finding or on a missing or unreadable layout.

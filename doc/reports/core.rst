@@ -1,11 +1,11 @@
-==================================
-Charge-sharing core: first landing
-==================================
+============================
+Charge-sharing core
+============================
 
 1. Design
 =========
 
-The charge-sharing core ``csbpf_core`` holds eight history capacitors (H0 to H7), eight rotating capacitors (R0 to R7), 64 rotation switches and 16 mixer switches. Every capacitor is built from square cap_cmim units with the bottom plate on a Metal5 plane tied to VSS. The switches are lv NMOS at L = 0.13 um. The sizes below come from the design record that ``make design`` writes (``build/csbpf/design.json``) at the default targets, and every generator reads them from there.
+The charge-sharing core ``csbpf_core`` holds eight history capacitors (H0 to H7), eight rotating capacitors (R0 to R7), 64 rotation switches and 16 mixer switches. Every capacitor is built from square cap_cmim units with the bottom plate on a Metal5 plane tied to VSS. The switches are lv NMOS at L = 0.13 um. The sizes below come from the design record that ``make design`` writes (``build/csbpf/design.json``) at the default targets, and every generator reads them from there. The unit side is trimmed and the switches are sized as described in the Release 1 sizing report.
 
 .. list-table::
    :header-rows: 1
@@ -14,41 +14,43 @@ The charge-sharing core ``csbpf_core`` holds eight history capacitors (H0 to H7)
      - Value
    * - a (eq. 8 at 20 MHz, fs 1.6 GHz)
      - 0.89221
-   * - C_tot effective, first cut
-     - 4.0 pF
+   * - C_tot effective
+     - 4.035 pF
    * - Unit cap_cmim
-     - 6.14 um square, 57.5 fF
+     - 6.34 um square, 61.3 fF
    * - C_R units / C_H units per node
-     - 6 / 59
+     - 6 / 57
    * - Rotation switch
-     - 13 um (2 fingers of 6.5 um)
+     - 9.54 um (2 fingers of 4.77 um)
    * - Mixer switch
-     - 3 um (2 fingers of 1.5 um)
-   * - First-cut parasitic estimate (R / H / M node)
-     - 86.0 / 105.1 / 26.4 fF
+     - 2.6 um (2 fingers of 1.3 um)
+   * - Parasitic estimate from the drawn core, mean of R / H / M nodes
+     - 84.5 / 247.7 / 19.1 fF
 
-The switch matrix is placed at the origin. Each of its ten rows (M_N, M_P and the eight rotation rows) is one strip of active area in which every R strip is shared by two switches and the two fingers of a switch share their H strip. Each row has its own eight-line phase bus on Metal2. The rotation rows are stacked in the order of the C_R array's ports, so the eight rotating-node routes do not cross. The C_R array (8 by 10 units with the ring) is placed to the right of the matrix and the C_H array (24 by 22 units with the ring) above both. Top plates are taken down beside each unit to Metal4 and Metal3 tracks under the plane. The arrays are joined to the matrix by two channels of the project's own router, and a Metal5 trunk on the left joins every ground.
+The switch matrix is placed at the origin. Each of its ten rows (M_N, M_P and the eight rotation rows) is one strip of active area in which every R strip is shared by two switches and the two fingers of a switch share their H strip. Each row has its own eight-line phase bus on Metal2. The rotation rows are stacked in the order of the C_R array's ports, so the eight rotating-node routes do not cross. The C_R array is placed to the right of the matrix and the C_H array above both. Top plates are taken down beside each unit to Metal4 and Metal3 tracks under the plane. The arrays are joined to the matrix by two channels of the project's own router, and a Metal5 trunk on the left joins every ground.
+
+The checks of the redrawn core are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check (``signoff run signoff/csbpf.toml``)
+   * - Check
      - Result
-   * - drc, lvs, pex of csbpf_core
+   * - drc, lvs, pex of csbpf_core (``signoff run signoff/csbpf.toml``)
      - pass (96 devices and 27 ports match)
    * - Planted faults (MIM spacing, phase lines shorted, dummy ring, off centroid)
      - 4 of 4 caught
    * - ``make check-layout``
-     - 0 findings; worst centroid offset 0.060 pitches (C_H), 0.000 (C_R)
+     - 0 findings, worst centroid offset 0.061 pitches (C_H), 0.000 (C_R)
    * - Area of csbpf_core
-     - 53,662 um2
+     - 51,785 um2
 
-The table above is from ``.ci/run`` on a clean clone of main at the landing of this report, which runs ``make check``.
+The sign-off rows are from ``signoff run signoff/csbpf.toml`` at commit c1baf85, and the layout check from ``make check-layout`` on the same build.
 
 2. Node capacitance
 ===================
 
-The capacitance of each node was read from the extracted core (``signoff extract signoff/csbpf.toml csbpf_core``, Magic, RC extraction) by an AC run at 10 MHz with every phase low and every node at 0.3 V (``benches/core_nodes.sp``, run by ``python -m scurel node-report``). The drawn MIM part, from the kit's cap_cmim model, is subtracted to give the parasitic. The wiring column is the sum of the extracted C elements that touch the node. The rest of the parasitic is the switch junctions and overlaps, which the device models carry.
+The capacitance of each node was read from the extracted core (``signoff extract signoff/csbpf.toml csbpf_core``, Magic, RC extraction) by an AC run at 10 MHz with every phase low and every node at 0.3 V (``benches/core_nodes.sp``, run by ``python -m scurel node-report``). The drawn MIM part, from the kit's cap_cmim model, is subtracted to give the parasitic. The estimate is the tool's own, from the drawn geometry (Release 1 sizing report, section 5), and its band is 5% on the R nodes and 10% on the H nodes. The wiring column is the sum of the extracted C elements that touch the node, and the rest of the parasitic is the switch junctions and overlaps that the device models carry.
 
 .. list-table::
    :header-rows: 1
@@ -57,53 +59,60 @@ The capacitance of each node was read from the extracted core (``signoff extract
      - Total (fF)
      - MIM (fF)
      - Parasitic (fF)
-     - Tool estimate (fF)
+     - Estimate (fF)
+     - Error
      - Wiring (fF)
    * - R0, R1
-     - 453.5
-     - 345.2
-     - 108.3
-     - 86.0
-     - 37.0 to 37.1
+     - 453.6 to 453.9
+     - 367.8
+     - 85.7 to 86.0
+     - 87.4 to 87.7
+     - +2.0%
+     - 33.4 to 33.7
    * - R2, R3
-     - 451.4 to 451.5
-     - 345.2
-     - 106.2 to 106.3
-     - 86.0
-     - 35.0 to 35.1
+     - 451.7
+     - 367.8
+     - 83.9
+     - 85.5 to 85.6
+     - +2.0%
+     - 31.5
    * - R4, R5
-     - 448.9 to 449.5
-     - 345.2
-     - 103.8 to 104.3
-     - 86.0
-     - 32.5 to 33.1
+     - 449.7 to 449.8
+     - 367.8
+     - 81.9 to 82.0
+     - 83.6
+     - +2.1%
+     - 29.5 to 29.6
    * - R6, R7
-     - 446.8 to 446.9
-     - 345.2
-     - 101.6 to 101.7
-     - 86.0
-     - 30.4
+     - 447.5 to 447.6
+     - 367.8
+     - 79.7
+     - 81.4
+     - +2.1%
+     - 27.3 to 27.4
    * - H0 to H7
-     - 3645.7 to 3668.5
-     - 3394.4
-     - 251.3 to 274.1
-     - 105.1
-     - 179.5 to 202.5
+     - 3726.2 to 3745.3
+     - 3494.5
+     - 231.7 to 250.8
+     - 236.5 to 255.9
+     - +1.9 to +2.1%
+     - 178.9 to 198.3
    * - M_P, M_N
-     - 21.7, 20.8
+     - 19.1, 18.3
      - 0
-     - 21.7, 20.8
-     - 26.4
-     - 5.1, 4.3
+     - 19.1, 18.3
+     - 19.5, 18.7
+     - +1.6%, +1.7%
+     - 4.8, 4.0
 
-These figures are from ``make core-report`` on commit ec83378. The results against the plan are as follows.
+These figures are from ``make core-report`` at commit c1baf85. The results against the plan are as follows.
 
-* The parasitic on each R node is 101.6 to 108.3 fF, which is 23.6 to 25.1% of the effective C_R of 431 fF. The plan's target of under 20% is missed. The switch devices alone give about 71 fF (16.5%), in line with the plan's 60 to 90 fF of off-switch drains, so the 20% target leaves only 15 fF for all wiring. The matrix contributes 14 fF (11.7 fF of it is Metal1 sidewall between the R and H strips of each switch), the C_R array 15 to 21 fF, and the channel the rest.
-* The R nodes differ by 6.8 fF (1.5% of C_R), because the links inside the C_R array are longer for the outer column pairs (R0, R1) than for the inner ones (R6, R7).
-* The M nodes carry 20.8 and 21.7 fF, under the plan's 60 fF.
-* The first-cut estimate is low by 16 to 22 fF on the R nodes and by 146 to 169 fF on the H nodes, because it takes a fixed wiring guess (15 and 30 fF). The H wiring is mostly the Metal3 and Metal4 tracks under the C_H plane (about 145 fF per node inside the array). Adjacent history nodes are coupled by up to 21 fF (H0 to H1), which is 0.6% of C_H. With these figures and the 50 fF bench load, a = 0.8918 and eq. 8 puts the centre at 20.07 MHz (+0.37%), against +0.52% from the first-cut estimate. The errors on the R and H nodes largely cancel in the ratio, so this agreement says little about the estimate, and C_tot is 4.16 pF instead of 4.0 pF. The estimate from the drawn geometry and the fixed-point iteration are still open (``scurel:review:parasitic_iteration``).
+* Every node lies inside its band. The estimate is high by 1.6 to 2.1% on every node, mostly in the switch diffusions (about 73 fF on each R node against about 71 fF left in the extraction after the wiring).
+* The parasitic on each R node is 79.7 to 86.0 fF, 17.8 to 19.0% of the extracted C_R, under the plan's 20%. The first landing, with 13 um switches, had 23.6 to 25.1%.
+* The R nodes differ by 6.3 fF (1.4% of C_R), because the links inside the C_R array are longer for the outer column pairs (R0, R1) than for the inner ones (R6, R7). The estimate carries this difference node by node, and the step model takes each node's own capacitance.
+* The M nodes carry 18.3 and 19.1 fF, under the plan's 60 fF.
 
-The AC figures were checked in two ways. For R0, the wiring (37.1 fF) plus eight off switches at the 8.89 fF of a single-switch AC run (``benches/off_switch_drain.sp``, 71.1 fF) gives 108.2 fF, against 108.3 fF from the node bench. The node bench itself is held by a test to a stand-in netlist of known capacitors, coupling capacitors included. The MIM part follows the kit's model (1.5 fF/um2 and 0.04 fF/um), which a test holds to a hand value.
+The AC figures were held in two ways at the first landing and are unchanged in method. For R0 of that core, the wiring plus eight off switches of a single-switch AC run (``benches/off_switch_drain.sp``) gave 108.2 fF against 108.3 fF from the node bench, and the node bench is held by a test to a stand-in netlist of known capacitors, coupling capacitors included.
 
 3. Simulation time
 ==================

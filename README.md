@@ -11,7 +11,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 | `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
-Only the system `python3` (3.11 or later) is needed on the PATH. The first `make` creates `.venv` and installs the packages pinned in `requirements.txt` from PyPI into it, and every target runs the tool from there. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` checks the tools and calls `make check`.
+Only the system `python3` (3.11 or later, with its venv module and setuptools) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). The venv sees the system's site packages only so that the system's setuptools can build that command offline. The pinned packages come first on its path. Every target runs the tool from `.venv`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs `python3-venv` and `python3-setuptools` with apt where they are missing, checks the other tools, and calls `make check`.
 
 ## 2. Tools
 
@@ -29,18 +29,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 3. Targets
 
-Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. A target that the 8/8 filter cannot reach (an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, an unknown kit) stops with an error and writes no record.
+Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. The gain is the wanted gain at tt. A target that the block cannot reach stops with an error and writes no record: an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, a predicted gain under 6 dB at the slow corner, a gm-cell over its 1.0 mA share at the fast corner or with 150 uS or more of output conductance at the slow corner, or an unknown kit.
 
 | target | output |
 |---|---|
 | `make gmid` | `build/gmid/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the tt, slow, slow_cold and fast corners and their manifest, which the design record is built after (`JOBS=2` ngspice runs at a time) |
-| `make design` | `build/csbpf/design.json`, the design record that every generator reads, and a printout of the ratio, C_tot and the step model's figures for the drawn core |
+| `make design` | `build/csbpf/design.json`, the design record that every generator reads: ratio, C_tot, trimmed unit, switch widths, gm-cell sizes and the parasitic estimate from the drawn core, iterated to a fixed point, with the step model's figures at tt and at the slow corner |
 | `make netlist` | `build/spice/csbpf_core.spice` |
 | `make layout` | `build/gds/csbpf_core.gds` |
 | `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
 | `make test` | pytest, including the ideal-switch ngspice proof |
 | `make paper` | the filter table of the code and the ideal-switch runs against it (`python -m scurel paper`) |
-| `make core-report` | extraction of the core, its node capacitance against the tool's estimate, and a timed 200 ns transient (about 8 minutes) |
+| `make core-report` | extraction of the core, its node capacitance against the tool's estimate with the error and band of each node, and a timed 200 ns transient (about 9 minutes) |
 
 Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring or on unreadable data.
 
@@ -55,4 +55,4 @@ The repository is laid out as follows.
 | `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `benches/` | ngspice decks |
-| `doc/` | design review and reports |
+| `doc/` | design review and reports (core, Release 1, Release 1 sizing) |
