@@ -117,7 +117,7 @@ The AC figures were held in two ways at the first landing and are unchanged in m
 3. Simulation time
 ==================
 
-A 200 ns transient of the extracted core was run with ideal phases (625 ps slots, 40 ps gap, 20 ps edges), an ideal differential current of 30 uA peak per side at 180 MHz into M_P and M_N, one thread and ``.options klu`` (``benches/core_transient.sp``, run by ``make core-report``). The same deck was run on the plain schematic and on an extraction with capacitance only, for comparison.
+A 200 ns transient of the extracted core was run with ideal phases (625 ps slots, 40 ps gap, 20 ps edges), an ideal differential current of 30 uA peak per side at 180 MHz into M_P and M_N, one thread and ``.options klu`` (``benches/core_transient.sp``, run by ``make core-report``). The same deck was run on the plain schematic and on an extraction with capacitance only at the first landing, for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -126,24 +126,28 @@ A 200 ns transient of the extracted core was run with ideal phases (625 ps slots
      - Elements
      - Wall time for 200 ns (s)
      - H0 - H4 from 100 to 200 ns (mV p-p)
-   * - Extracted, RC (the signed-off view)
+   * - Extracted, RC, redrawn core (the signed-off view)
+     - 786 devices, 4,399 R, 1,344 C
+     - 628
+     - 163.1
+   * - Extracted, RC, first landing
      - 812 devices, 4,523 R, 1,344 C
-     - 521
+     - 446 to 521
      - 162.8
-   * - Extracted, C only
+   * - Extracted, C only, first landing
      - 812 devices, 336 C
      - 99
      - 158.5
-   * - Schematic
+   * - Schematic, first landing
      - 96 devices
      - 42
      - 171.1
 
-The RC row is from ``make core-report`` on commit ec83378. An earlier run of the same deck on commit a0b19fd, whose layout differed only by a 0.3 um shift of the arrays, took 446 s and gave 162.8 mV, so the wall time varies by about 15% between runs on this machine. The other two rows are from one-off runs of the same deck, the C-only one on an extraction of the layout before that shift. With the RC network, 86% of the run time goes into factoring the matrix (measured on a 5 ns run, 6.6 of 11.3 s).
+The first row is from ``make core-report`` at commit c1baf85. It ran beside a CI run on the same machine, which accounts for part of its longer wall time. The other rows are from the first landing (commits a0b19fd and ec83378, and one-off runs of the same deck). With the RC network, 86% of the run time went into factoring the matrix at the first landing (measured on a 5 ns run, 6.6 of 11.3 s).
 
-The output agrees with the ideal-filter gain expression 0.245 gm Ts / (C_tot (1 - |p|)). Taking gm v_in as the 60 uA difference of the two side currents, with C_tot = 4.12 pF and |p| = 0.971 from the extracted capacitances, it gives 154 mV p-p against 162.8 mV simulated.
+The output agrees with the ideal-filter gain expression 0.245 gm Ts / (C_tot (1 - |p|)). Taking gm v_in as the 60 uA difference of the two side currents, with C_tot = 4.19 pF and |p| = 0.9715 from the extracted capacitances of the redrawn core, it gives 153.6 mV p-p against 163.1 mV simulated.
 
-The plan budgets 2 core-minutes for a response run of the whole block. The core alone, with the RC extraction that it is signed off with, takes 7.4 to 8.7 core-minutes for the same 200 ns, so 12 response runs would need at least 89 core-minutes against the 24 that are budgeted. The CI budget does not close with this view. A capacitance-only extraction of the core brings the core to 1.7 minutes, which still leaves little for the gm-cell and the phase generator. The choice (a lighter view of the arrays for the benches, shorter runs, or fewer corners in CI) belongs to the issue that adds the response bench.
+The plan budgets 2 core-minutes for a response run of the whole block. The core alone, with the RC extraction that it is signed off with, takes 7.4 to 10.5 core-minutes for the same 200 ns, so the CI budget does not close with this view. The choice (the reduced RC view of the plan, shorter runs, or fewer corners in CI) belongs to the issue that adds the response bench.
 
 4. Not covered here
 ===================
