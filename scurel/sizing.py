@@ -194,20 +194,15 @@ def settling_fraction(devices, corner, switches, series_ff, worst=False, fs=1.6e
 
 # ---------------------------------------------------------------- gm-cell
 
-def _bias(table, quantity, target, length, vds):
-    """Gate voltage at which a table quantity reaches target."""
-    return table.vgs_at(quantity, target, length, vds)
-
-
 def inverter_at(devices, corner, cell, v_out):
-    """gm, g_o and currents of one side at a corner, with the tt bias currents held."""
+    """gm, g_o and gate capacitance of one side at a corner, with the tt bias currents held."""
     figures = {"gm": 0.0, "g_o": 0.0, "cgg": 0.0}
     vdd = corner.vdd
     for part, vds in (("nmos", v_out), ("pmos", vdd - v_out), ("cm", v_out)):
         size = cell[part]
         table = devices.table("pmos" if part == "pmos" else "nmos", corner.name)
         density = size["id_ua"] * 1e-6 / size["w_um"]
-        vgs = _bias(table, "id_w", density, size["length_um"], vds)
+        vgs = table.vgs_at("id_w", density, size["length_um"], vds)
         gm = table.value("gm_id", size["length_um"], vds, vgs) * size["id_ua"] * 1e-6
         gds = gm / table.value("gm_gds", size["length_um"], vds, vgs)
         figures["g_o"] += gds
@@ -224,7 +219,7 @@ def _device(table, gm_id, current_ua, length, vds):
     The kit's model moves ID/W by 17% between 2.5 and 5 um fingers and leaves
     its range for a single wide finger, so the table's finger width is kept.
     """
-    vgs = _bias(table, "gm_id", gm_id, length, vds)
+    vgs = table.vgs_at("gm_id", gm_id, length, vds)
     width = round(current_ua * 1e-6 / table.value("id_w", length, vds, vgs), 2)
     fingers = max(1, round(width / table.finger_um))
     return {"w_um": width, "fingers": fingers, "length_um": length, "id_ua": current_ua, "vgs": vgs,
@@ -403,7 +398,6 @@ def design(devices, estimate=None, passes=PASSES, **targets):
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     a = csfilter.solve_ratio_88(f_if, fs)
     table = corners.load()
-    tt, slow = table["tt"], table["slow"]
 
     c_tot, closed = solve_c_tot(a, f_if, fs, spec["gm_ms"] * 1e-3, spec["gain_db"])
     c_tot, closed = c_tot * 1e15, closed * 1e15
@@ -414,7 +408,7 @@ def design(devices, estimate=None, passes=PASSES, **targets):
     side, count, lengths = None, None, None
     history = []
     record = None
-    for number in range(1, passes + 1):
+    for _ in range(passes):
         # the gm-cell lengths found on the first pass are tried first
         record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
         lengths = (record["gm_cell"]["nmos"]["length_um"], record["gm_cell"]["pmos"]["length_um"])
@@ -449,7 +443,7 @@ def design(devices, estimate=None, passes=PASSES, **targets):
 
 
 def check_gm_cell(record):
-    """Refuse a design whose slow-corner gain or fast-corner current is out of bounds."""
+    """Refuse a design whose slow gain, fast-corner current or slow g_o is out of bounds."""
     gain_slow = record["predicted"]["slow"]["gain_db"]
     if not gain_slow >= SLOW_GAIN_FLOOR_DB:
         raise csfilter.TargetError(f"gain {record['target']['gain_db']:g} dB at tt leaves {gain_slow:.2f} dB "
