@@ -251,7 +251,7 @@ def test_shared_strip_counts_once_with_both_gate_edges():
 
 # ---------------------------------------------------------------- drawn core
 
-@pytest.mark.parametrize("case", ["core_gain12.json", "core_gain10.json", "core_gain14.json"])
+@pytest.mark.parametrize("case", ["core_gain12.json", "core_gain10.json", "core_gain14.json", "core_sized.json"])
 def test_core_estimate_within_bands_of_the_extraction(rules, case):
     data = json.loads((CASES / case).read_text())
     estimate = parasitics.estimate(data["record"], rules)

@@ -199,4 +199,4 @@ The estimate is held against the extraction of the redrawn core in ``doc/reports
 6. Not covered here
 ===================
 
-The gm-cell, its bias and its common-mode loop are sized here but not drawn, and the slow-corner gain and g_o are predictions of the step model, not bench results. The signal-dependent part of the turn-off charge is not in the step model. The estimate's device part was checked on one switch geometry only, because the designs it was compared at share their switches.
+The gm-cell, its bias and its common-mode loop are sized here but not drawn, and the slow-corner gain and g_o are predictions of the step model, not bench results. The signal-dependent part of the turn-off charge is not in the step model. The estimate is held by a test to four stored extractions, three of the first landing's 13 um switches at 10, 12 and 14 dB and one of the redrawn core with 9.54 um switches, so the device part has been checked on two switch geometries.
