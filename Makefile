@@ -27,12 +27,12 @@ all: design netlist layout
 
 # ---------------------------------------------------------------- python
 
-# Only the system python3 is needed; the packages are pinned in requirements.txt.
-# The venv sees the system site only for setuptools, which builds the scurel
-# command offline; the pins installed here come first on its path.
+# Only python3 with its venv module is needed; the packages are pinned in
+# requirements.txt, setuptools among them: the venv's own copy (65.5 in a
+# Python 3.11 venv) cannot build the editable scurel command.
 # A forced rebuild (make -B in the planted faults) keeps an existing venv.
 $(TOOL): requirements.txt pyproject.toml
-	test -x $(PYTHON) || python3 -m venv --system-site-packages $(VENV)
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-index --no-build-isolation --no-deps -e .
 	touch $@

@@ -11,7 +11,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 | `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
-Only the system `python3` (3.11 or later, with its venv module and setuptools) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). The venv sees the system's site packages only so that the system's setuptools can build that command offline. The pinned packages come first on its path. Every target runs the tool from `.venv`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs `python3-venv` and `python3-setuptools` with apt where they are missing, checks the other tools, and calls `make check`.
+Only the system `python3` (3.11 or later, with its venv module) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). setuptools is pinned with the others because it builds that command: the copy that a Python 3.11 venv starts with is too old to. Every target runs the tool from `.venv`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs `python3-venv` with apt where it is missing, checks the other tools, and calls `make check`.
 
 ## 2. Tools
 
