@@ -13,6 +13,8 @@ import numpy as np
 PHASES        = 8
 WIDTH_SLACK   = 100e-12       # s either side of Ts
 RISE_SPACING  = (0.5, 1.5)    # LO periods between rises of one phase
+WHOLE_SLACK   = 1e-12         # s off a whole number of LO periods
+SET_SLACK     = 100e-12       # s either side of Ts between rises of a start-up set
 
 
 class MeasurementError(RuntimeError):
@@ -424,6 +426,134 @@ def supply_ma(time, current, start, stop):
     return -mean * 1e3
 
 
+# ---------------------------------------------------------------- phase generator runs
+
+def _phase_run(time, vectors, vdd, fs, start, stop):
+    """Gap, overlap, supply and pulse width range of one run, in s and mA."""
+    phases = [vector(vectors, f"v(p{k})") for k in range(PHASES)]
+    current = vector(vectors, "i(vdd)")
+    checked = pulse_check(time, phases, vdd, fs, start, stop)
+    gap, overlap = phase_gap_overlap(checked, fs)
+    widths = [fall - rise for rows in checked for rise, fall in rows]
+    return gap, overlap, supply_ma(time, current, start, stop), min(widths), max(widths)
+
+
+def phase_figures(runs, vdd, fs, start, stop, names=None):
+    """Worst phase figures over (time, vectors) runs, such as one run per CK duty."""
+    if not runs:
+        raise MeasurementError("no phase generator run given")
+    period = PHASES / fs
+    if abs(stop - start - round((stop - start) / period) * period) > WHOLE_SLACK:
+        raise MeasurementError(f"window of {(stop - start) * 1e9:.4f} ns is not a whole number of LO periods")
+    names = names or [f"run {n}" for n in range(1, len(runs) + 1)]
+
+    found = []
+    for name, (time, vectors) in zip(names, runs):
+        try:
+            found.append(_phase_run(time, vectors, vdd, fs, start, stop))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+    gaps, overlaps, currents, narrowest, widest = zip(*found)
+    return {
+        "phase_gap_ps":     min(gaps) * 1e12,
+        "phase_overlap_ps": max(overlaps) * 1e12,
+        "supply_ma":        max(currents),
+        "pulse_min_ps":     min(narrowest) * 1e12,
+        "pulse_max_ps":     max(widest) * 1e12,
+    }
+
+
+# ---------------------------------------------------------------- start-up
+
+@dataclass(frozen=True)
+class Start:
+    """First full set of the ring after one RSTB release."""
+    release: float      # s
+    cycles: float       # CK periods from the release to the fall of the eighth pulse
+    first_phase: int
+
+
+def _held_low(time, phases, level, begin, end):
+    """Every phase at or below `level` over [begin, end]."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    for k, values in enumerate(phases):
+        high = np.flatnonzero(np.interp(points, time, values) > level)
+        if len(high):
+            raise MeasurementError(f"P{k} is above VDD/2 at {points[high[0]] * 1e9:.3f} ns while RSTB is low")
+
+
+def _first_set(found, step):
+    """Index of the first eight pulses P_k .. P_(k+7) in ring order, or None."""
+    narrow, wide = step - WIDTH_SLACK, step + WIDTH_SLACK
+    for index in range(len(found) - PHASES + 1):
+        run = found[index:index + PHASES]
+        rises = np.array([rise for rise, _, _ in run])
+        widths = np.array([fall - rise for rise, fall, _ in run])
+        order = all(k == (run[0][2] + m) % PHASES for m, (_, _, k) in enumerate(run))
+        spaced = np.all(np.abs(np.diff(rises) - step) <= SET_SLACK)
+        if order and spaced and np.all((widths >= narrow) & (widths <= wide)):
+            return index
+    return None
+
+
+def _start(time, phases, vdd, fs, release, end):
+    """Start of the ring in the segment [release, end), then one token to the end."""
+    step = 1.0 / fs
+    period = PHASES * step
+    found = sorted(((rise, fall, k) for k, values in enumerate(phases)
+                    for rise, fall in pulses(time, values, vdd / 2) if release <= rise < end),
+                   key=lambda row: row[0])
+    first = _first_set(found, step)
+    if first is None:
+        raise MeasurementError(f"the ring did not start after the release at {release * 1e9:.3f} ns "
+                               f"({len(found)} pulses, no full set of eight)")
+    rise, _, phase = found[first]
+    last_fall = found[first + PHASES - 1][1]
+
+    # one token
+    cycles = math.floor((end - step - rise) / period)
+    if cycles < 1:
+        raise MeasurementError(f"less than one LO period follows the first set at {rise * 1e9:.3f} ns "
+                               f"before RSTB falls or the data end")
+    # The window opens half a step before the first rise, so that neither
+    # of its edges lands on a rise of the ring.
+    try:
+        pulse_check(time, phases, vdd, fs, rise - step / 2, rise - step / 2 + cycles * period)
+    except MeasurementError as error:
+        raise MeasurementError(f"after the release at {release * 1e9:.3f} ns: {error}") from None
+    return Start(float(release), float((last_fall - release) / (2 * step)), phase)
+
+
+def startup(time, phases, rstb, vdd, fs):
+    """One Start per rise of RSTB, with every phase held low while RSTB is low."""
+    if len(phases) != PHASES:
+        raise MeasurementError(f"{len(phases)} phase waveforms, expected {PHASES}")
+    time = np.asarray(time, dtype=float)
+    rstb = np.asarray(rstb, dtype=float)
+    step = 1.0 / fs
+    level = vdd / 2
+    if not rstb[0] < level:
+        raise MeasurementError(f"the data begin with RSTB at {rstb[0]:.3f} V, not low")
+    releases, resets = crossings(time, rstb, level)
+    if len(releases) == 0:
+        raise MeasurementError("RSTB never rises, so there is no release")
+
+    # reset
+    begins = [time[0], *(resets + step)]
+    for index, release in enumerate(releases):
+        if not begins[index] < release:
+            raise MeasurementError(f"RSTB is low for less than one step before the release at "
+                                   f"{release * 1e9:.3f} ns")
+        _held_low(time, phases, level, begins[index], release)
+    if len(resets) == len(releases) and begins[-1] < time[-1]:
+        _held_low(time, phases, level, begins[-1], time[-1])
+
+    # releases
+    ends = [*resets, time[-1]]
+    return [_start(time, phases, vdd, fs, release, ends[index]) for index, release in enumerate(releases)]
+
+
 # ---------------------------------------------------------------- command line
 
 class _Parser(argparse.ArgumentParser):
@@ -459,6 +589,26 @@ def response(args):
     }
 
 
+def phase_command(args):
+    if not (args.fs > 0 and args.vdd > 0):
+        raise MeasurementError("--fs and --vdd must be positive")
+    runs = [read_waveforms(path) for path in args.data]
+    return phase_figures(runs, args.vdd, args.fs, args.start, args.stop, names=args.data)
+
+
+def startup_command(args):
+    if not (args.fs > 0 and args.vdd > 0 and args.max_cycles > 0):
+        raise MeasurementError("--fs, --vdd and --max-cycles must be positive")
+    time, vectors = read_waveforms(args.data)
+    phases = [vector(vectors, f"v(p{k})") for k in range(PHASES)]
+    starts = startup(time, phases, vector(vectors, "v(rstb)"), args.vdd, args.fs)
+    slowest = max(starts, key=lambda start: start.cycles)
+    if slowest.cycles > args.max_cycles:
+        raise MeasurementError(f"the ring takes {slowest.cycles:.4g} CK periods to start after the release at "
+                               f"{slowest.release * 1e9:.3f} ns, more than {args.max_cycles:g}")
+    return {"startup_cycles": slowest.cycles, "releases": len(starts)}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = _Parser(prog="scurel measure")
@@ -471,10 +621,26 @@ def main(argv=None):
     run.add_argument("--amplitude", type=float, required=True, help="differential input amplitude in V")
     run.add_argument("--start", type=float, required=True, help="window start in s")
     run.add_argument("--steps", type=int, default=160, help="steps in the window")
+    run.set_defaults(run=response)
+
+    run = commands.add_parser("phases", help="phase generator figures over one or more runs")
+    run.add_argument("data", nargs="+", help="wrdata files with v(p0..7) and i(vdd)")
+    run.add_argument("--fs", type=float, default=1.6e9, help="step rate in Hz")
+    run.add_argument("--vdd", type=float, default=1.2, help="phase high level in V")
+    run.add_argument("--start", type=float, required=True, help="window start in s")
+    run.add_argument("--stop", type=float, required=True, help="window stop in s")
+    run.set_defaults(run=phase_command)
+
+    run = commands.add_parser("startup", help="ring start-up after every RSTB release")
+    run.add_argument("data", help="wrdata file with v(p0..7) and v(rstb)")
+    run.add_argument("--fs", type=float, default=1.6e9, help="step rate in Hz")
+    run.add_argument("--vdd", type=float, default=1.2, help="phase and RSTB high level in V")
+    run.add_argument("--max-cycles", type=float, required=True, help="start-up limit in CK periods")
+    run.set_defaults(run=startup_command)
 
     try:
         args = parser.parse_args(argv)
-        figures = response(args)
+        figures = args.run(args)
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:
             raise MeasurementError(f"no finite value for {', '.join(bad)}")

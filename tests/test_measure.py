@@ -397,6 +397,339 @@ def test_command_line_missing_file(tmp_path, capsys):
     assert code == 2 and out == "" and err.startswith("measure:")
 
 
+# ---------------------------------------------------------------- phase generator runs
+
+def phase_run(pulses, current_ma=1.0):
+    time, phases = trapezoids(pulses)
+    vectors = {f"v(p{k})": phases[k] for k in range(8)}
+    vectors["i(vdd)"] = np.full_like(time, -current_ma * 1e-3)
+    return time, vectors
+
+
+def widened(k, cycle, width):
+    pulses = ring()
+    rise, _ = pulses[k][cycle]
+    pulses[k][cycle] = (rise, rise + width)
+    return pulses
+
+
+@pytest.mark.parametrize("delays", [(25e-12, 10e-12), (10e-12, 25e-12)])
+def test_least_gap_over_runs(delays):
+    runs = [phase_run(late_falls({7: (12, delay)})) for delay in delays]
+    figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+    assert figures["phase_gap_ps"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["phase_overlap_ps"] == 0.0
+
+
+@pytest.mark.parametrize("delays", [(60e-12, 50e-12), (50e-12, 60e-12)])
+def test_greatest_overlap_over_runs(delays):
+    runs = [phase_run(late_falls({0: (5, delay)})) for delay in delays]
+    figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+    assert figures["phase_overlap_ps"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["phase_gap_ps"] == pytest.approx(-20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_greatest_supply_and_width_range_over_runs(swap):
+    # the narrow pulse and the larger current in one run, the wide pulse in the other
+    runs = [phase_run(widened(2, 7, 560e-12), current_ma=1.5), phase_run(widened(6, 9, 650e-12), current_ma=1.0)]
+    figures = measure.phase_figures(runs[::-1] if swap else runs, VDD, FS, START, STOP)
+    assert figures["supply_ma"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["pulse_min_ps"] == pytest.approx(560.0, abs=1e-3)
+    assert figures["pulse_max_ps"] == pytest.approx(650.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("width, passes", [(524e-12, False), (526e-12, True), (724e-12, True), (726e-12, False)])
+def test_run_width_limits(width, passes):
+    runs = [phase_run(ring()), phase_run(widened(3, 10, width))]
+    if passes:
+        figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+        assert min(figures["pulse_min_ps"], figures["pulse_max_ps"], key=lambda ps: abs(ps - width * 1e12)) == \
+            pytest.approx(width * 1e12, abs=1e-3)
+    else:
+        with pytest.raises(measure.MeasurementError, match="run 2: P3 pulse .* wide"):
+            measure.phase_figures(runs, VDD, FS, START, STOP)
+
+
+@pytest.mark.parametrize("slack, passes", [(0.5e-12, True), (-0.5e-12, True), (1.5e-12, False), (-1.5e-12, False),
+                                           (4 * TS, False)])
+def test_window_of_whole_lo_periods(slack, passes):
+    runs = [phase_run(ring())]
+    if passes:
+        measure.phase_figures(runs, VDD, FS, START, STOP + slack)
+    else:
+        with pytest.raises(measure.MeasurementError, match="not a whole number"):
+            measure.phase_figures(runs, VDD, FS, START, STOP + slack)
+
+
+def test_no_phase_run_fails():
+    with pytest.raises(measure.MeasurementError, match="no phase generator run"):
+        measure.phase_figures([], VDD, FS, START, STOP)
+
+
+def test_run_without_supply_current_fails():
+    time, vectors = phase_run(ring())
+    del vectors["i(vdd)"]
+    with pytest.raises(measure.MeasurementError, match=r"run 1: no vector i\(vdd\)"):
+        measure.phase_figures([(time, vectors)], VDD, FS, START, STOP)
+
+
+def garble(path):
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+
+
+def run_phases(paths, capsys):
+    code = measure.main(["phases", *map(str, paths), "--fs", "1.6e9", "--vdd", "1.2",
+                         "--start", repr(START), "--stop", repr(STOP)])
+    printed = capsys.readouterr()
+    return code, printed.out, printed.err
+
+
+def test_phases_command_line(tmp_path, capsys):
+    paths = [tmp_path / "duty48.txt", tmp_path / "duty52.txt"]
+    for path, current in zip(paths, (1.0, 1.25)):
+        write_wrdata(path, *phase_run(late_falls({4: (8, 20e-12)}), current))
+    code, out, err = run_phases(paths, capsys)
+    assert code == 0, err
+    figures = {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines())}
+    assert list(figures) == ["phase_gap_ps", "phase_overlap_ps", "supply_ma", "pulse_min_ps", "pulse_max_ps"]
+    assert figures == pytest.approx({"phase_gap_ps": 20.0, "phase_overlap_ps": 0.0, "supply_ma": 1.25,
+                                     "pulse_min_ps": 585.0, "pulse_max_ps": 605.0}, abs=1e-3)
+
+
+@pytest.mark.parametrize("second", ["absent", "garbled", "wide", "absorbing"])
+def test_phases_command_line_bad_file(tmp_path, capsys, second):
+    good, bad = tmp_path / "duty48.txt", tmp_path / "duty52.txt"
+    write_wrdata(good, *phase_run(ring()))
+    if second == "garbled":
+        write_wrdata(bad, *phase_run(ring()))
+        garble(bad)
+    elif second == "wide":
+        write_wrdata(bad, *phase_run(widened(3, 10, 726e-12)))
+    elif second == "absorbing":
+        write_wrdata(bad, *phase_run(ring(), current_ma=-0.1))
+    code, out, err = run_phases([good, bad], capsys)
+    assert code == 2 and out == ""
+    assert err.startswith("measure: ") and str(bad) in err
+
+
+def test_phases_command_line_without_files(capsys):
+    code = measure.main(["phases", "--start", repr(START), "--stop", repr(STOP)])
+    printed = capsys.readouterr()
+    assert code == 2 and printed.out == "" and printed.err.startswith("measure: ")
+
+
+# ---------------------------------------------------------------- start-up
+
+CK = 2 * TS
+RELEASE = 2.1e-9
+DELAY = 1.4e-9
+
+
+def token(start, count, first=0):
+    """(rise, fall, phase) of one token that rises on P_first at `start`."""
+    return [(start + n * TS, start + n * TS + WIDTH, (first + n) % 8) for n in range(count)]
+
+
+def running(release, delay=DELAY, periods=5, first=0):
+    """A release whose token starts after `delay` and runs until RSTB falls two steps after `periods`."""
+    start = release + delay
+    return release, start + (8 * periods + 2) * TS, token(start, 8 * periods + 2, first)
+
+
+def reset_data(segments, end):
+    """Phases and RSTB for [(release, reset, pulses)], where a reset of None holds RSTB high."""
+    rows = [[] for _ in range(8)]
+    times, levels = [0.0], [0.0]
+    for release, reset, found in segments:
+        times += [release - EDGE / 2, release + EDGE / 2]
+        levels += [0.0, VDD]
+        if reset is not None:
+            times += [reset - EDGE / 2, reset + EDGE / 2]
+            levels += [VDD, 0.0]
+        for rise, fall, k in sorted(found):
+            rows[k].append((rise, fall))
+    time, phases = trapezoids(rows, end=end, extra=times)
+    return time, phases, np.interp(time, times, levels)
+
+
+def after(segment, gap=3 * CK + 0.3e-9):
+    return segment[1] + gap
+
+
+def startup_of(segments, end=None):
+    end = end if end is not None else after(segments[-1])
+    return measure.startup(*reset_data(segments, end), VDD, FS)
+
+
+@pytest.mark.parametrize("first", [0, 3])
+def test_clean_start(first):
+    starts = startup_of([running(RELEASE, first=first)])
+    assert len(starts) == 1
+    assert starts[0].release == pytest.approx(RELEASE, abs=1e-15)
+    assert starts[0].cycles == pytest.approx((DELAY + 7 * TS + WIDTH) / CK, abs=1e-9)
+    assert starts[0].first_phase == first
+
+
+@pytest.mark.parametrize("width, moved", [(300e-12, True), (524e-12, True), (526e-12, False)])
+def test_runt_first_pulse_moves_the_set(width, moved):
+    release, reset, found = running(RELEASE)
+    rise, _, k = found[0]
+    found[0] = (rise, rise + width, k)
+    start, = startup_of([(release, reset, found)])
+    assert start.first_phase == (1 if moved else 0)
+    assert start.cycles == pytest.approx((DELAY + (8 if moved else 7) * TS + WIDTH) / CK, abs=1e-9)
+
+
+def releases_with_delays(delays):
+    first = running(RELEASE, delays[0])
+    second = running(after(first), delays[1])
+    return [first, second]
+
+
+def test_each_release_gets_its_own_start():
+    segments = releases_with_delays((1.4e-9, 2.9e-9))
+    starts = startup_of(segments)
+    assert [start.release for start in starts] == pytest.approx([segment[0] for segment in segments], abs=1e-15)
+    assert [start.cycles for start in starts] == pytest.approx([(delay + 7 * TS + WIDTH) / CK
+                                                                for delay in (1.4e-9, 2.9e-9)], abs=1e-9)
+
+
+def run_startup(tmp_path, capsys, segments, max_cycles, end=None):
+    path = tmp_path / "startup.txt"
+    time, phases, rstb = reset_data(segments, end if end is not None else after(segments[-1]))
+    vectors = {f"v(p{k})": phases[k] for k in range(8)}
+    vectors["v(rstb)"] = rstb
+    write_wrdata(path, time, vectors)
+    code = measure.main(["startup", str(path), "--fs", "1.6e9", "--vdd", "1.2", "--max-cycles", repr(max_cycles)])
+    printed = capsys.readouterr()
+    return code, printed.out, printed.err
+
+
+@pytest.mark.parametrize("delays", [(1.4e-9, 2.9e-9), (2.9e-9, 1.4e-9)])
+def test_greatest_startup_over_releases(tmp_path, capsys, delays):
+    code, out, err = run_startup(tmp_path, capsys, releases_with_delays(delays), max_cycles=20)
+    assert code == 0, err
+    figures = {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines())}
+    assert list(figures) == ["startup_cycles", "releases"]
+    assert figures["startup_cycles"] == pytest.approx((2.9e-9 + 7 * TS + WIDTH) / CK, abs=1e-5)
+    assert figures["releases"] == 2
+
+
+@pytest.mark.parametrize("margin, passes", [(0.01, True), (-0.01, False)])
+def test_max_cycles_limit(tmp_path, capsys, margin, passes):
+    measured = (DELAY + 7 * TS + WIDTH) / CK
+    code, out, err = run_startup(tmp_path, capsys, [running(RELEASE)], max_cycles=measured + margin)
+    if passes:
+        assert code == 0, err
+    else:
+        assert code == 2 and out == ""
+        assert err.startswith("measure: the ring takes")
+
+
+def two_tokens_together(release, reset, found):
+    return found + [(rise, fall, (k + 4) % 8) for rise, fall, k in found]
+
+
+def second_token_joins(release, reset, found):
+    return found + [(rise, fall, (k + 4) % 8) for rise, fall, k in found[16:]]
+
+
+def stalled(release, reset, found):
+    return found[:12]
+
+
+def dead(release, reset, found):
+    return []
+
+
+@pytest.mark.parametrize("edit, reason", [(two_tokens_together, "did not start"),
+                                          (second_token_joins, "P0 shows 8 pulses"),
+                                          (stalled, "P0 shows 2 pulses"), (dead, "did not start")])
+def test_ring_without_exactly_one_token_fails(edit, reason):
+    release, reset, found = running(RELEASE)
+    with pytest.raises(measure.MeasurementError, match=reason):
+        startup_of([(release, reset, edit(release, reset, found))])
+
+
+@pytest.mark.parametrize("late, passes", [(0.8 * TS, True), (1.2 * TS, False)])
+def test_phase_held_low_after_reset(late, passes):
+    # the last pulse before the reset falls `late` after RSTB
+    first = running(RELEASE)
+    release, reset, found = running(after(first))
+    rise, _, k = found[-1]
+    found[-1] = (rise, reset + late, k)
+    segments = [first, (release, reset, found)]
+    if passes:
+        assert len(startup_of(segments)) == 2
+    else:
+        with pytest.raises(measure.MeasurementError, match=f"P{k} is above VDD/2 at .* while RSTB is low"):
+            startup_of(segments)
+
+
+def test_phase_high_before_the_first_release_fails():
+    release, reset, found = running(RELEASE)
+    found.append((1.0e-9, 1.0e-9 + WIDTH, 5))
+    with pytest.raises(measure.MeasurementError, match="P5 is above VDD/2 at 1.0"):
+        startup_of([(release, reset, found)])
+
+
+def test_data_starting_with_rstb_high_fails():
+    time, phases, rstb = reset_data([running(RELEASE)], after(running(RELEASE)))
+    rstb = np.where(time < 1e-9, VDD, rstb)
+    with pytest.raises(measure.MeasurementError, match="not low"):
+        measure.startup(time, phases, rstb, VDD, FS)
+
+
+def test_no_release_fails():
+    time, phases = trapezoids([[] for _ in range(8)], end=20e-9)
+    with pytest.raises(measure.MeasurementError, match="never rises"):
+        measure.startup(time, phases, np.zeros_like(time), VDD, FS)
+
+
+def test_rstb_low_for_less_than_a_step_fails():
+    first = running(RELEASE)
+    second = running(first[1] + 0.5 * TS)
+    with pytest.raises(measure.MeasurementError, match="less than one step"):
+        startup_of([first, second])
+
+
+@pytest.mark.parametrize("slack, passes", [(5e-12, True), (-5e-12, False)])
+def test_one_lo_period_after_the_set(slack, passes):
+    # RSTB falls one LO period and one step after the first rise of the set
+    release = RELEASE
+    reset = release + DELAY + 9 * TS + slack
+    segment = (release, reset, token(release + DELAY, 9))
+    if passes:
+        assert startup_of([segment])[0].first_phase == 0
+    else:
+        with pytest.raises(measure.MeasurementError, match="less than one LO period"):
+            startup_of([segment])
+
+
+def test_start_without_reset_runs_to_the_data_end():
+    release, reset, found = running(RELEASE)
+    start, = startup_of([(release, None, found)], end=reset + TS)
+    assert start.cycles == pytest.approx((DELAY + 7 * TS + WIDTH) / CK, abs=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["absent", "garbled", "no rstb"])
+def test_startup_command_line_bad_file(tmp_path, capsys, kind):
+    path = tmp_path / "startup.txt"
+    if kind != "absent":
+        time, phases, rstb = reset_data([running(RELEASE)], after(running(RELEASE)))
+        vectors = {f"v(p{k})": phases[k] for k in range(8)}
+        if kind == "garbled":
+            vectors["v(rstb)"] = rstb
+        write_wrdata(path, time, vectors)
+        if kind == "garbled":
+            garble(path)
+    code = measure.main(["startup", str(path), "--max-cycles", "20"])
+    printed = capsys.readouterr()
+    assert code == 2 and printed.out == ""
+    assert printed.err.startswith("measure: ")
+
+
 # ---------------------------------------------------------------- listed misses
 
 # Both cases below fail with the plan's response run and stay in as listed

@@ -44,6 +44,8 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 
 Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring or on unreadable data.
 
+The phase generator benches use two more commands. `python -m scurel measure phases DATA [DATA ...] --start T0 --stop T1` takes one run per CK duty and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over a window of whole LO periods. `python -m scurel measure startup DATA --max-cycles N` finds the first full set of eight phases after every RSTB release, checks that exactly one token follows it and that every phase stays low while RSTB is low, and prints the longest start-up in CK periods and the number of releases. Both exit non-zero, printing no figure, when any run or release fails.
+
 ## 4. Repository
 
 The repository is laid out as follows.
