@@ -15,6 +15,7 @@ JOBS     ?= 2
 RECORD   := build/csbpf/design.json
 GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
+TOP      := build/spice/csbpf.spice
 GDS      := build/gds/csbpf_core.gds
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
@@ -41,7 +42,7 @@ $(TOOL): requirements.txt pyproject.toml
 
 gmid: $(GMID)
 design: $(RECORD)
-netlist: $(SPICE)
+netlist: $(SPICE) $(TOP)
 layout: $(GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
@@ -51,8 +52,8 @@ $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.s
 $(RECORD): $(SOURCES) $(TOOL) $(GMID)
 	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
-$(SPICE): $(RECORD) $(SOURCES)
-	$(PYTHON) -m scurel netlist --record $(RECORD) --out $@
+$(SPICE) $(TOP) &: $(RECORD) $(SOURCES)
+	$(PYTHON) -m scurel netlist --record $(RECORD) --out $(SPICE) --top $(TOP)
 
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@

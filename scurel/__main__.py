@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import filter as csfilter
-from . import netlist, sizing
+from . import netlist, phases, sizing
 
 RECORD = "build/csbpf/design.json"
 
@@ -17,7 +17,8 @@ def design(args):
         devices = sizing.Devices(args.tables)
         record = sizing.design(devices, if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit,
                                gm_ms=args.gm_ms)
-    except (csfilter.TargetError, gmid.GmidError) as error:
+        record["phases"] = phases.size(record, devices)
+    except (csfilter.TargetError, gmid.GmidError, phases.DriverError) as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
     sizing.write_record(record, args.record)
@@ -51,6 +52,14 @@ def print_design(record):
         ("gm-cell PMOS",        f"{cell['pmos']['w_um']:g} / {cell['pmos']['length_um']:g} um"),
         ("gm-cell CM device",   f"{cell['cm']['w_um']:g} / {cell['cm']['length_um']:g} um"),
     ]
+    if "phases" in record:
+        driver, loads = record["phases"]["driver"], record["phases"]["loads"]
+        widths = ", ".join(f"{stage['n']['w_um']:g}/{stage['p']['w_um']:g}" for stage in driver["stages"])
+        rows.append(("phase line load",   f"{max(loads['lines_ff'].values()):.1f} fF (gates {loads['gate_ff']:.1f}, "
+                                          f"core wiring up to {max(loads['wiring_ff'].values()):.1f}, "
+                                          f"routes {loads['route_allowance_ff']:g})"))
+        rows.append(("phase driver",      f"{len(driver['stages'])} stages, N/P {widths} um, "
+                                          f"effort {driver['effort']:.2f}"))
     for name, value in rows:
         print(f"{name:<22} {value}")
     print(f"{'corner':<10}{'gm mS':>8}{'g_o uS':>8}{'settle':>10}{'fc %':>8}{'IR dB':>7}{'gain dB':>9}")
@@ -66,7 +75,10 @@ def paper(args):
 
 
 def write_netlist(args):
-    netlist.write_core(sizing.read_record(args.record), args.out)
+    record = sizing.read_record(args.record)
+    netlist.write_core(record, args.out)
+    if args.top:
+        netlist.write_top(record, args.top)
     return 0
 
 
@@ -89,6 +101,9 @@ def main(argv=None):
     if argv and argv[0] == "measure":
         from . import measure
         return measure.main(argv[1:])
+    if argv and argv[0] == "startup":
+        from . import startup
+        return startup.main(argv[1:])
     if argv and argv[0] == "gmid":
         from . import gmid
         return gmid.main(argv[1:])
@@ -107,9 +122,10 @@ def main(argv=None):
     command.add_argument("--record", default=RECORD)
     command.set_defaults(run=design)
 
-    command = commands.add_parser("netlist", help="schematic SPICE of the core")
+    command = commands.add_parser("netlist", help="schematic SPICE of the core and of the top cell")
     command.add_argument("--record", default=RECORD)
     command.add_argument("--out", default="build/spice/csbpf_core.spice")
+    command.add_argument("--top", help="also write the top cell csbpf here")
     command.set_defaults(run=write_netlist)
 
     command = commands.add_parser("layout", help="GDS of the core")
@@ -125,6 +141,7 @@ def main(argv=None):
     commands.add_parser("node-report", help="extracted node capacitance against the estimate")
     commands.add_parser("measure", help="response figures from a bench's waveforms")
     commands.add_parser("gmid", help="gm/ID tables of the lv devices at the corners")
+    commands.add_parser("startup", help="phase generator start-up bench at the corners")
 
     args = parser.parse_args(argv)
     return args.run(args)

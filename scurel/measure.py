@@ -428,9 +428,9 @@ def supply_ma(time, current, start, stop):
 
 # ---------------------------------------------------------------- phase generator runs
 
-def _phase_run(time, vectors, vdd, fs, start, stop):
+def _phase_run(time, vectors, vdd, fs, start, stop, probe=""):
     """Gap, overlap, supply and pulse width range of one run, in s and mA."""
-    phases = [vector(vectors, f"v(p{k})") for k in range(PHASES)]
+    phases = [vector(vectors, f"v({probe}p{k})") for k in range(PHASES)]
     current = vector(vectors, "i(vdd)")
     checked = pulse_check(time, phases, vdd, fs, start, stop)
     gap, overlap = phase_gap_overlap(checked, fs)
@@ -438,8 +438,11 @@ def _phase_run(time, vectors, vdd, fs, start, stop):
     return gap, overlap, supply_ma(time, current, start, stop), min(widths), max(widths)
 
 
-def phase_figures(runs, vdd, fs, start, stop, names=None):
-    """Worst phase figures over (time, vectors) runs, such as one run per CK duty."""
+def phase_figures(runs, vdd, fs, start, stop, names=None, probe=""):
+    """Worst phase figures over (time, vectors) runs, such as one run per CK duty.
+
+    `probe` is the instance path of the phase nets, such as "xdut.".
+    """
     if not runs:
         raise MeasurementError("no phase generator run given")
     period = PHASES / fs
@@ -450,7 +453,7 @@ def phase_figures(runs, vdd, fs, start, stop, names=None):
     found = []
     for name, (time, vectors) in zip(names, runs):
         try:
-            found.append(_phase_run(time, vectors, vdd, fs, start, stop))
+            found.append(_phase_run(time, vectors, vdd, fs, start, stop, probe))
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
     gaps, overlaps, currents, narrowest, widest = zip(*found)
@@ -593,14 +596,14 @@ def phase_command(args):
     if not (args.fs > 0 and args.vdd > 0):
         raise MeasurementError("--fs and --vdd must be positive")
     runs = [read_waveforms(path) for path in args.data]
-    return phase_figures(runs, args.vdd, args.fs, args.start, args.stop, names=args.data)
+    return phase_figures(runs, args.vdd, args.fs, args.start, args.stop, names=args.data, probe=args.probe.lower())
 
 
 def startup_command(args):
     if not (args.fs > 0 and args.vdd > 0 and args.max_cycles > 0):
         raise MeasurementError("--fs, --vdd and --max-cycles must be positive")
     time, vectors = read_waveforms(args.data)
-    phases = [vector(vectors, f"v(p{k})") for k in range(PHASES)]
+    phases = [vector(vectors, f"v({args.probe.lower()}p{k})") for k in range(PHASES)]
     starts = startup(time, phases, vector(vectors, "v(rstb)"), args.vdd, args.fs)
     slowest = max(starts, key=lambda start: start.cycles)
     if slowest.cycles > args.max_cycles:
@@ -629,6 +632,7 @@ def main(argv=None):
     run.add_argument("--vdd", type=float, default=1.2, help="phase high level in V")
     run.add_argument("--start", type=float, required=True, help="window start in s")
     run.add_argument("--stop", type=float, required=True, help="window stop in s")
+    run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
     run.set_defaults(run=phase_command)
 
     run = commands.add_parser("startup", help="ring start-up after every RSTB release")
@@ -636,6 +640,7 @@ def main(argv=None):
     run.add_argument("--fs", type=float, default=1.6e9, help="step rate in Hz")
     run.add_argument("--vdd", type=float, default=1.2, help="phase and RSTB high level in V")
     run.add_argument("--max-cycles", type=float, required=True, help="start-up limit in CK periods")
+    run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
     run.set_defaults(run=startup_command)
 
     try:

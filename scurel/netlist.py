@@ -10,6 +10,9 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 CORE_PORTS = ([f"H{h}" for h in range(8)] + [f"R{j}" for j in range(8)]
               + ["M_P", "M_N"] + [f"P{k}" for k in range(8)] + ["VSS"])
+PHASES = [f"P{k}" for k in range(8)]
+TOP_PORTS = (["IN_P", "IN_N"] + [f"OUT{h}" for h in range(8)]
+             + ["CK", "CKB", "RSTB", "IBIAS", "VDD", "VSS"])
 
 
 def render(template, **values):
@@ -26,10 +29,39 @@ def core(record):
                   length=f"{switches['length_um']:g}")
 
 
+def phases(record):
+    sizes = record["phases"]
+    cells = sizes["cells"]
+    inverters = [{"name": f"csbpf_{name}", **cells[name]} for name in ("clock_in", "clock_out", "reset")]
+    stages = [{"name": f"csbpf_stage{index}", **stage} for index, stage in enumerate(sizes["driver"]["stages"], 1)]
+    latch = {
+        "input_n":  cells["latch_input"]["n"],  "input_p":  cells["latch_input"]["p"],
+        "gate_n":   cells["latch_gate"]["n"],   "gate_p":   cells["latch_gate"]["p"],
+        "set_n":    cells["latch_set"]["n"],    "set_p":    cells["latch_set"]["p"],
+        "keeper_n": cells["latch_keeper"]["n"], "keeper_p": cells["latch_keeper"]["p"],
+    }
+    return render("csbpf_phases.spice.j2", inverters=inverters + stages, latch=latch, gate=cells["phase_gate"],
+                  driver=[stage["name"] for stage in stages], phases=PHASES,
+                  length=f"{sizes['length_um']:g}")
+
+
+def top(record):
+    """The csbpf schematic with every subcircuit it uses."""
+    cell = render("csbpf.spice.j2", ports=TOP_PORTS, outputs=[f"OUT{h}" for h in range(8)],
+                  rotating=[f"R{j}" for j in range(8)], phases=PHASES)
+    return core(record) + "\n" + phases(record) + "\n" + cell
+
+
 def write_core(record, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(core(record))
+
+
+def write_top(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(top(record))
 
 
 def _switch(size):

@@ -485,6 +485,18 @@ def estimate(record, rules=None):
     return {node: wiring[node] + drains.get(node, 0.0) for node in NODES}
 
 
+def phase_wiring_ff(record, rules=None):
+    """Wiring capacitance of the phase lines P0..P7 in the drawn core, in fF."""
+    rules = rules or load_rules(rule_path(record.get("target", {}).get("kit", KIT)))
+    layout, core = top.build(record)
+    wiring = wiring_ff(layout, core, rules, nets(layout, core))
+    lines = [f"P{k}" for k in range(8)]
+    missing = [line for line in lines if line not in wiring]
+    if missing:
+        raise LabelError(f"the drawn core has no net {', '.join(missing)}")
+    return {line: wiring[line] for line in lines}
+
+
 def require(wiring):
     """Every core node must be a labelled net of the drawing."""
     missing = [node for node in NODES if node not in wiring]

@@ -22,8 +22,12 @@ def kit_root():
     return root
 
 
-def run(deck, folder, files=()):
-    """Run one deck in `folder` with the kit's .spiceinit; return its figures."""
+def run(deck, folder, files=(), figures_expected=True):
+    """Run one deck in `folder` with the kit's .spiceinit; return its figures.
+
+    A deck whose figures come from its data files alone passes
+    figures_expected=False.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the PATH")
     folder = Path(folder)
@@ -44,6 +48,6 @@ def run(deck, folder, files=()):
         match = FIGURE.match(line)
         if match:
             figures[match[1]] = float(match[2])
-    if not figures:
+    if not figures and figures_expected:
         raise SimulationError(f"{deck} printed no figure; see {folder / 'ngspice.out'}")
     return figures
