@@ -13,6 +13,7 @@ GAIN_DB  ?= 12
 JOBS     ?= 2
 
 RECORD   := build/csbpf/design.json
+PHASES   := build/csbpf/phases.json
 GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
 TOP      := build/spice/csbpf.spice
@@ -22,7 +23,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid netlist layout check-layout test paper signoff check pending clean core-report
+.PHONY: all design gmid phases netlist layout startup check-layout test paper signoff check pending clean core-report
 
 all: design netlist layout
 
@@ -42,6 +43,7 @@ $(TOOL): requirements.txt pyproject.toml
 
 gmid: $(GMID)
 design: $(RECORD)
+phases: $(PHASES)
 netlist: $(SPICE) $(TOP)
 layout: $(GDS)
 
@@ -52,8 +54,13 @@ $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.s
 $(RECORD): $(SOURCES) $(TOOL) $(GMID)
 	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
-$(SPICE) $(TOP) &: $(RECORD) $(SOURCES)
-	$(PYTHON) -m scurel netlist --record $(RECORD) --out $(SPICE) --top $(TOP)
+# The phase sizes are a step of their own, so that a planted layout fault
+# rebuilds the core without them.
+$(PHASES): $(RECORD) $(SOURCES)
+	$(PYTHON) -m scurel phases --record $(RECORD) --out $@
+
+$(SPICE) $(TOP) &: $(RECORD) $(PHASES) $(SOURCES)
+	$(PYTHON) -m scurel netlist --record $(RECORD) --phases $(PHASES) --out $(SPICE) --top $(TOP)
 
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@
@@ -65,6 +72,9 @@ check-layout: $(GDS) $(TOOL)
 
 test: $(TOOL) $(GMID)
 	$(PYTHON) -m pytest -q tests
+
+startup: $(TOP) $(PHASES)
+	$(PYTHON) -m scurel startup --jobs $(JOBS)
 
 paper: $(TOOL)
 	$(PYTHON) -m scurel paper --folder build/runs/proof

@@ -9,6 +9,7 @@ from . import filter as csfilter
 from . import netlist, phases, sizing
 
 RECORD = "build/csbpf/design.json"
+PHASES = "build/csbpf/phases.json"
 
 
 def design(args):
@@ -17,8 +18,7 @@ def design(args):
         devices = sizing.Devices(args.tables)
         record = sizing.design(devices, if_hz=args.if_hz, fs_hz=args.fs, gain_db=args.gain_db, kit=args.kit,
                                gm_ms=args.gm_ms)
-        record["phases"] = phases.size(record, devices)
-    except (csfilter.TargetError, gmid.GmidError, phases.DriverError) as error:
+    except (csfilter.TargetError, gmid.GmidError) as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
     sizing.write_record(record, args.record)
@@ -52,14 +52,6 @@ def print_design(record):
         ("gm-cell PMOS",        f"{cell['pmos']['w_um']:g} / {cell['pmos']['length_um']:g} um"),
         ("gm-cell CM device",   f"{cell['cm']['w_um']:g} / {cell['cm']['length_um']:g} um"),
     ]
-    if "phases" in record:
-        driver, loads = record["phases"]["driver"], record["phases"]["loads"]
-        widths = ", ".join(f"{stage['n']['w_um']:g}/{stage['p']['w_um']:g}" for stage in driver["stages"])
-        rows.append(("phase line load",   f"{max(loads['lines_ff'].values()):.1f} fF (gates {loads['gate_ff']:.1f}, "
-                                          f"core wiring up to {max(loads['wiring_ff'].values()):.1f}, "
-                                          f"routes {loads['route_allowance_ff']:g})"))
-        rows.append(("phase driver",      f"{len(driver['stages'])} stages, N/P {widths} um, "
-                                          f"effort {driver['effort']:.2f}"))
     for name, value in rows:
         print(f"{name:<22} {value}")
     print(f"{'corner':<10}{'gm mS':>8}{'g_o uS':>8}{'settle':>10}{'fc %':>8}{'IR dB':>7}{'gain dB':>9}")
@@ -67,6 +59,23 @@ def print_design(record):
         predicted = record["predicted"][name]
         print(f"{name:<10}{figures['gm_ms']:8.3f}{figures['g_o_us']:8.1f}{figures['settle']:10.2e}"
               f"{predicted['fc_error_pct']:+8.2f}{predicted['image_rejection_db']:7.1f}{predicted['gain_db']:9.2f}")
+
+
+def size_phases(args):
+    from . import gmid, parasitics
+    try:
+        sizes = phases.size(sizing.read_record(args.record), sizing.Devices(args.tables))
+    except (phases.DriverError, gmid.GmidError, parasitics.LabelError) as error:
+        print(f"scurel: {error}", file=sys.stderr)
+        return 2
+    phases.write(sizes, args.out)
+    driver, loads = sizes["driver"], sizes["loads"]
+    widths = ", ".join(f"{stage['n']['w_um']:g}/{stage['p']['w_um']:g}" for stage in driver["stages"])
+    print(f"{'phase line load':<22} {max(loads['lines_ff'].values()):.1f} fF (gates {loads['gate_ff']:.1f}, "
+          f"core wiring up to {max(loads['wiring_ff'].values()):.1f}, routes {loads['route_allowance_ff']:g})")
+    print(f"{'phase driver':<22} {len(driver['stages'])} stages, N/P {widths} um, effort {driver['effort']:.2f}")
+    print(f"{'record':<22} {args.out}")
+    return 0
 
 
 def paper(args):
@@ -78,7 +87,7 @@ def write_netlist(args):
     record = sizing.read_record(args.record)
     netlist.write_core(record, args.out)
     if args.top:
-        netlist.write_top(record, args.top)
+        netlist.write_top(record | {"phases": phases.read(args.phases)}, args.top)
     return 0
 
 
@@ -122,10 +131,17 @@ def main(argv=None):
     command.add_argument("--record", default=RECORD)
     command.set_defaults(run=design)
 
+    command = commands.add_parser("phases", help="phase generator and driver sizes")
+    command.add_argument("--record", default=RECORD)
+    command.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    command.add_argument("--out", default=PHASES)
+    command.set_defaults(run=size_phases)
+
     command = commands.add_parser("netlist", help="schematic SPICE of the core and of the top cell")
     command.add_argument("--record", default=RECORD)
     command.add_argument("--out", default="build/spice/csbpf_core.spice")
     command.add_argument("--top", help="also write the top cell csbpf here")
+    command.add_argument("--phases", default=PHASES, help="phase generator sizes, for the top cell")
     command.set_defaults(run=write_netlist)
 
     command = commands.add_parser("layout", help="GDS of the core")

@@ -40,7 +40,7 @@ def phases(record):
         "set_n":    cells["latch_set"]["n"],    "set_p":    cells["latch_set"]["p"],
         "keeper_n": cells["latch_keeper"]["n"], "keeper_p": cells["latch_keeper"]["p"],
     }
-    return render("csbpf_phases.spice.j2", inverters=inverters + stages, latch=latch, gate=cells["phase_gate"],
+    return render("csbpf_phases.spice.j2", inverters=inverters + stages, latch=latch, gate=cells["phase_gate"], enable=cells["enable"],
                   driver=[stage["name"] for stage in stages], phases=PHASES,
                   length=f"{sizes['length_um']:g}")
 

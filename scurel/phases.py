@@ -2,7 +2,9 @@
 # phases.py   Phase generator sizes and phase line loads
 # ----------------------------------------------------------------------
 
+import json
 import math
+from pathlib import Path
 
 from . import parasitics
 
@@ -25,6 +27,7 @@ CELLS = {
     "clock_in":     (1.0, 2.0),
     "clock_out":    (4.0, 8.0),
     "reset":        (2.0, 4.0),
+    "enable":       (2.0, 2.0),
 }
 
 
@@ -95,3 +98,19 @@ def size(record, devices, wiring=None):
     driver = size_driver(max(loads["lines_ff"].values()), inverter)
     return {"length_um": LENGTH_UM, "cells": {name: pair(*widths) for name, widths in CELLS.items()},
             "driver": driver, "loads": loads}
+
+
+def write(sizes, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes, indent=1) + "\n")
+
+
+def read(path):
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DriverError(f"no phase generator sizes at {path}; run scurel phases first") from None
+    except json.JSONDecodeError as error:
+        raise DriverError(f"{path} is not JSON: {error}") from None

@@ -8,12 +8,23 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, measure, sizing, spice
+from . import corners, measure, phases, sizing, spice
 
 ROOT       = Path(__file__).resolve().parent.parent
 DECK       = ROOT / "benches" / "startup.sp"
 MAX_CYCLES = 10.0
 FS         = 1.6e9
+
+
+def judge(starts, corner_name, limit=MAX_CYCLES):
+    """The slowest start-up in CK periods, which must not exceed the limit."""
+    if not starts:
+        raise measure.MeasurementError(f"{corner_name}: no release in the data")
+    slowest = max(start.cycles for start in starts)
+    if slowest > limit:
+        raise measure.MeasurementError(f"{corner_name}: the ring takes {slowest:.3g} CK periods to start, "
+                                       f"more than {limit:g}")
+    return slowest
 
 
 def run(record, corner_name, folder, schematic):
@@ -30,10 +41,7 @@ def run(record, corner_name, folder, schematic):
     data_time, vectors = measure.read_waveforms(folder / "startup.txt")
     phases = [measure.vector(vectors, f"v(p{k})") for k in range(8)]
     starts = measure.startup(data_time, phases, measure.vector(vectors, "v(rstb)"), corner.vdd, FS)
-    slowest = max(start.cycles for start in starts)
-    if slowest > MAX_CYCLES:
-        raise measure.MeasurementError(f"{corner_name}: the ring takes {slowest:.3g} CK periods to start, "
-                                       f"more than {MAX_CYCLES:g}")
+    slowest = judge(starts, corner_name)
     # ngspice runs on one thread, so its wall time stands for its core time
     return {"corner": corner_name, "startup_cycles": slowest, "releases": len(starts),
             "cycles": [start.cycles for start in starts], "core_minutes": (time.perf_counter() - began) / 60}
@@ -48,16 +56,17 @@ def run_corners(record, names, folder, schematic, jobs=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel startup")
     parser.add_argument("--record", default="build/csbpf/design.json")
+    parser.add_argument("--phases", default="build/csbpf/phases.json")
     parser.add_argument("--schematic", default="build/spice/csbpf.spice")
     parser.add_argument("--folder", default="build/runs/startup")
     parser.add_argument("--corners", default=",".join(corners.load()))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    record = sizing.read_record(args.record)
     try:
+        record = sizing.read_record(args.record) | {"phases": phases.read(args.phases)}
         results = run_corners(record, args.corners.split(","), args.folder, args.schematic, args.jobs)
-    except (measure.MeasurementError, spice.SimulationError, corners.CornerError) as error:
+    except (measure.MeasurementError, spice.SimulationError, corners.CornerError, phases.DriverError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2
     print(f"{'corner':<10}{'releases':>9}{'CK periods to the first full set':>36}{'core-min':>10}")
