@@ -40,7 +40,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - medium
      - Gap and overlap are measured only after every phase shows exactly one pulse per LO period, 525 to 725 ps wide.
      - Measurement tests with a dead ring, a stuck phase and a doubled pulse.
-     - tests in; ``dead_ring`` stays open until a phase bench applies them
+     - fixed; the response bench applies the pulse check to the phase generator of ``csbpf`` at every corner and sample before it prints a gap or overlap, and the start-up bench applies it after every RSTB release (phase generator report, sections 3 and 5)
    * - 5
      - With a fixed bias, gm falls 21% at ss, 125 C, and the step model gives 6.0 to 6.3 dB there before the input divider.
      - medium

@@ -18,10 +18,13 @@ LINE_ROTATION    = 8
 LINE_MIXER       = 2
 
 # fixed cells, (NMOS, PMOS) width in um
+# The set stage's NAND pull-up matches the rise of the other stages' NOR.
+# With 1.0 um the P6 to P7 gap was 48 ps at tt against 35 ps on every
+# other pair, and 1.8 um gave 19 ps.
 CELLS = {
     "latch_input":  (1.0, 2.0),
     "latch_gate":   (0.6, 2.5),
-    "latch_set":    (1.0, 1.0),
+    "latch_set":    (1.0, 1.3),
     "latch_keeper": (0.5, 0.5),
     "phase_gate":   (1.5, 1.0),
     "clock_in":     (1.0, 2.0),

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import pytest  # noqa: E402
 
-from scurel import sizing  # noqa: E402
+from scurel import phases, sizing  # noqa: E402
 
 TABLES = ROOT / "build" / "gmid"
 
@@ -22,5 +22,15 @@ def devices():
 
 
 @pytest.fixture(scope="session")
-def record(devices):
+def design_record(devices):
     return sizing.design(devices)
+
+
+@pytest.fixture(scope="session")
+def record(design_record):
+    return design_record
+
+
+@pytest.fixture(scope="session")
+def phase_record(design_record, devices):
+    return design_record | {"phases": phases.size(design_record, devices)}

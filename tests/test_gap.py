@@ -12,7 +12,6 @@ from conftest import ROOT
 from scurel import corners, gap, measure, netlist, sizing, spice
 from scurel.gmid import GmidError
 
-RECORD  = ROOT / "build" / "csbpf" / "design.json"
 DECK    = ROOT / "tests" / "cases" / "phase_gap.sp"
 FS      = 1.6e9
 WINDOW  = (7e-9, 17e-9)     # two LO periods, after the ring has started
@@ -20,8 +19,8 @@ LIMIT   = 0.20
 
 
 @pytest.fixture(scope="module")
-def record():
-    return sizing.read_record(RECORD)
+def record(phase_record):
+    return phase_record
 
 
 def simulated_gap_ps(record, corner_name, folder):

@@ -12,11 +12,6 @@ LINES = [f"P{k}" for k in range(8)]
 
 
 @pytest.fixture(scope="session")
-def phase_record(record, devices):
-    return record | {"phases": phases.size(record, devices)}
-
-
-@pytest.fixture(scope="session")
 def top_netlist(phase_record):
     return netlist.top(phase_record)
 

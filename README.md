@@ -1,6 +1,6 @@
 # Scurel
 
-Scurel turns a wanted IF, step rate and gain into a sized, laid-out 8/8-phase charge-sharing band-pass filter on IHP SG13G2 (1.2 V devices). The block it is proved on is `csbpf`, a 20 MHz IF filter at a 1.6 GHz step rate. Its charge-sharing core, `csbpf_core`, holds eight history capacitors, eight rotating capacitors, 64 rotation switches and 16 mixer switches, and is drawn, checked and extracted by the tool.
+Scurel turns a wanted IF, step rate and gain into a sized, laid-out 8/8-phase charge-sharing band-pass filter on IHP SG13G2 (1.2 V devices). The block it is proved on is `csbpf`, a 20 MHz IF filter at a 1.6 GHz step rate. Its charge-sharing core, `csbpf_core`, holds eight history capacitors, eight rotating capacitors, 64 rotation switches and 16 mixer switches, and is drawn, checked and extracted by the tool. The latch-ring phase generator that drives the core from CK and CKB is in the schematic of the top cell `csbpf`, which has no layout yet. The gm-cell is not drawn yet.
 
 ## 1. Set-up
 
@@ -8,7 +8,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 
 | command | what it does |
 |---|---|
-| `make` | builds the design record, the schematic and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
+| `make` | builds the design record, the phase generator sizes, the schematics of the core and of `csbpf`, and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs pytest, the own layout check and `signoff run signoff/csbpf.toml` |
 
 Only the system `python3` (3.11 or later, with its venv module) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). setuptools is pinned with the others because it builds that command: the copy that a Python 3.11 venv starts with is too old to. Every target runs the tool from `.venv`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs `python3-venv` with apt where it is missing, checks the other tools, and calls `make check`.
@@ -35,14 +35,16 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 |---|---|
 | `make gmid` | `build/gmid/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the tt, slow, slow_cold and fast corners and their manifest, which the design record is built after (`JOBS=2` ngspice runs at a time) |
 | `make design` | `build/csbpf/design.json`, the design record that every generator reads: ratio, C_tot, trimmed unit, switch widths, gm-cell sizes and the parasitic estimate from the drawn core, iterated to a fixed point, with the step model's figures at tt and at the slow corner |
-| `make netlist` | `build/spice/csbpf_core.spice` |
+| `make phases` | `build/csbpf/phases.json`, the phase generator's cell sizes and the driver chain, sized for the largest phase line load (switch gates from the record, wiring of the drawn core and an allowance for the routes to the core) |
+| `make netlist` | `build/spice/csbpf_core.spice`, and `build/spice/csbpf.spice` with the core, the phase generator and the top cell |
+| `make startup` | the start-up bench at the six corners: four RSTB releases across a CK period, each of which must give exactly one token and a first full set of eight phases within 10 CK periods |
 | `make layout` | `build/gds/csbpf_core.gds` |
 | `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
-| `make test` | pytest, including the ideal-switch ngspice proof |
+| `make test` | pytest, including the ideal-switch ngspice proof and the start-up bench at every corner |
 | `make paper` | the filter table of the code and the ideal-switch runs against it (`python -m scurel paper`) |
 | `make core-report` | extraction of the core, its node capacitance against the tool's estimate with the error and band of each node, and a timed 200 ns transient (about 9 minutes) |
 
-Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring or on unreadable data.
+The response bench, `benches/response.sp`, runs `csbpf` from reset at CK duties of 48% and 52% and prints the phase gap, overlap, pulse width range and supply current (`benches/response_post.py`). Until the gm-cell is drawn, IN_P and IN_N are the mixer nodes, the bench drives them with its own transconductor, and the filter figures are not printed. Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring or on unreadable data.
 
 The phase generator benches use two more commands. `python -m scurel measure phases DATA [DATA ...] --start T0 --stop T1` takes one run per CK duty and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over a window of whole LO periods. `python -m scurel measure startup DATA --max-cycles N` finds the first full set of eight phases after every RSTB release, checks that exactly one token follows it and that every phase stays low while RSTB is low, and prints the longest start-up in CK periods and the number of releases. Both exit non-zero, printing no figure, when any run or release fails.
 
@@ -57,4 +59,4 @@ The repository is laid out as follows.
 | `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `benches/` | ngspice decks |
-| `doc/` | design review and reports (core, Release 1, Release 1 sizing) |
+| `doc/` | design review and reports (core, Release 1, Release 1 sizing, phase generator) |
