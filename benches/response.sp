@@ -41,10 +41,11 @@ rn IN_N CM {ro}
 .ic v(xdut.R0)=0.3 v(xdut.R1)=0.3 v(xdut.R2)=0.3 v(xdut.R3)=0.3
 .ic v(xdut.R4)=0.3 v(xdut.R5)=0.3 v(xdut.R6)=0.3 v(xdut.R7)=0.3
 
-* KLU finds no operating point at -40 C while the history and rotating
-* nodes float in reset, so every node gets 1 Gohm to ground. On C_tot that
-* is a 4 ms time constant.
-.options klu rshunt=1e9
+* Sparse, not KLU. With KLU the operating point failed at -40 C while the
+* history and rotating nodes float in reset, and in a mismatch sample at tt
+* a singular PSP noise node left the run crawling for over 8 minutes. Sparse
+* ran both in under a minute.
+.options sparse
 .control
 set num_threads=1
 set numdgt=12

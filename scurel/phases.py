@@ -12,23 +12,23 @@ LENGTH_UM        = 0.13
 FINGER_MAX_UM    = 2.5
 PMOS_RATIO       = 2.0
 STAGE_EFFORT     = 4.0
-FIRST_WN_UM      = 1.0
+FIRST_WN_UM      = 2.0
 ROUTE_ALLOWANCE_FF = 40.0     # generator to core routes, not drawn yet
 LINE_ROTATION    = 8
 LINE_MIXER       = 2
 
 # fixed cells, (NMOS, PMOS) width in um
 # The set stage's NAND pull-up matches the rise of the other stages' NOR.
-# With 1.0 um the P6 to P7 gap was 48 ps at tt against 35 ps on every
-# other pair, and 1.8 um gave 19 ps.
+# With 2.0 um the P6 to P7 gap was 42.5 ps at tt against 37.1 ps on every
+# other pair, and 2.8 um gave 24.2 ps (lumped line loads).
 CELLS = {
-    "latch_input":  (1.0, 2.0),
-    "latch_gate":   (0.6, 2.5),
-    "latch_set":    (1.0, 1.3),
+    "latch_input":  (2.0, 4.0),
+    "latch_gate":   (1.2, 4.5),
+    "latch_set":    (2.0, 2.25),
     "latch_keeper": (0.5, 0.5),
-    "phase_gate":   (1.5, 1.0),
-    "clock_in":     (1.0, 2.0),
-    "clock_out":    (4.0, 8.0),
+    "phase_gate":   (3.0, 2.0),
+    "clock_in":     (2.0, 4.0),
+    "clock_out":    (8.0, 16.0),
     "reset":        (2.0, 4.0),
     "enable":       (2.0, 2.0),
 }

@@ -2,13 +2,17 @@
 # test_phases.py   Phase generator sizes, netlist and start-up
 # ----------------------------------------------------------------------
 
+import json
 import re
+from pathlib import Path
 
 import pytest
 
-from scurel import corners, measure, netlist, phases, startup
+from scurel import corners, measure, netlist, parasitics, phases, startup
 
+CASES = Path(__file__).resolve().parent / "cases"
 LINES = [f"P{k}" for k in range(8)]
+WIRING_BAND = 0.20          # the estimate read 10 to 15% high on the sized core
 
 
 @pytest.fixture(scope="session")
@@ -173,3 +177,13 @@ def test_ring_starts_one_token_at_every_corner(phase_record, tmp_path):
     for result in results:
         assert result["releases"] == 4
         assert result["startup_cycles"] <= startup.MAX_CYCLES
+
+
+# ---------------------------------------------------------------- wiring against the extraction
+
+def test_line_wiring_estimate_against_the_extraction():
+    case = json.loads((CASES / "core_phase_lines.json").read_text())
+    estimate = parasitics.phase_wiring_ff(case["record"])
+    assert sorted(estimate) == LINES
+    for line, extracted in case["wiring_ff"].items():
+        assert estimate[line] == pytest.approx(extracted, rel=WIRING_BAND), line
