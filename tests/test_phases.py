@@ -35,11 +35,11 @@ def test_fingers_stay_within_the_finger_limit(width, fingers):
 
 @pytest.mark.parametrize("load_ff", [10.0, 60.0, 266.0, 1000.0, 4000.0])
 def test_driver_is_odd_with_a_sensible_effort(load_ff):
-    driver = phases.size_driver(load_ff, 5.0)
+    driver = phases.size_driver(load_ff, 5.0, first_wn_um=1.0)
     assert len(driver["stages"]) % 2 == 1
     assert 1.0 < driver["effort"] < 9.0
     first, last = driver["stages"][0]["n"]["w_um"], driver["stages"][-1]["n"]["w_um"]
-    assert first == phases.FIRST_WN_UM
+    assert first == 1.0
     assert last * 5.0 * driver["effort"] == pytest.approx(load_ff, rel=0.01)
 
 
@@ -54,10 +54,10 @@ def test_driver_widths_rise_stage_by_stage():
 @pytest.mark.parametrize("load_ff, passes", [(4.99, False), (5.01, True)])
 def test_driver_load_just_past_its_own_input(load_ff, passes):
     if passes:
-        assert len(phases.size_driver(load_ff, 5.0)["stages"]) == 1
+        assert len(phases.size_driver(load_ff, 5.0, first_wn_um=1.0)["stages"]) == 1
     else:
         with pytest.raises(phases.DriverError):
-            phases.size_driver(load_ff, 5.0)
+            phases.size_driver(load_ff, 5.0, first_wn_um=1.0)
 
 
 @pytest.mark.parametrize("load_ff, per_um", [(0.0, 5.0), (-10.0, 5.0), (100.0, 0.0), (float("nan"), 5.0)])

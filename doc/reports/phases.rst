@@ -1,0 +1,269 @@
+=====================================
+Release 2: latch-ring phase generator
+=====================================
+
+1. Design
+=========
+
+The phase generator turns CK and CKB (800 MHz, differential) into the eight phases P0 to P7 that drive the gates of the core's rotation and mixer switches. Each phase is high for one 625 ps slot of the 1.6 GHz step rate, once per 5 ns LO period, and two adjacent phases are never high together. The generator is drawn by the tool from ``templates/csbpf_phases.spice.j2`` into the schematic of the top cell ``csbpf`` (``build/spice/csbpf.spice``), which holds the core and the generator. Every device is an sg13_lv_nmos or sg13_lv_pmos at L 0.13 um, and no ideal element is used. The gm-cell is not drawn yet, so IN_P and IN_N are the mixer nodes M_P and M_N of the core until then, and IBIAS is left open.
+
+The circuit has the following parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Circuit
+   * - Clock buffers
+     - Two inverters on each of CK and CKB give CKI and CKBI. Both edges of each buffer pass one rising and one falling inverter output, so the crossing of CKI and CKBI follows that of CK and CKB.
+   * - Latch ring
+     - Eight C2MOS latches in a ring. Stage k is transparent while CKI (even k) or CKBI (odd k) is high. Each latch has an input clocked inverter that drives its node X_k, an output gate L_k = NOR(X_k, RING), and a clocked keeper that closes the loop while the latch is opaque. Stage 7 has a NAND with RINGN in place of the NOR, so reset sets it and clears every other stage, which leaves exactly one token in the ring. The token moves one stage per slot, so L_k is high for two slots.
+   * - Phase gates
+     - P_k is the inverse of NAND3(L_k, X_(k+1), EN). It rises when stage k takes the token and falls when stage k+1 does. Both edges of a pair therefore come from the same CK edge, and the gap is the time that stage k+1 takes from X_(k+1) falling to L_(k+1) rising, plus the difference of the phase gate's fall and rise and of the driver's rise and fall.
+   * - Reset synchroniser
+     - Three flip-flops on CKI, cleared at once by RSTB low. The ring leaves reset just after a rising CK edge, while stage 7 holds its token and stage 0 is open. EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall and a pulse could still start 700 ps after RSTB fell.
+   * - Drivers
+     - An odd chain of inverters for each line, sized by the tool from the line's gate load (section 2).
+
+A latch ring clocked by the clock itself was rejected at the first try. With the phase gate taken as L_k and CK_k, stage k's own clock opens it again two slots later while L_k is still high, which gives a short pulse on every phase once per LO period.
+
+2. Sizes
+========
+
+The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by ``make phases`` (``python -m scurel phases``) for the largest line load, which is the sum of the switch gates on the line, the wiring of that line in the drawn core, and 40 fF for the routes from the generator to the core, which are not drawn yet. Each line carries eight rotation switches of 9.54 um and two mixer switches of 2.6 um, 81.52 um of gate in all, at the tt table's Cgg/W of 1.79 fF/um at VGS = VDD (145.7 fF). The wiring comes from the parasitic estimate of the drawn core. The estimate and Magic's RC extraction of the same core are compared in the table below, and ``tests/test_phases.py`` holds them within 20% (stored case ``tests/cases/core_phase_lines.json``, made by ``tests/cases/make_phase_lines.py`` from the extraction of ``signoff run`` at commit 2fedc57).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - P0
+     - P1
+     - P2
+     - P3
+     - P4
+     - P5
+     - P6
+     - P7
+   * - Estimate (fF)
+     - 58.5
+     - 80.5
+     - 78.1
+     - 74.5
+     - 69.8
+     - 67.6
+     - 65.6
+     - 49.7
+   * - Extraction (fF)
+     - 51.9
+     - 73.4
+     - 71.0
+     - 67.6
+     - 62.9
+     - 60.7
+     - 58.7
+     - 43.3
+   * - Line load (fF)
+     - 244.2
+     - 266.2
+     - 263.8
+     - 260.3
+     - 255.6
+     - 253.3
+     - 251.3
+     - 235.5
+
+The estimate reads 10 to 15% high, so the driver is sized on the safe side. The sizes written by ``make phases`` at commit a5a0c69 are given below (widths in um, NMOS / PMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Note
+   * - Latch input clocked inverter
+     - 2.0 / 4.0
+     - two devices in series on each side
+   * - Latch NOR
+     - 1.2 / 4.5
+     - the NOR rise sets most of the gap
+   * - Stage 7 NAND
+     - 2.0 / 2.25
+     - pull-up matched to the NOR rise
+   * - Keeper
+     - 0.5 / 0.5
+     -
+   * - Phase gate NAND3
+     - 3.0 / 2.0
+     -
+   * - Clock buffer, first and second stage
+     - 2.0 / 4.0, 8.0 / 16.0
+     -
+   * - Reset inverters, EN inverter
+     - 2.0 / 4.0
+     -
+   * - EN NAND2
+     - 2.0 / 2.0
+     -
+   * - Driver stages 1, 2, 3
+     - 2.0 / 4.0, 6.02 / 12.04, 18.12 / 36.25
+     - stage effort 3.01 into 266.2 fF
+
+The first design used cells of half these widths. It met every corner at nominal, but six mismatch samples at tt spread the gap from 14.1 to 26.5 ps against 28.7 ps nominal. At the widths above, the spread is under 2 ps (section 3).
+
+3. Phase and supply figures
+===========================
+
+The response bench (``benches/response.sp``, post script ``benches/response_post.py``) runs ``csbpf`` from reset. RSTB rises at 2 ns, and the figures are read over three LO periods from 15.5 to 30.5 ns, at the far end of each phase line (the core's gate pins in the schematic). The deck runs the transient twice, with CK at 48% and at 52% duty and CKB its complement, and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over both runs. The pulse check of ``scurel/measure.py`` runs first, so a dead, stalled or doubled ring prints no figure. Until the gm-cell is drawn, a bench transconductor of 3 mS per side with 10 kohm to 0.3 V drives IN_P and IN_N with the wanted tones at 170, 180 and 190 MHz and the image tone at 230 MHz, and no filter figure is printed. The supply current is the mean current from VDD, which feeds only the phase generator in this release.
+
+The figures of the signoff run at commit a5a0c69 (``make check`` less pytest, here on 8 cores) are given below, on the schematic of ``csbpf``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or sample
+     - Gap (ps)
+     - Overlap (ps)
+     - Pulse width (ps)
+     - Supply (mA)
+   * - tt
+     - 32.3
+     - 0
+     - 564.2 to 617.8
+     - 0.955
+   * - slow
+     - 52.0
+     - 0
+     - 544.5 to 598.1
+     - 0.818
+   * - slow_cold
+     - 60.6
+     - 0
+     - 536.5 to 590.9
+     - 0.820
+   * - fast
+     - 22.4
+     - 0
+     - 576.0 to 627.6
+     - 1.110
+   * - sf
+     - 30.1
+     - 0
+     - 565.3 to 620.2
+     - 0.954
+   * - fs
+     - 34.3
+     - 0
+     - 562.9 to 615.5
+     - 0.957
+   * - tt, sample 1
+     - 28.9
+     - 0
+     - 558.7 to 622.5
+     - 0.954
+   * - tt, sample 2
+     - 28.5
+     - 0
+     - 561.8 to 619.5
+     - 0.956
+   * - tt, sample 3
+     - 30.1
+     - 0
+     - 557.7 to 625.1
+     - 0.956
+   * - tt, sample 4
+     - 29.3
+     - 0
+     - 561.1 to 617.9
+     - 0.954
+   * - tt, sample 5
+     - 28.5
+     - 0
+     - 559.1 to 623.3
+     - 0.955
+   * - tt, sample 6
+     - 28.4
+     - 0
+     - 558.7 to 624.1
+     - 0.955
+
+The specification's limits are a gap of at least 10 ps, an overlap of at most 0 ps and a supply current of at most 8 mA, and every pulse must be 525 to 725 ps wide. The gap is least at fast, where the gate delays are shortest, and the pulse is narrowest at slow_cold with CK at 48%, where the gap is longest and the CK-high slot is 600 ps. The two margins (12.4 ps of gap at fast and 11.5 ps of width at slow_cold) were balanced with the width of the NOR's PMOS.
+
+4. Checks of the figures
+========================
+
+The gap is held against a hand calculation in ``scurel/gap.py``. Each of the five delays that make up the gap is taken as ln2 R C, with R averaged from the gm/ID tables over the output swing (devices in series add), C from the tables' gate capacitance and the kit's drain figures, and an input-slope term. The result does not meet the 20% asked for, as shown below (``tests/test_gap.py`` at commit a5a0c69, where the comparison is a listed miss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay at tt (ps)
+     - Hand
+     - Simulated
+   * - NOR of stage k+1, X falling to L rising
+     - 65.4
+     - 59.8
+   * - Phase gate k+1 falling, from L
+     - 62.4
+     - 49.2
+   * - Phase gate k rising, from X
+     - 64.4
+     - 65.8
+   * - Driver of P_(k+1) rising
+     - 147.7
+     - 143.2
+   * - Driver of P_k falling
+     - 158.4
+     - 149.7
+   * - Gap at tt
+     - 52.7
+     - 36.5
+   * - Gap at fast
+     - 36.6
+     - 24.6
+
+The simulated delays come from one tt run of the phase generator alone with the record's largest line load on every line (50% crossings of the P0 to P1 pair), and the simulated gaps from the deck of ``tests/test_gap.py`` at tt and at fast.
+
+Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 158 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap is judged by ``signoff`` on the simulation, and the hand figure does show a swapped edge (a gap of the opposite sign) or a factor of two.
+
+The response bench steps at most 20 ps. One tt run at a 5 ps ceiling gave the figures below (runs of ``benches/response.sp`` by hand from the signoff run folder, at commit a5a0c69).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step ceiling
+     - Gap (ps)
+     - Pulse width (ps)
+     - Supply (mA)
+   * - 20 ps (the bench)
+     - 32.29
+     - 564.2 to 617.8
+     - 0.955
+   * - 5 ps
+     - 33.03
+     - 565.2 to 617.0
+     - 0.952
+
+The 20 ps ceiling reads the gap 0.74 ps (2.2%) low and the current 0.3% high, and takes less than half the time.
+
+5. Start-up
+===========
+
+The start-up bench (``benches/startup.sp``, ``make startup`` or ``python -m scurel startup``) runs the phase generator with every line loaded by the record's largest line load. RSTB is released four times, 10 ps before and 10 ps after a rising CK edge, where the first synchroniser stage may resolve late, and at 0.3 and 0.6 of the CK period. Each release runs 14 CK periods and is followed by two periods of reset. After every release, ``scurel/measure.py`` finds the first full set of eight pulses in phase order, checks that exactly one token follows it, and checks that every phase is low from one step after RSTB falls until the next release. The first full set must end within 10 CK periods of the release. The bench runs at the six corners of the specification in ``tests/test_phases.py``. The figures of ``make startup`` at commit STARTUP_COMMIT are given below.
+
+STARTUP_TABLE
+
+6. Run times
+============
+
+Each response run (two transients of 31.5 ns) takes RESPONSE_MIN core-minutes on the schematic, so the twelve runs of the phase and supply rows take about RESPONSE_TOTAL core-minutes. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
+
+7. Open items
+=============
+
+The following items of this release stay open.
+
+* The gap hand calculation misses its 20% (section 4), listed as ``scurel:review:gap_hand_calc``.
+* The phase, overlap and supply rows are met on the schematic only, because ``csbpf`` has no layout yet. The routes from the generator to the core are an allowance of 40 fF per line.
+* The supply current holds no gm-cell or bias yet.
+* The response bench runs Sparse, not KLU, for the reasons in the deck, so the KLU against Sparse comparison stays open.
+* The gm/ID tables stop at 1.2 V, so the hand calculation at fast (1.32 V) continues the table's last step by up to 0.12 V.
