@@ -4,9 +4,10 @@ CS-BPF phase generator start-up
 * ----------------------------------------------------------------------
 * The runner writes corner.inc (kit sections, temperature) and load.inc
 * (vdd, and cline, the largest phase line load of the design record).
-* RSTB is released four times, 10 ps before and after a rising CK edge,
-* where the first synchroniser stage may resolve late, and at 0.3 and
-* 0.6 of the CK period. Each release runs 14 CK periods and is followed
+* RSTB is released four times: 10 ps and 120 ps after a rising CK edge,
+* which fall either side of the instant where the first synchroniser
+* stage stops taking the release at that edge (CKI lags CK by the clock
+* buffer), and at 0.3 and 0.6 of the CK period. Each release runs 14 CK periods and is followed
 * by two periods of reset.
 
 .include corner.inc
@@ -37,8 +38,8 @@ vck CK 0 pulse(0 {vdd} {delay} {edge} {edge} {tck / 2 - edge} {tck})
 vckb CKB 0 pulse({vdd} 0 {delay} {edge} {edge} {tck / 2 - edge} {tck})
 
 * releases, each one segment after the last
-.param r1 = {first - 10p}
-.param r2 = {first + segment + 10p}
+.param r1 = {first + 10p}
+.param r2 = {first + segment + 120p}
 .param r3 = {first + 2 * segment + 0.3 * tck}
 .param r4 = {first + 3 * segment + 0.6 * tck}
 vrst RSTB 0 pwl(0 0
