@@ -248,7 +248,7 @@ The 20 ps ceiling reads the gap 0.74 ps (2.2%) low and the current 0.3% high, an
 5. Start-up
 ===========
 
-The start-up bench (``benches/startup.sp``, ``make startup`` or ``python -m scurel startup``) runs the phase generator with every line loaded by the record's largest line load. RSTB is released four times: 10 ps and 120 ps after a rising CK edge, and at 0.3 and 0.6 of the CK period. The first two fall either side of the instant at which the first synchroniser stage stops taking a release at that edge, because CKI lags CK by the clock buffer, so the second release starts 0.91 CK periods later than the first. The instant itself, where that stage may resolve late, is not searched for. Each release runs 14 CK periods and is followed by two periods of reset. After every release, ``scurel/measure.py`` finds the first full set of eight pulses in phase order, checks that exactly one token follows it, and checks that every phase is low from one step after RSTB falls until the next release. The first full set must end within 10 CK periods of the release. The bench runs at the six corners of the specification in ``tests/test_phases.py``. The figures of ``make startup`` at commit d4d0b3e with six runs at a time are given below.
+The start-up bench (``benches/startup.sp``, ``make startup`` or ``python -m scurel startup``) runs the phase generator with every line loaded by the record's largest line load. RSTB is released four times: 10 ps and 120 ps after a rising CK edge, and at 0.3 and 0.6 of the CK period. The first two fall either side of the instant at which the first synchroniser stage stops taking a release at that edge, because CKI lags CK by the clock buffer, so the second release starts 0.91 CK periods later than the first. The instant itself, where that stage may resolve late, is not searched for. Each release runs 14 CK periods and is followed by two periods of reset. After every release, ``scurel/measure.py`` finds the first full set of eight pulses in phase order, checks that exactly one token follows it, and checks that every phase is low from one step after RSTB falls until the next release. The first full set must end within 10 CK periods of the release. The bench runs at the six corners of the specification in ``tests/test_phases.py``. The figures of ``make startup`` at commit 927c489, six runs at a time are given below.
 
 The start-up times are in CK periods from the release to the fall of the eighth pulse of the first full set, against the limit of 10.
 
