@@ -30,7 +30,7 @@ A latch ring clocked by the clock itself was rejected at the first try. With the
 2. Sizes
 ========
 
-The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by ``make phases`` (``python -m scurel phases``) for the largest line load, which is the sum of the switch gates on the line, the wiring of that line in the drawn core, and 40 fF for the routes from the generator to the core, which are not drawn yet. Each line carries eight rotation switches of 9.54 um and two mixer switches of 2.6 um, 81.52 um of gate in all, at the tt table's Cgg/W of 1.79 fF/um at VGS = VDD (145.7 fF). The wiring comes from the parasitic estimate of the drawn core. The estimate and Magic's RC extraction of the same core are compared in the table below, and ``tests/test_phases.py`` holds them within 20% (stored case ``tests/cases/core_phase_lines.json``, made by ``tests/cases/make_phase_lines.py`` from the extraction of ``signoff run`` at commit 2fedc57).
+The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by ``make phases`` (``python -m scurel phases``) for the largest line load, which is the sum of the switch gates on the line, the wiring of that line in the drawn core, and 40 fF for the routes from the generator to the core, which are not drawn yet. Each line carries eight rotation switches of 9.54 um and two mixer switches of 2.6 um, 81.52 um of gate in all, at the tt table's Cgg/W of 1.79 fF/um at VGS = VDD (145.7 fF). The wiring comes from the parasitic estimate of the drawn core. The estimate and Magic's RC extraction of the same core are compared in the table below, and ``tests/test_phases.py`` holds them within 20% (stored case ``tests/cases/core_phase_lines.json``, made by ``tests/cases/make_core_parasitic.py --phase-lines`` from the extraction of ``signoff run`` at commit a5a0c69, whose core is the same as at 2fedc57).
 
 .. list-table::
    :header-rows: 1
