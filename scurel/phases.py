@@ -8,14 +8,14 @@ from pathlib import Path
 
 from . import parasitics
 
-LENGTH_UM        = 0.13
-FINGER_MAX_UM    = 2.5
-PMOS_RATIO       = 2.0
-STAGE_EFFORT     = 4.0
-FIRST_WN_UM      = 2.0
+LENGTH_UM          = 0.13
+FINGER_MAX_UM      = 2.5
+PMOS_RATIO         = 2.0
+STAGE_EFFORT       = 4.0
+FIRST_WN_UM        = 2.0
 ROUTE_ALLOWANCE_FF = 40.0     # generator to core routes, not drawn yet
-LINE_ROTATION    = 8
-LINE_MIXER       = 2
+LINE_ROTATION      = 8
+LINE_MIXER         = 2
 
 # fixed cells, (NMOS, PMOS) width in um
 # The set stage's NAND pull-up matches the rise of the other stages' NOR.
