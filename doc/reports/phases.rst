@@ -300,6 +300,8 @@ The start-up times are in CK periods from the release to the fall of the eighth 
 
 Every release at every corner started exactly one token, and no phase rose while RSTB was low.
 
+The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4, about 0.33 ns or 0.27 CK periods at tt, which gives 6.77 against the 6.76 simulated.
+
 6. Run times
 ============
 
