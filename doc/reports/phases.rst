@@ -115,7 +115,7 @@ The first design used cells of half these widths. It met every corner at nominal
 
 The response bench (``benches/response.sp``, post script ``benches/response_post.py``) runs ``csbpf`` from reset. RSTB rises at 2 ns, and the figures are read over three LO periods from 15.5 to 30.5 ns, at the far end of each phase line (the core's gate pins in the schematic). The deck runs the transient twice, with CK at 48% and at 52% duty and CKB its complement, and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over both runs. The pulse check of ``scurel/measure.py`` runs first, so a dead, stalled or doubled ring prints no figure. Until the gm-cell is drawn, a bench transconductor of 3 mS per side with 10 kohm to 0.3 V drives IN_P and IN_N with the wanted tones at 170, 180 and 190 MHz and the image tone at 230 MHz, and no filter figure is printed. The supply current is the mean current from VDD, which feeds only the phase generator in this release.
 
-The figures of the signoff run at commit a5a0c69 (``make check`` less pytest, here on 8 cores) are given below, on the schematic of ``csbpf``.
+The figures below are those of the signoff run in ``.ci/run`` on a clean clone at commit 924fb1e, held to two cores, on the schematic of ``csbpf``. A ``make signoff`` at commit a5a0c69 printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ The tt figure of the first release is held against a count by hand. The release 
 6. Run times
 ============
 
-Each response run (two transients of 31.5 ns) takes RESPONSE_MIN core-minutes on the schematic, so the twelve runs of the phase and supply rows take about RESPONSE_TOTAL core-minutes. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
+Each response run (two transients of 31.5 ns) took 0.72 to 1.16 core-minutes on the schematic in that ``.ci/run``, and the twelve runs of the phase and supply rows 10.9 core-minutes. The whole ``.ci/run`` took 838 s on two cores, 308 s of it in pytest. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
 
 7. Open items
 =============
