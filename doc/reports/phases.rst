@@ -21,11 +21,11 @@ The circuit has the following parts.
    * - Phase gates
      - P_k is the inverse of NAND3(L_k, X_(k+1), EN). It rises when stage k takes the token and falls when stage k+1 does. Both edges of a pair therefore come from the same CK edge, and the gap is the time that stage k+1 takes from X_(k+1) falling to L_(k+1) rising, plus the difference of the phase gate's fall and rise and of the driver's rise and fall.
    * - Reset synchroniser
-     - Three flip-flops on CKI, cleared at once by RSTB low. The ring leaves reset just after a rising CK edge, while stage 7 holds its token and stage 0 is open. EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall and a pulse could still start 700 ps after RSTB fell.
+     - Three flip-flops on CKI, cleared at once by RSTB low. The ring leaves reset just after a rising CK edge, while stage 7 holds its token and stage 0 is open. EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall, and a pulse that began after RSTB fell lasted until 700 ps after it.
    * - Drivers
      - An odd chain of inverters for each line, sized by the tool from the line's gate load (section 2).
 
-A latch ring clocked by the clock itself was rejected at the first try. With the phase gate taken as L_k and CK_k, stage k's own clock opens it again two slots later while L_k is still high, which gives a short pulse on every phase once per LO period.
+A phase gate of L_k and stage k's own clock was considered and not used, because that clock opens stage k again two slots later while L_k is still high, which would give a short pulse on every phase once per LO period. It was not simulated.
 
 2. Sizes
 ========
@@ -223,7 +223,7 @@ The gap is held against a hand calculation in ``scurel/gap.py``. Each of the fiv
 
 The simulated delays come from one tt run of the phase generator alone with the record's largest line load on every line (50% crossings of the P0 to P1 pair), and the simulated gaps from the deck of ``tests/test_gap.py`` at tt and at fast.
 
-Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 158 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap is judged by ``signoff`` on the simulation, and the hand figure does show a swapped edge (a gap of the opposite sign) or a factor of two.
+Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 158 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap itself is judged by ``signoff`` on the simulation.
 
 The response bench steps at most 20 ps. One tt run at a 5 ps ceiling gave the figures below (runs of ``benches/response.sp`` by hand from the signoff run folder, at commit a5a0c69).
 
