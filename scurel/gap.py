@@ -8,7 +8,7 @@ import numpy as np
 
 from . import corners
 from .gmid import SLACK, GmidError
-from .sizing import DRAIN_AREA_FF_UM2, DRAIN_EDGE_FF_UM, STRIP_UM
+from .sizing import switch_drain_ff
 
 LN2           = math.log(2)
 LN9           = math.log(9)     # 10 to 90 % of an RC step
@@ -100,12 +100,6 @@ def resistance_ohm_um(table, length_um, vdd):
     return float(np.mean(swing / current))
 
 
-def drain_ff(width_um, fingers):
-    """Drain capacitance of one device, its drain strips counted from the finger count."""
-    strips = math.ceil(fingers / 2)
-    return DRAIN_EDGE_FF_UM * width_um + DRAIN_AREA_FF_UM2 * width_um / fingers * STRIP_UM * strips
-
-
 def stage(resistance_ohm, load_ff, input_ps):
     """50 % delay and 10 to 90 % transition of one RC stage, in ps."""
     step = LN2 * resistance_ohm * load_ff * 1e-3
@@ -122,8 +116,8 @@ def hand_gap(record, devices, corner="tt"):
     the record's length. Devices in series add. Every node is a lumped
     capacitor: the on-state gate capacitance (VDS 0.1 V) of every gate it
     drives, and the drain capacitance of every device on it from
-    DRAIN_EDGE_FF_UM and DRAIN_AREA_FF_UM2, which were taken from an NMOS
-    and serve for the PMOS too. No wiring is counted. ID/W and Cgg/W of the
+    sizing.switch_drain_ff, whose figures were taken from an NMOS and
+    serve for the PMOS too. No wiring is counted. ID/W and Cgg/W of the
     table's 2.5 um fingers serve for every finger width.
 
     A stage's step delay is ln2 R C. A slow input adds to it as
@@ -148,7 +142,7 @@ def hand_gap(record, devices, corner="tt"):
         return c_n * pair["n"][0] + c_p * pair["p"][0]
 
     def drains(*parts):
-        return sum(drain_ff(*part) for part in parts)
+        return sum(switch_drain_ff(*part) for part in parts)
 
     latch_input, latch_gate = sizes["latch_input"], sizes["latch_gate"]
     keeper, gate = sizes["latch_keeper"], sizes["phase_gate"]
@@ -160,7 +154,7 @@ def hand_gap(record, devices, corner="tt"):
     l_ff = (gates(latch_input) + gates(keeper) + gates(gate)
             + drains(latch_gate["p"], latch_gate["n"], latch_gate["n"]))
     pb_ff = gates(first) + drains(gate["n"], gate["p"], gate["p"], gate["p"])
-    stack_ff = 2 * drain_ff(*gate["n"])
+    stack_ff = 2 * switch_drain_ff(*gate["n"])
     s1_ff = gates(second) + drains(first["n"], first["p"])
     s2_ff = gates(third) + drains(second["n"], second["p"])
     p_ff = line_ff + drains(third["n"], third["p"])

@@ -117,8 +117,11 @@ def unit_side_um(cap_ff):
 
 
 def switch_drain_ff(width_um, fingers):
-    """Off-switch capacitance on one side, with that side's strips shared."""
-    strip_area = width_um / fingers * STRIP_UM * fingers / 2
+    """Capacitance on one side of a device, its strips counted from the finger count.
+
+    An odd count puts one more strip on the drain than on the source.
+    """
+    strip_area = width_um / fingers * STRIP_UM * math.ceil(fingers / 2)
     return DRAIN_EDGE_FF_UM * width_um + DRAIN_AREA_FF_UM2 * strip_area
 
 

@@ -89,8 +89,9 @@ def test_stage_without_and_with_a_slow_input():
 
 
 def test_drain_strips_follow_the_fingers():
-    assert gap.drain_ff(2.0, 2) < gap.drain_ff(2.0, 1)
-    assert gap.drain_ff(2.0, 2) == pytest.approx(sizing.switch_drain_ff(2.0, 2))
+    one, two, three = (sizing.switch_drain_ff(3.0, fingers) for fingers in (1, 2, 3))
+    assert two < three < one
+    assert two == pytest.approx(sizing.DRAIN_EDGE_FF_UM * 3.0 + sizing.DRAIN_AREA_FF_UM2 * 1.5 * sizing.STRIP_UM)
 
 
 @pytest.mark.parametrize("loads", [(200.0, 300.0), (300.0, 200.0)])
