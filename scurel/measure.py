@@ -528,6 +528,17 @@ def _start(time, phases, vdd, fs, release, end):
     return Start(float(release), float((last_fall - release) / (2 * step)), phase)
 
 
+def slowest_start(starts, max_cycles):
+    """The slowest start, which must not take more than max_cycles CK periods."""
+    if not starts:
+        raise MeasurementError("no release in the data")
+    slowest = max(starts, key=lambda start: start.cycles)
+    if slowest.cycles > max_cycles:
+        raise MeasurementError(f"the ring takes {slowest.cycles:.4g} CK periods to start after the release at "
+                               f"{slowest.release * 1e9:.3f} ns, more than {max_cycles:g}")
+    return slowest
+
+
 def startup(time, phases, rstb, vdd, fs):
     """One Start per rise of RSTB, with every phase held low while RSTB is low."""
     if len(phases) != PHASES:
@@ -605,10 +616,7 @@ def startup_command(args):
     time, vectors = read_waveforms(args.data)
     phases = [vector(vectors, f"v({args.probe.lower()}p{k})") for k in range(PHASES)]
     starts = startup(time, phases, vector(vectors, "v(rstb)"), args.vdd, args.fs)
-    slowest = max(starts, key=lambda start: start.cycles)
-    if slowest.cycles > args.max_cycles:
-        raise MeasurementError(f"the ring takes {slowest.cycles:.4g} CK periods to start after the release at "
-                               f"{slowest.release * 1e9:.3f} ns, more than {args.max_cycles:g}")
+    slowest = slowest_start(starts, args.max_cycles)
     return {"startup_cycles": slowest.cycles, "releases": len(starts)}
 
 

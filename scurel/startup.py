@@ -16,17 +16,6 @@ MAX_CYCLES = 10.0
 FS         = 1.6e9
 
 
-def judge(starts, corner_name, limit=MAX_CYCLES):
-    """The slowest start-up in CK periods, which must not exceed the limit."""
-    if not starts:
-        raise measure.MeasurementError(f"{corner_name}: no release in the data")
-    slowest = max(start.cycles for start in starts)
-    if slowest > limit:
-        raise measure.MeasurementError(f"{corner_name}: the ring takes {slowest:.3g} CK periods to start, "
-                                       f"more than {limit:g}")
-    return slowest
-
-
 def run(record, corner_name, folder, schematic):
     """Start-up after every release of the bench at one corner."""
     corner = corners.get(corner_name)
@@ -40,8 +29,11 @@ def run(record, corner_name, folder, schematic):
     spice.run(DECK, folder, files=[schematic], figures_expected=False)
     data_time, vectors = measure.read_waveforms(folder / "startup.txt")
     phases = [measure.vector(vectors, f"v(p{k})") for k in range(8)]
-    starts = measure.startup(data_time, phases, measure.vector(vectors, "v(rstb)"), corner.vdd, FS)
-    slowest = judge(starts, corner_name)
+    try:
+        starts = measure.startup(data_time, phases, measure.vector(vectors, "v(rstb)"), corner.vdd, FS)
+        slowest = measure.slowest_start(starts, MAX_CYCLES).cycles
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{corner_name}: {error}") from None
     # ngspice runs on one thread, so its wall time stands for its core time
     return {"corner": corner_name, "startup_cycles": slowest, "releases": len(starts),
             "cycles": [start.cycles for start in starts], "core_minutes": (time.perf_counter() - began) / 60}

@@ -151,22 +151,22 @@ def starts(*cycles):
 
 
 @pytest.mark.parametrize("cycles", [(6.0, 9.0), (9.0, 6.0)])
-def test_judge_takes_the_slowest_release(cycles):
-    assert startup.judge(starts(*cycles), "tt") == 9.0
+def test_slowest_release_is_taken(cycles):
+    assert measure.slowest_start(starts(*cycles), startup.MAX_CYCLES).cycles == 9.0
 
 
 @pytest.mark.parametrize("slowest, passes", [(9.99, True), (10.01, False)])
-def test_judge_limit(slowest, passes):
+def test_start_up_limit(slowest, passes):
     if passes:
-        assert startup.judge(starts(6.0, slowest), "tt") == slowest
+        assert measure.slowest_start(starts(6.0, slowest), startup.MAX_CYCLES).cycles == slowest
     else:
         with pytest.raises(measure.MeasurementError, match="more than 10"):
-            startup.judge(starts(6.0, slowest), "tt")
+            measure.slowest_start(starts(6.0, slowest), startup.MAX_CYCLES)
 
 
-def test_judge_without_a_release_fails():
+def test_start_up_without_a_release_fails():
     with pytest.raises(measure.MeasurementError):
-        startup.judge([], "tt")
+        measure.slowest_start([], startup.MAX_CYCLES)
 
 
 def test_ring_starts_one_token_at_every_corner(phase_record, tmp_path):
