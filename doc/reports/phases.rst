@@ -225,7 +225,7 @@ The simulated delays come from one tt run of the phase generator alone with the 
 
 Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 158 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap itself is judged by ``signoff`` on the simulation.
 
-The response bench steps at most 20 ps. One tt run at a 5 ps ceiling gave the figures below (runs of ``benches/response.sp`` by hand from the signoff run folder, at commit a5a0c69).
+The response bench steps at most 20 ps. The figures below come from two tt runs by hand of the deck that ``signoff`` writes for the bench, with ``.options sparse`` as in the bench and the schematic built at commit a5a0c69, one at the bench's 20 ps ceiling and one at 5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,7 @@ The start-up times are in CK periods from the release to the fall of the eighth 
 
 Every release at every corner started exactly one token, and no phase rose while RSTB was low.
 
-The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4, about 0.33 ns or 0.27 CK periods at tt, which gives 6.77 against the 6.76 simulated.
+The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4. That delay is not counted by hand here; it is taken from the probe run of section 4 (331.5 ps from the CKB crossing to the fall of P0 at tt, 0.27 CK periods), which gives 6.77 against the 6.76 of the start-up bench. The count of whole and half periods is the part checked by hand, and the first full set starting at P3 after a 494.5 ps pulse of P2 was read from the start-up run's waveforms.
 
 6. Run times
 ============
