@@ -16,14 +16,20 @@ MAX_CYCLES = 10.0
 FS         = 1.6e9
 
 
-def run(record, corner_name, folder, schematic):
-    """Start-up after every release of the bench at one corner."""
-    corner = corners.get(corner_name)
+def write_includes(record, corner, folder):
+    """corner.inc and load.inc of a phase generator deck with lumped line loads."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(corner.lib_lines())
     load = max(record["phases"]["loads"]["lines_ff"].values())
     (folder / "load.inc").write_text(f".param vdd = {corner.vdd:g}\n.param cline = {load:.2f}f\n")
+    return folder
+
+
+def run(record, corner_name, folder, schematic):
+    """Start-up after every release of the bench at one corner."""
+    corner = corners.get(corner_name)
+    folder = write_includes(record, corner, folder)
 
     began = time.perf_counter()
     spice.run(DECK, folder, files=[schematic], figures_expected=False)

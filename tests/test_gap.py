@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from scurel import corners, gap, measure, netlist, sizing, spice
+from scurel import corners, gap, measure, netlist, sizing, spice, startup
 from scurel.gmid import GmidError
 
 DECK    = ROOT / "tests" / "cases" / "phase_gap.sp"
@@ -26,11 +26,7 @@ def record(phase_record):
 def simulated_gap_ps(record, corner_name, folder):
     """Least gap of the phase generator alone, every line on the largest line load."""
     corner = corners.get(corner_name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    load = max(record["phases"]["loads"]["lines_ff"].values())
-    (folder / "corner.inc").write_text(corner.lib_lines())
-    (folder / "load.inc").write_text(f".param vdd = {corner.vdd:g}\n.param cline = {load:.2f}f\n")
+    folder = startup.write_includes(record, corner, folder)
     (folder / "phases.spice").write_text(netlist.phases(record))
     spice.run(DECK, folder, figures_expected=False)
     time, vectors = measure.read_waveforms(folder / "phase_gap.txt")
