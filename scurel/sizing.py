@@ -261,13 +261,28 @@ def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow, choices=N
     """
     best = None
     for lengths in choices or GM_LENGTHS:
-        current = 100.0
-        for _ in range(GAIN_PASSES):
+
+        def at(current):
             cell = gm_cell(devices, lengths, current, corner_tt.vdd / 4, corner_tt.vdd)
             tt = inverter_at(devices, corner_tt, cell, corner_tt.vdd / 4)
-            gain = model.gain_db(_with(core, gm=tt["gm"], g_o=tt["g_o"]), f_if) + divider_db()
+            return cell, tt, model.gain_db(_with(core, gm=tt["gm"], g_o=tt["g_o"]), f_if) + divider_db()
+
+        current, tried = 100.0, []
+        for _ in range(GAIN_PASSES):
+            cell, tt, gain = at(current)
             if abs(gain - gain_db) < GAIN_TOLERANCE_DB:
                 break
+            tried.append((current, gain))
+            if len(tried) > 1 and current > tried[-2][0] and gain < tried[-2][1]:
+                # More current gave less gain: g_o, which grows with the
+                # current as gm does, has passed the gain's peak.
+                current, peak = _gain_peak(lambda value: at(value)[2], tried)
+                if peak < gain_db - GAIN_TOLERANCE_DB:
+                    raise csfilter.TargetError(
+                        f"gain {gain_db} dB is over the {peak:.2f} dB that the gm-cell reaches at tt with L "
+                        f"{lengths[0]:g}/{lengths[1]:g} um: past {current:.0f} uA per side its g_o takes "
+                        f"more gain than its gm adds")
+                continue
             current *= 10 ** ((gain_db - gain) / 20)
         else:
             raise csfilter.TargetError(f"the gm-cell current does not settle on {gain_db} dB")
@@ -281,6 +296,32 @@ def size_gm_cell(devices, core, f_if, gain_db, corner_tt, corner_slow, choices=N
         raise csfilter.TargetError(f"no gm-cell length keeps g_o at the slow and fast corners under "
                                    f"{G_O_TARGET_US:g} uS for {gain_db} dB")
     return best
+
+
+def _gain_peak(gain_at, tried, passes=40):
+    """Current of the highest gain and that gain, by golden section on log current.
+
+    `tried` holds (current, gain) in the order tried, the last current past
+    the gain's one peak. The search runs from a tenth of the least current
+    tried up to the last.
+    """
+    low = math.log(min(current for current, _ in tried) / 10)
+    high = math.log(tried[-1][0])
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    gain_left, gain_right = gain_at(math.exp(left)), gain_at(math.exp(right))
+    for _ in range(passes):
+        if gain_left < gain_right:
+            low, left, gain_left = left, right, gain_right
+            right = low + ratio * (high - low)
+            gain_right = gain_at(math.exp(right))
+        else:
+            high, right, gain_right = right, left, gain_left
+            left = high - ratio * (high - low)
+            gain_left = gain_at(math.exp(left))
+    if gain_left < gain_right:
+        return math.exp(right), gain_right
+    return math.exp(left), gain_left
 
 
 def _with(core, **changes):

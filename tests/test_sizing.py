@@ -2,6 +2,7 @@
 # test_sizing.py   Sizing, fixed point, trim and the core schematic
 # ----------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -69,6 +70,42 @@ def test_heavy_gm_cell_refuses_the_target(tmp_path, capsys):
     assert main(["design", "--gm-ms", "12", "--tables", str(TABLES), "--record", str(record)]) == 2
     assert "uS" in capsys.readouterr().err
     assert not record.exists()
+
+
+# The gain at 20 MHz and 1.6 GHz: 14.4 dB is the highest accepted on a 0.1 dB
+# step (14.5 dB and up are refused on g_o). 28.94 dB was the highest that the
+# gm-cell's current loop refused ("does not settle"); from 28.95 dB it drove
+# the current past the gain's peak into a zero output and a math domain error.
+def test_highest_accepted_gain(devices):
+    record = sizing.design(devices, gain_db=14.4)
+    assert record["predicted"]["tt"]["gain_db"] == pytest.approx(14.4, abs=0.1)
+
+
+@pytest.mark.parametrize("gain_db, says", [
+    ("14.5", "no gm-cell length keeps g_o"),
+    ("28.94", "that the gm-cell reaches at tt"),
+    ("28.95", "that the gm-cell reaches at tt"),
+    ("30", "that the gm-cell reaches at tt"),
+])
+def test_gain_past_the_gm_cell_is_refused(tmp_path, capsys, gain_db, says):
+    from scurel.__main__ import main
+    record = tmp_path / "design.json"
+    assert main(["design", "--if", "20e6", "--fs", "1.6e9", "--gain-db", gain_db, "--tables", str(TABLES),
+                 "--record", str(record)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("scurel: ") and says in error
+    assert not record.exists()
+
+
+def test_gain_peak_by_golden_section():
+    # a parabola in log current, peak 27 dB at 800 uA, found from the currents tried
+    def gain_at(current):
+        return 27.0 - 4.0 * math.log(current / 800.0) ** 2
+
+    tried = [(100.0, gain_at(100.0)), (400.0, gain_at(400.0)), (3000.0, gain_at(3000.0))]
+    current, peak = sizing._gain_peak(gain_at, tried)
+    assert current == pytest.approx(800.0, rel=1e-4)
+    assert peak == pytest.approx(27.0, abs=1e-8)
 
 
 def _limits(gain_slow, fast_ma, g_o_us):
