@@ -13,6 +13,7 @@ GAIN_DB  ?= 12
 JOBS     ?= 2
 
 RECORD   := build/csbpf/design.json
+WANTED   := build/csbpf/targets
 PHASES   := build/csbpf/phases.json
 GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
@@ -23,7 +24,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid phases netlist layout startup cm-loop gm-op check-layout test paper signoff check pending clean core-report
+.PHONY: all design gmid phases netlist layout startup cm-loop gm-op check-layout test paper signoff check pending clean core-report FORCE
 
 all: design netlist layout
 
@@ -51,7 +52,16 @@ $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.s
          signoff/csbpf.limits.toml $(TOOL)
 	$(PYTHON) -m scurel gmid --out $(dir $@) --jobs $(JOBS)
 
-$(RECORD): $(SOURCES) $(TOOL) $(GMID)
+# The targets the record is made for. The file is rewritten only when they
+# change, so that the record, and everything built from it, follows them.
+$(WANTED): FORCE
+	@mkdir -p $(dir $@)
+	@echo "IF=$(IF) FS=$(FS) GAIN_DB=$(GAIN_DB)" > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+# A refused target leaves no record behind, not the last one's.
+$(RECORD): $(SOURCES) $(TOOL) $(GMID) $(WANTED)
+	rm -f $@
 	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
 # The phase sizes are a step of their own, so that a planted layout fault
