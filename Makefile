@@ -4,7 +4,7 @@
 
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-export PDK      := ihp-sg13g2
+export PDK      ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 IF       ?= 20e6
@@ -50,19 +50,20 @@ layout: $(GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
          signoff/csbpf.limits.toml $(TOOL)
-	$(PYTHON) -m scurel gmid --out $(dir $@) --jobs $(JOBS)
+	$(PYTHON) -m scurel gmid --kit '$(PDK)' --out $(dir $@) --jobs $(JOBS)
 
-# The targets the record is made for. The file is rewritten only when they
-# change, so that the record, and everything built from it, follows them.
+# The targets and the kit the record is made for. The file is rewritten only
+# when they change, so that the record, and everything built from it,
+# follows them.
 $(WANTED): FORCE
 	@mkdir -p $(dir $@)
-	@echo "IF=$(IF) FS=$(FS) GAIN_DB=$(GAIN_DB)" > $@.new
+	@echo "IF=$(IF) FS=$(FS) GAIN_DB=$(GAIN_DB) PDK=$(PDK)" > $@.new
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 # A refused target leaves no record behind, not the last one's.
 $(RECORD): $(SOURCES) $(TOOL) $(GMID) $(WANTED)
 	rm -f $@
-	$(PYTHON) -m scurel design --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
+	$(PYTHON) -m scurel design --kit '$(PDK)' --if $(IF) --fs $(FS) --gain-db $(GAIN_DB) --record $@
 
 # The phase sizes are a step of their own, so that a planted layout fault
 # rebuilds the core without them.

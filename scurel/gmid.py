@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as spec
+from . import filter as csfilter
 from . import netlist, spice
 
 KIT       = "ihp-sg13g2"
@@ -131,6 +132,7 @@ def _rounded(array):
 
 def sweep(out=FOLDER, jobs=2, devices=tuple(CELLS), corners=CORNERS, lengths=LENGTHS):
     """Sweep every device, corner and length, write the tables and the manifest, and return it."""
+    spice.kit_root()   # refuses a kit that PDK names and the tool does not know, before any run
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "manifest.json").unlink(missing_ok=True)
@@ -318,9 +320,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel gmid")
     parser.add_argument("--out", default=str(FOLDER), help="folder of the tables (default %(default)s)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default %(default)s)")
+    parser.add_argument("--kit", default=KIT, help="kit of the tables (default %(default)s)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
+    try:
+        csfilter.check_kit(args.kit)
+    except csfilter.TargetError as error:
+        print(f"scurel gmid: {error}", file=sys.stderr)
+        return 2
     try:
         manifest = sweep(args.out, args.jobs)
         rows = [(name, ron_ohm_um(name, 0.3, 0.13, args.out)) for name in CORNERS]

@@ -34,6 +34,21 @@ def drain_current(folder, cell, vgs, vds, vsource=0.0, vbody=0.0):
     return spice.run(folder / "bias.sp", folder)["drain"]
 
 
+def test_unknown_kit_is_refused_before_any_run(tmp_path, capsys):
+    tables = tmp_path / "tables"
+    assert gmid.main(["--kit", "nokit", "--out", str(tables)]) == 2
+    assert "scurel gmid: unknown kit 'nokit'; known: ihp-sg13g2" in capsys.readouterr().err
+    assert not tables.exists()
+
+
+def test_unknown_kit_in_pdk_is_refused_before_any_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    tables = tmp_path / "tables"
+    assert gmid.main(["--out", str(tables)]) != 0
+    assert "unknown kit 'nokit'; known: ihp-sg13g2" in capsys.readouterr().err
+    assert not tables.exists()
+
+
 def test_manifest(swept):
     folder, manifest = swept
     assert manifest["kit"] == gmid.KIT and manifest["core_minutes"] > 0

@@ -35,12 +35,13 @@ def tree(tmp_path):
     return tree
 
 
-def make(tree, *words, pdk="ihp-sg13g2"):
+def make(tree, *words, pdk="ihp-sg13g2", kept=(".venv/installed", "build/gmid/manifest.json")):
     environment = {name: value for name, value in os.environ.items() if name not in HANDED_DOWN}
     if pdk is not None:
         environment["PDK"] = pdk
-    return subprocess.run(["make", "--no-print-directory", "-o", ".venv/installed", "-o", "build/gmid/manifest.json",
-                           *words], cwd=tree, env=environment, capture_output=True, text=True)
+    old = [word for path in kept for word in ("-o", path)]
+    return subprocess.run(["make", "--no-print-directory", *old, *words], cwd=tree, env=environment,
+                          capture_output=True, text=True)
 
 
 def target(tree):
@@ -54,7 +55,7 @@ def test_record_follows_the_targets(tree):
 
     changed = make(tree, "design", "IF=40e6", "FS=2.4e9", "GAIN_DB=10")
     assert changed.returncode == 0, changed.stderr
-    assert "scurel design --if 40e6 --fs 2.4e9 --gain-db 10" in changed.stdout
+    assert "--if 40e6 --fs 2.4e9 --gain-db 10 --record" in changed.stdout
     assert {key: target(tree)[key] for key in ("if_hz", "fs_hz", "gain_db")} == \
         {"if_hz": 40e6, "fs_hz": 2.4e9, "gain_db": 10.0}
 
@@ -70,3 +71,25 @@ def test_record_follows_the_targets(tree):
     assert refused.returncode != 0
     assert "scurel: IF 300000000.0 Hz is outside (0, fs/8)" in refused.stderr
     assert not (tree / RECORD).exists()
+
+
+def test_unknown_kit_fails_make(tree):
+    # a record of the known kit, as make leaves it
+    (tree / "build/csbpf").mkdir()
+    (tree / "build/csbpf/targets").write_text("IF=20e6 FS=1.6e9 GAIN_DB=12 PDK=ihp-sg13g2\n")
+    (tree / RECORD).write_text("{}\n")
+    refused = make(tree, "design", pdk="nokit")
+    assert refused.returncode != 0
+    assert "--kit 'nokit'" in refused.stdout
+    assert "scurel: unknown kit 'nokit'; known: ihp-sg13g2" in refused.stderr
+    assert not (tree / RECORD).exists()
+
+
+def test_unknown_kit_fails_the_tables(tree):
+    # no tables yet: the gm/ID step refuses the kit before any run
+    (tree / "build/gmid").unlink()
+    refused = make(tree, "design", pdk="nokit", kept=(".venv/installed",))
+    assert refused.returncode != 0
+    assert "scurel gmid --kit 'nokit'" in refused.stdout
+    assert "scurel gmid: unknown kit 'nokit'; known: ihp-sg13g2" in refused.stderr
+    assert not (tree / "build/gmid").exists() and not (tree / RECORD).exists()

@@ -4,6 +4,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -306,3 +307,29 @@ def test_deck_without_figures_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice.run(tmp_path / "absent.sp", tmp_path / "run")
+
+
+def test_unknown_kit_in_pdk_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="unknown kit 'nokit'; known: ihp-sg13g2"):
+        spice.run(deck, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_known_kit_in_pdk_is_the_one_run(tmp_path, monkeypatch):
+    seen = {}
+
+    def ngspice(command, cwd, env, **options):
+        seen.update(env)
+        return subprocess.CompletedProcess(command, 0, "x = 1\n", "")
+
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    deck = tmp_path / "kit.sp"
+    deck.write_text("kit\n.end\n")
+    assert spice.run(deck, tmp_path / "run") == {"x": 1.0}
+    assert seen["PDK"] == "ihp-sg13g2"
+    assert spice.kit_root().name == "ihp-sg13g2"
+    assert (tmp_path / "run/.spiceinit").read_bytes() == (spice.kit_root() / "libs.tech/ngspice/.spiceinit").read_bytes()

@@ -4,14 +4,14 @@ Scurel turns a wanted IF, step rate and gain into a sized, laid-out 8/8-phase ch
 
 ## 1. Set-up
 
-Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at the kit's install (default `/opt/pdk`).
+Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at the kit's install (default `/opt/pdk`) and `PDK` naming `ihp-sg13g2` or unset.
 
 | command | what it does |
 |---|---|
 | `make` | builds the design record, the phase generator sizes, the schematics of the core and of `csbpf`, and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
 | `make check` | runs the own layout check, then `signoff run signoff/csbpf.toml` with pytest beside it at the lowest priority |
 
-Only the system `python3` (3.11 or later, with its venv module) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). setuptools is pinned with the others because it builds that command: the copy that a Python 3.11 venv starts with is too old to. Every target runs the tool from `.venv`. The Makefile sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. `.ci/run` installs `python3-venv` with apt where it is missing, checks the other tools, and calls `make check`.
+Only the system `python3` (3.11 or later, with its venv module) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). setuptools is pinned with the others because it builds that command: the copy that a Python 3.11 venv starts with is too old to. Every target runs the tool from `.venv`. The Makefile takes the kit from `PDK`, `ihp-sg13g2` when it is unset, and passes it to the tool, whose gm/ID, design and ngspice steps refuse any other kit: where the machine's default `PDK` names another kit, `export PDK=ihp-sg13g2` first (`.ci/run` does), for pytest too. `.ci/run` installs `python3-venv` with apt where it is missing, checks the other tools, and calls `make check`.
 
 ## 2. Tools
 
@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 3. Targets
 
-Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. The gain is the wanted gain at tt. The record and everything built from it follow the targets: `build/csbpf/targets` holds those of the last `make` and is rewritten only when they change. A target that the block cannot reach fails `make`, removes the last record and writes none: an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, a predicted gain under 6 dB at the slow corner, a gm-cell over its 1.0 mA share at the fast corner, a gm-cell whose table g_o exceeds 120 uS at the slow or fast corner, a gain over the most that the gm-cell reaches at tt (its g_o grows with its current as its gm does, so the gain peaks, near 27 dB at 20 MHz), or an unknown kit.
+Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. The gain is the wanted gain at tt. The record and everything built from it follow the targets: `build/csbpf/targets` holds those of the last `make` and is rewritten only when they change. A target that the block cannot reach fails `make`, removes the last record and writes none: an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, a predicted gain under 6 dB at the slow corner, a gm-cell over its 1.0 mA share at the fast corner, a gm-cell whose table g_o exceeds 120 uS at the slow or fast corner, a gain over the most that the gm-cell reaches at tt (its g_o grows with its current as its gm does, so the gain peaks, near 27 dB at 20 MHz), or an unknown kit in `PDK`.
 
 | target | output |
 |---|---|
