@@ -8,7 +8,7 @@ import numpy as np
 
 from . import corners
 from .gmid import SLACK, GmidError
-from .sizing import switch_drain_ff
+from .primitives import switch_drain_ff
 
 LN2           = math.log(2)
 LN9           = math.log(9)     # 10 to 90 % of an RC step
@@ -116,7 +116,7 @@ def hand_gap(record, devices, corner="tt"):
     the record's length. Devices in series add. Every node is a lumped
     capacitor: the on-state gate capacitance (VDS 0.1 V) of every gate it
     drives, and the drain capacitance of every device on it from
-    sizing.switch_drain_ff, whose figures were taken from an NMOS and
+    primitives.switch_drain_ff, whose figures were taken from an NMOS and
     serve for the PMOS too. No wiring is counted. ID/W and Cgg/W of the
     table's 2.5 um fingers serve for every finger width.
 

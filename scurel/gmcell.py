@@ -4,7 +4,7 @@
 
 import math
 
-from . import sizing
+from . import primitives
 
 # ---------------------------------------------------------------- choices
 
@@ -36,7 +36,7 @@ class BiasError(ValueError):
 
 def _sized(table, gm_id, current_ua, length_um, vds):
     try:
-        return sizing._device(table, gm_id, current_ua, length_um, vds)
+        return primitives.device_at(table, gm_id, current_ua, length_um, vds)
     except Exception as error:
         raise BiasError(f"no device at gm/ID {gm_id:g}, {current_ua:g} uA, L {length_um:g} um: {error}") from None
 
@@ -101,7 +101,7 @@ def size_bias(devices, cell, vdd=1.2):
 
 def coupling_units(cell):
     """MIM units of the coupling caps on the NMOS and on the PMOS gate."""
-    unit = sizing.unit_cap_ff(COUPLING_SIDE_UM)
+    unit = primitives.unit_cap_ff(COUPLING_SIDE_UM)
     return {part: max(1, round(cell[part]["coupling_ff"] / unit)) for part in ("nmos", "pmos")}
 
 

@@ -10,9 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from . import sizing
+from . import primitives
 from .layout import tech, top
-from .report import NODES
 
 KIT = "ihp-sg13g2"
 VARIANT = "()"
@@ -467,7 +466,7 @@ def drain_ff(layout, cell, drawn=None):
     for number, region in shapes["diffusion"]:
         edge_um = (region.edges() & gates).length() * layout.dbu
         area_um2 = region.area() * layout.dbu ** 2
-        totals[names[number - 1]] = sizing.DRAIN_EDGE_FF_UM * edge_um + sizing.DRAIN_AREA_FF_UM2 * area_um2
+        totals[names[number - 1]] = primitives.DRAIN_EDGE_FF_UM * edge_um + primitives.DRAIN_AREA_FF_UM2 * area_um2
     return totals
 
 
@@ -482,7 +481,7 @@ def estimate(record, rules=None):
     wiring = wiring_ff(layout, core, rules, drawn)
     drains = drain_ff(layout, core, drawn)
     require(wiring)
-    return {node: wiring[node] + drains.get(node, 0.0) for node in NODES}
+    return {node: wiring[node] + drains.get(node, 0.0) for node in primitives.NODES}
 
 
 def phase_wiring_ff(record, rules=None):
@@ -499,6 +498,6 @@ def phase_wiring_ff(record, rules=None):
 
 def require(wiring):
     """Every core node must be a labelled net of the drawing."""
-    missing = [node for node in NODES if node not in wiring]
+    missing = [node for node in primitives.NODES if node not in wiring]
     if missing:
         raise LabelError(f"the drawn core has no net {', '.join(missing)}")

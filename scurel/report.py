@@ -7,11 +7,10 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import sizing, spice
+from . import primitives, sizing, spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 NETLIST = "csbpf_core.spice"
-NODES = [f"R{j}" for j in range(8)] + [f"H{h}" for h in range(8)] + ["M_P", "M_N"]
 BAND_PCT = {"R": 5.0, "H": 10.0}
 VALUE = re.compile(r"^([0-9.eE+-]+)([fpnumkFPNUMK]?)")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -53,10 +52,10 @@ def wiring_ff(extracted):
 def node_ff(extracted, folder):
     """Total capacitance of every node, from an AC run of the extracted core."""
     figures = spice.run(BENCHES / "core_nodes.sp", folder, files=[(extracted, NETLIST)])
-    missing = [node for node in NODES if f"c_{node.lower()}" not in figures]
+    missing = [node for node in primitives.NODES if f"c_{node.lower()}" not in figures]
     if missing:
         raise spice.SimulationError(f"no capacitance printed for {', '.join(missing)}")
-    return {node: figures[f"c_{node.lower()}"] for node in NODES}
+    return {node: figures[f"c_{node.lower()}"] for node in primitives.NODES}
 
 
 def transient(extracted, folder):
@@ -71,7 +70,7 @@ def estimates(record):
     nodes = record.get("parasitics_ff", {}).get("nodes")
     if not isinstance(nodes, dict):
         raise ValueError("the design record holds no per-node parasitic estimate (parasitics_ff.nodes)")
-    missing = [node for node in NODES if node not in nodes]
+    missing = [node for node in primitives.NODES if node not in nodes]
     if missing:
         raise ValueError(f"the design record holds no parasitic estimate for {', '.join(missing)}")
     return nodes
@@ -82,10 +81,10 @@ def table(record, totals, wiring):
     caps = record["caps"]
     estimate = estimates(record)
     rows = []
-    for node in NODES:
+    for node in primitives.NODES:
         kind = "M" if node.startswith("M") else node[0]
         units = {"R": caps["cr_units"], "H": caps["ch_units"], "M": 0}[kind]
-        drawn = units * sizing.unit_cap_ff(caps["unit_side_um"])
+        drawn = units * primitives.unit_cap_ff(caps["unit_side_um"])
         parasitic = totals[node] - drawn
         if parasitic <= 0:
             raise ValueError(f"{node} has no parasitic left over the drawn MIM ({parasitic:.1f} fF)")

@@ -10,21 +10,11 @@ import numpy as np
 
 from . import corners
 from . import filter as csfilter
-from . import gmcell
-from . import model
+from . import gmcell, gmid, model, parasitics, primitives
+from .layout.caps import Unit
 from .layout.tech import snap
 
 # ---------------------------------------------------------------- process data
-
-MIM_AREA_FF_UM2      = 1.5      # cap_cmim, kit model
-MIM_PERIMETER_FF_UM  = 0.04
-
-# Off lv NMOS at 0.3 V, tt, from an ngspice AC run of a 13 um, 2-finger
-# switch (doc/reports/core.rst): edge part per um of width, and the
-# junction part per um2 of diffusion.
-DRAIN_EDGE_FF_UM     = 0.514
-DRAIN_AREA_FF_UM2    = 0.89
-STRIP_UM             = 0.38     # contacted diffusion between two gates
 
 # Wiring per node before the first drawing is read back
 WIRING_FF = {"R": 15.0, "H": 30.0, "M": 10.0}
@@ -73,8 +63,6 @@ A_TOLERANCE          = 1e-6
 TRIM_TOLERANCE       = 0.002    # effective C_H/C_R against a/(1 - a)
 SIDE_STEP_UM         = 0.01
 
-NODES = [f"R{j}" for j in range(8)] + [f"H{h}" for h in range(8)] + ["M_P", "M_N"]
-
 DEFAULTS = {
     "if_hz":           20e6,
     "fs_hz":           1.6e9,
@@ -101,7 +89,6 @@ class Devices:
         self.tables = {}
 
     def table(self, device, corner):
-        from . import gmid
         if (device, corner) not in self.tables:
             self.tables[device, corner] = gmid.load(device, corner, self.folder)
         return self.tables[device, corner]
@@ -112,34 +99,14 @@ class Devices:
 
 # ---------------------------------------------------------------- capacitors
 
-def unit_cap_ff(side_um, area_scale=1.0):
-    return MIM_AREA_FF_UM2 * area_scale * side_um ** 2 + 4 * MIM_PERIMETER_FF_UM * side_um
-
-
-def unit_side_um(cap_ff):
-    """Side of a square MIM with capacitance cap_ff, on the 0.01 um grid."""
-    a, b, c = MIM_AREA_FF_UM2, 4 * MIM_PERIMETER_FF_UM, -cap_ff
-    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return round(side, 2)
-
-
-def switch_drain_ff(width_um, fingers):
-    """Capacitance on one side of a device, its strips counted from the finger count.
-
-    An odd count puts one more strip on the drain than on the source.
-    """
-    strip_area = width_um / fingers * STRIP_UM * math.ceil(fingers / 2)
-    return DRAIN_EDGE_FF_UM * width_um + DRAIN_AREA_FF_UM2 * strip_area
-
-
 def first_guess(switches):
     """Node parasitics before anything is drawn: drains plus a fixed wiring guess."""
-    rotation = switch_drain_ff(switches["rotation"]["w_um"], switches["rotation"]["fingers"])
-    mixer = switch_drain_ff(switches["mixer"]["w_um"], switches["mixer"]["fingers"])
+    rotation = primitives.switch_drain_ff(switches["rotation"]["w_um"], switches["rotation"]["fingers"])
+    mixer = primitives.switch_drain_ff(switches["mixer"]["w_um"], switches["mixer"]["fingers"])
     kinds = {"R": 8 * rotation + WIRING_FF["R"],
              "H": 8 * rotation + 2 * mixer + WIRING_FF["H"],
              "M": 8 * mixer + WIRING_FF["M"]}
-    return {node: kinds[_kind(node)] for node in NODES}
+    return {node: kinds[_kind(node)] for node in primitives.NODES}
 
 
 def _kind(node):
@@ -223,26 +190,13 @@ def inverter_at(devices, corner, cell, v_out):
     return figures
 
 
-def _device(table, gm_id, current_ua, length, vds):
-    """One device at a gm/ID, in fingers as wide as the table's own.
-
-    The kit's model moves ID/W by 17% between 2.5 and 5 um fingers and leaves
-    its range for a single wide finger, so the table's finger width is kept.
-    """
-    vgs = table.vgs_at("gm_id", gm_id, length, vds)
-    width = round(current_ua * 1e-6 / table.value("id_w", length, vds, vgs), 2)
-    fingers = max(1, round(width / table.finger_um))
-    return {"w_um": width, "fingers": fingers, "length_um": length, "id_ua": current_ua, "vgs": vgs,
-            "gm_id": gm_id, "cgg_ff": table.value("cgg_w", length, vds, vgs) * width * 1e15}
-
-
 def gm_cell(devices, lengths, current_ua, v_cm=0.3, vdd=1.2):
     """Inverter pair and CM device of one side for a PMOS current, sized at tt."""
     nmos, pmos = devices.table("nmos", "tt"), devices.table("pmos", "tt")
     cell = {
-        "nmos": _device(nmos, GM_ID_N, current_ua * (1 - CM_SHARE), lengths[0], v_cm),
-        "pmos": _device(pmos, GM_ID_P, current_ua, lengths[1], vdd - v_cm),
-        "cm":   _device(nmos, GM_ID_CM, current_ua * CM_SHARE, CM_LENGTH_UM, v_cm),
+        "nmos": primitives.device_at(nmos, GM_ID_N, current_ua * (1 - CM_SHARE), lengths[0], v_cm),
+        "pmos": primitives.device_at(pmos, GM_ID_P, current_ua, lengths[1], vdd - v_cm),
+        "cm":   primitives.device_at(nmos, GM_ID_CM, current_ua * CM_SHARE, CM_LENGTH_UM, v_cm),
     }
     for part in ("nmos", "pmos"):
         cell[part]["coupling_ff"] = COUPLING * cell[part]["cgg_ff"]
@@ -336,7 +290,7 @@ def model_core(record, corner="tt", **changes):
     caps, nodes = record["caps"], record["parasitics_ff"]["nodes"]
     figures = record["corners"][corner]
     scale = figures["mim_scale"]
-    unit = unit_cap_ff(caps["unit_side_um"], scale)
+    unit = primitives.unit_cap_ff(caps["unit_side_um"], scale)
     values = {
         "fs":     record["target"]["fs_hz"],
         "c_h":    np.array([caps["ch_units"] * unit + nodes[f"H{h}"] + caps["load_ff"] for h in range(8)]) * 1e-15,
@@ -400,7 +354,7 @@ def trim(nodes, a_target, c_tot_ff, cr_units, load_ff, previous=None):
     ratio = a_target / (1 - a_target)
 
     def error(side, count):
-        unit = unit_cap_ff(side)
+        unit = primitives.unit_cap_ff(side)
         return (count * unit + p_h) / (cr_units * unit + p_r) / ratio - 1
 
     if previous and abs(error(*previous)) < TRIM_TOLERANCE / 4:
@@ -415,7 +369,7 @@ def trim(nodes, a_target, c_tot_ff, cr_units, load_ff, previous=None):
             continue
         side = _side_for(unit)
         side = min((side - SIDE_STEP_UM, side, side + SIDE_STEP_UM), key=lambda s: abs(error(s, count)))
-        c_tot = count * unit_cap_ff(side) + p_h + cr_units * unit_cap_ff(side) + p_r
+        c_tot = count * primitives.unit_cap_ff(side) + p_h + cr_units * primitives.unit_cap_ff(side) + p_r
         score = abs(c_tot - c_tot_ff)
         if best is None or score < best[0]:
             best = (score, round(side, 2), count)
@@ -426,7 +380,7 @@ def trim(nodes, a_target, c_tot_ff, cr_units, load_ff, previous=None):
 
 
 def _side_for(unit_ff):
-    a, b = MIM_AREA_FF_UM2, 4 * MIM_PERIMETER_FF_UM
+    a, b = primitives.MIM_AREA_FF_UM2, 4 * primitives.MIM_PERIMETER_FF_UM
     return round((-b + math.sqrt(b * b + 4 * a * unit_ff)) / (2 * a) / SIDE_STEP_UM) * SIDE_STEP_UM
 
 
@@ -445,7 +399,6 @@ def design(devices, estimate=None, passes=PASSES, **targets):
     if not 0.1e9 <= spec["fs_hz"] <= 3.2e9:
         raise csfilter.TargetError(f"step rate {spec['fs_hz']} Hz is outside 0.1 to 3.2 GHz")
     if estimate is None:
-        from . import parasitics
         estimate = parasitics.estimate
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     a = csfilter.solve_ratio_88(f_if, fs)
@@ -476,7 +429,7 @@ def design(devices, estimate=None, passes=PASSES, **targets):
         if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
             break
         nodes = {node: float(value) for node, value in estimate(record).items()}
-        if sorted(nodes) != sorted(NODES):
+        if sorted(nodes) != sorted(primitives.NODES):
             raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
     else:
         raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
@@ -518,10 +471,10 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
         if unit <= 0:
             raise csfilter.TargetError(f"gain {spec['gain_db']} dB needs C_R = {(1 - a) * c_tot:.0f} fF, "
                                        f"under the parasitic of its switches and wiring")
-        side = unit_side_um(unit)
+        side = primitives.unit_side_um(unit)
         count = round((a * c_tot - np.mean([nodes[f"H{h}"] for h in range(8)]) - spec["load_ff"])
-                      / unit_cap_ff(side))
-    unit = unit_cap_ff(side)
+                      / primitives.unit_cap_ff(side))
+    unit = primitives.unit_cap_ff(side)
     mean_h = np.mean([nodes[f"H{h}"] for h in range(8)])
     mean_r = np.mean([nodes[f"R{j}"] for j in range(8)])
     ch_total = count * unit + mean_h + spec["load_ff"]
@@ -576,7 +529,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
         "side_ua": side_ua,
         "fast_ma": (2 * side_ua + bias["current_ua"]) * 1e-3,
         "output_ff": gmcell.output_ff(cell, bias),
-        "coupling_area_um2": 2 * (cell["nmos"]["coupling_ff"] + cell["pmos"]["coupling_ff"]) / MIM_AREA_FF_UM2,
+        "coupling_area_um2": 2 * (cell["nmos"]["coupling_ff"] + cell["pmos"]["coupling_ff"]) / primitives.MIM_AREA_FF_UM2,
         "bias_allowance_ua": BIAS_ALLOWANCE_UA,
         "divider_db": divider_db(),
     }
@@ -595,7 +548,6 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
 
 
 def _check_unit(side, gain_db):
-    from .layout.caps import Unit
     try:
         Unit(side)
     except ValueError as error:
@@ -603,7 +555,6 @@ def _check_unit(side, gain_db):
 
 
 def _check_area(side, units_per_pair, gain_db):
-    from .layout.caps import Unit
     unit = Unit(side)
     area = csfilter.PHASES * units_per_pair * unit.pitch_x * unit.pitch_y
     if area > ARRAY_AREA_UM2:

@@ -8,7 +8,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from scurel import corners, gap, measure, netlist, sizing, spice, startup
+from scurel import corners, gap, measure, netlist, primitives, sizing, spice, startup
 from scurel.gmid import GmidError
 
 DECK    = ROOT / "tests" / "cases" / "phase_gap.sp"
@@ -84,9 +84,9 @@ def test_stage_without_and_with_a_slow_input():
 
 
 def test_drain_strips_follow_the_fingers():
-    one, two, three = (sizing.switch_drain_ff(3.0, fingers) for fingers in (1, 2, 3))
+    one, two, three = (primitives.switch_drain_ff(3.0, fingers) for fingers in (1, 2, 3))
     assert two < three < one
-    assert two == pytest.approx(sizing.DRAIN_EDGE_FF_UM * 3.0 + sizing.DRAIN_AREA_FF_UM2 * 1.5 * sizing.STRIP_UM)
+    assert two == pytest.approx(primitives.DRAIN_EDGE_FF_UM * 3.0 + primitives.DRAIN_AREA_FF_UM2 * 1.5 * primitives.STRIP_UM)
 
 
 @pytest.mark.parametrize("loads", [(200.0, 300.0), (300.0, 200.0)])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from scurel import parasitics, sizing
+from scurel import parasitics, primitives
 from scurel.layout import devices, tech
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -201,7 +201,7 @@ def test_label_less_net_is_floating_metal(rules):
 
 
 def test_core_node_without_its_label_fails():
-    wiring = {node: 1.0 for node in parasitics.NODES if node != "R3"}
+    wiring = {node: 1.0 for node in primitives.NODES if node != "R3"}
     wiring["floating Metal2 (1.000, 2.000)"] = 1.0
     with pytest.raises(parasitics.LabelError, match="no net R3"):
         parasitics.require(wiring)
@@ -234,18 +234,18 @@ def switch_pair(gates):
 def test_drains_of_one_switch_match_the_sizing_figure():
     layout, cell = switch_pair(2)
     drains = parasitics.drain_ff(layout, cell)
-    assert drains["H0"] == pytest.approx(sizing.switch_drain_ff(13.0, 2), rel=1e-9)
+    assert drains["H0"] == pytest.approx(primitives.switch_drain_ff(13.0, 2), rel=1e-9)
 
     # the outer strips end the Activ, so they are narrower than a shared one
     end = devices.STRIP_EDGE + devices.STRIP / 2
-    expected = sizing.DRAIN_EDGE_FF_UM * 13 + sizing.DRAIN_AREA_FF_UM2 * 2 * 6.5 * end
+    expected = primitives.DRAIN_EDGE_FF_UM * 13 + primitives.DRAIN_AREA_FF_UM2 * 2 * 6.5 * end
     assert drains["R"] == pytest.approx(expected, rel=1e-9)
 
 
 def test_shared_strip_counts_once_with_both_gate_edges():
     layout, cell = switch_pair(4)
     end = devices.STRIP_EDGE + devices.STRIP / 2
-    expected = sizing.DRAIN_EDGE_FF_UM * 26 + sizing.DRAIN_AREA_FF_UM2 * 6.5 * (2 * end + devices.STRIP)
+    expected = primitives.DRAIN_EDGE_FF_UM * 26 + primitives.DRAIN_AREA_FF_UM2 * 6.5 * (2 * end + devices.STRIP)
     assert parasitics.drain_ff(layout, cell)["R"] == pytest.approx(expected, rel=1e-9)
 
 
@@ -255,7 +255,7 @@ def test_shared_strip_counts_once_with_both_gate_edges():
 def test_core_estimate_within_bands_of_the_extraction(rules, case):
     data = json.loads((CASES / case).read_text())
     estimate = parasitics.estimate(data["record"], rules)
-    assert set(estimate) == set(parasitics.NODES)
+    assert set(estimate) == set(primitives.NODES)
     # the M nodes have no band of their own and are held to the R band
     for node, extracted in data["parasitic_ff"].items():
         band = {"R": 0.05, "H": 0.10, "M": 0.05}[node[0]]

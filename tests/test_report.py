@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from scurel import report, sizing
+from scurel import primitives, report
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -56,14 +56,14 @@ CAPS = {"cr_units": 6, "ch_units": 59, "unit_side_um": 6.17}
 
 def drawn_ff(node):
     units = {"R": CAPS["cr_units"], "H": CAPS["ch_units"], "M": 0}[node[0]]
-    return units * sizing.unit_cap_ff(CAPS["unit_side_um"])
+    return units * primitives.unit_cap_ff(CAPS["unit_side_um"])
 
 
 def estimate_case(error_pct):
     """Record and node totals with 100 fF of parasitic on every node, estimated off by error_pct."""
     record = {"caps": CAPS, "parasitics_ff": {"estimate": "drawn geometry", "nodes": {}}}
     totals = {}
-    for node in report.NODES:
+    for node in primitives.NODES:
         totals[node] = drawn_ff(node) + 100.0
         record["parasitics_ff"]["nodes"][node] = 100.0 * (1 + error_pct.get(node, 0.0) / 100)
     return record, totals

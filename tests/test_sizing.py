@@ -12,7 +12,7 @@ import pytest
 from conftest import TABLES
 from scurel import corners
 from scurel import filter as csfilter
-from scurel import model, netlist, probes, sizing, spice
+from scurel import model, netlist, primitives, probes, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -236,7 +236,7 @@ def test_fixed_point_that_cannot_settle_fails(devices, size, error, says):
 
 def test_parasitics_beyond_c_r_fail(devices):
     def swamped(record):
-        return {node: 2000.0 for node in sizing.NODES}
+        return {node: 2000.0 for node in primitives.NODES}
 
     with pytest.raises(csfilter.TargetError):
         sizing.design(devices, estimate=swamped)
@@ -256,15 +256,15 @@ def test_drawn_core_prediction_carries_the_losses(record):
 
 
 def test_unit_side_inverts_unit_cap():
-    side = sizing.unit_side_um(60.0)
-    assert sizing.unit_cap_ff(side) == pytest.approx(60.0, abs=0.15)
+    side = primitives.unit_side_um(60.0)
+    assert primitives.unit_cap_ff(side) == pytest.approx(60.0, abs=0.15)
     # hand value: 1.5 fF/um2 x 6.3 um x 6.3 um plus 0.04 fF/um x 25.2 um
-    assert sizing.unit_cap_ff(6.3) == pytest.approx(60.543, abs=1e-3)
+    assert primitives.unit_cap_ff(6.3) == pytest.approx(60.543, abs=1e-3)
 
 
 def test_drain_estimate_against_ngspice(tmp_path):
     figures = spice.run(ROOT / "benches/off_switch_drain.sp", tmp_path)
-    assert sizing.switch_drain_ff(13.0, 2) == pytest.approx(figures["drain_ff"], rel=0.05)
+    assert primitives.switch_drain_ff(13.0, 2) == pytest.approx(figures["drain_ff"], rel=0.05)
 
 
 # ---------------------------------------------------------------- schematic

@@ -22,17 +22,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from scurel import report, sizing  # noqa: E402
+from scurel import primitives, report, sizing  # noqa: E402
 
 
 def node_parasitics(record, extracted):
     with tempfile.TemporaryDirectory() as folder:
         totals = report.node_ff(extracted, Path(folder) / "nodes")
     caps = record["caps"]
-    unit = sizing.unit_cap_ff(caps["unit_side_um"])
+    unit = primitives.unit_cap_ff(caps["unit_side_um"])
     drawn = {"R": caps["cr_units"] * unit, "H": caps["ch_units"] * unit, "M": 0.0}
     return {node: round(totals[node] - drawn["M" if node.startswith("M") else node[0]], 3)
-            for node in report.NODES}
+            for node in primitives.NODES}
 
 
 def phase_lines(extracted):
