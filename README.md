@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 3. Targets
 
-Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. The gain is the wanted gain at tt. The record and everything built from it follow the targets: `build/csbpf/targets` holds those of the last `make` and is rewritten only when they change. A target that the block cannot reach fails `make`, removes the last record and writes none: an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, a predicted gain under 6 dB at the slow corner, a gm-cell over its 1.0 mA share at the fast corner, a gm-cell whose table g_o exceeds 120 uS at the slow or fast corner, a gain over the most that the gm-cell reaches at tt (its g_o grows with its current as its gm does, so the gain peaks, near 27 dB at 20 MHz), or an unknown kit in `PDK`.
+Other targets can be given on the command line, for example `make IF=15e6 FS=1.6e9 GAIN_DB=10`. The gain is the wanted gain at tt. The record and everything built from it follow the targets: `build/csbpf/targets` holds them and `PDK` for the last record and is rewritten only when they change. A target that the block cannot reach fails `make`, removes the last record and writes none: an IF at or beyond fs/8, a step rate outside 0.1 to 3.2 GHz, a gain whose C_R falls under its parasitics or whose arrays outgrow their area allowance, a predicted gain under 6 dB at the slow corner, a gm-cell over its 1.0 mA share at the fast corner, a gm-cell whose table g_o exceeds 120 uS at the slow or fast corner, a gain over the most that the gm-cell reaches at tt (its g_o grows with its current as its gm does, so the gain peaks, near 27 dB at 20 MHz), or an unknown kit in `PDK`.
 
 | target | output |
 |---|---|
