@@ -2,10 +2,8 @@
 # primitives.py   MIM unit, switch drain, one MOS at a gm/ID, core nodes
 # ----------------------------------------------------------------------
 #
-# The device figures that the gm-cell, the parasitic estimate, the sizing
-# and the node report all read. It imports nothing from the package, so
-# that the layers read from the bottom up: primitives, then gmcell and
-# parasitics, then sizing.
+# Nothing from the package is imported here, to avoid an import circle
+# through gmcell, parasitics and sizing.
 
 import math
 
