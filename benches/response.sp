@@ -2,22 +2,32 @@ CS-BPF response
 * ----------------------------------------------------------------------
 * response.sp   Filter response, phases and supply of csbpf
 * ----------------------------------------------------------------------
-* Wanted tones at 190, 180 and 170 MHz land at +10, +20 and +30 MHz of
-* V_C, the image tone at 230 MHz at -30 MHz. Each has a differential
-* amplitude of vin at the pins. RSTB rises at 2 ns, the ring runs from
-* about 10 ns, and the coherent 100 ns window opens 160 steps later at
-* 112.5 ns. CK runs at 52% duty for its first 26 periods, where the
-* phases are read for the gap and overlap, and at 48% from there on,
-* through the window. Each duty has its own pair of sources in series,
-* at rest outside its own span.
+* Wanted tones at 200, 180 and 160 MHz land at 0, +20 and +40 MHz of
+* V_C, the image tone at 220 MHz at exactly -20 MHz. Each has a
+* differential amplitude of vin at the pins. The window is 80 steps
+* (50 ns), so every tone is on its 20 MHz grid. RSTB rises at 2 ns and
+* the ring runs from about 6 ns. CK runs at 52% duty for its first 21
+* periods, where the phases are read for the gap and overlap, and at
+* 48% from there on, through the window. Each duty has its own pair of
+* sources in series, at rest outside its own span.
+*
+* The window opens before the turn-on transient has gone. The measurement
+* takes the filter pole from the difference of the outputs one window
+* apart and removes the transient along it. The run prints the window's
+* start as window_start_ns for the post script.
 
-.param tck = 1.25n
-.param edge = 30p
-.param delay = 0.5n
-.param switch = 26
+.param tck     = 1.25n
+.param edge    = 30p
+.param delay   = 0.5n
+.param switch  = 21
 .param release = 2n
-.param vin = 10m
-.param vbias = 0.6
+.param vin     = 10m
+.param vbias   = 0.6
+.param window  = 52.5n
+.param span    = 50n
+.param tmax    = 20p
+.param rtol    = 2e-3
+.param vstart  = {vdd / 4 - 3m}
 
 xdut IN_P IN_N OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 CK CKB RSTB IBIAS VDD VSS csbpf
 
@@ -33,14 +43,14 @@ ib IBIAS 0 50u
 
 * tones, half the differential amplitude on each pin
 vb IN_C 0 {vbias}
-vp1 P1 IN_C sin(0 {vin / 2} 190meg)
+vp1 P1 IN_C sin(0 {vin / 2} 200meg)
 vp2 P2 P1 sin(0 {vin / 2} 180meg)
-vp3 P3 P2 sin(0 {vin / 2} 170meg)
-vp4 IN_P P3 sin(0 {vin / 2} 230meg)
-vn1 N1 IN_C sin(0 {-vin / 2} 190meg)
+vp3 P3 P2 sin(0 {vin / 2} 160meg)
+vp4 IN_P P3 sin(0 {vin / 2} 220meg)
+vn1 N1 IN_C sin(0 {-vin / 2} 200meg)
 vn2 N2 N1 sin(0 {-vin / 2} 180meg)
-vn3 N3 N2 sin(0 {-vin / 2} 170meg)
-vn4 IN_N N3 sin(0 {-vin / 2} 230meg)
+vn3 N3 N2 sin(0 {-vin / 2} 160meg)
+vn4 IN_N N3 sin(0 {-vin / 2} 220meg)
 
 * outputs, with their bench load
 cl0 OUT0 0 50f
@@ -53,19 +63,18 @@ cl6 OUT6 0 50f
 cl7 OUT7 0 50f
 
 * history and rotating nodes start at V_CM
-.ic v(OUT0)={vdd / 4} v(OUT1)={vdd / 4} v(OUT2)={vdd / 4} v(OUT3)={vdd / 4}
-.ic v(OUT4)={vdd / 4} v(OUT5)={vdd / 4} v(OUT6)={vdd / 4} v(OUT7)={vdd / 4}
-.ic v(xdut.R0)={vdd / 4} v(xdut.R1)={vdd / 4} v(xdut.R2)={vdd / 4} v(xdut.R3)={vdd / 4}
-.ic v(xdut.R4)={vdd / 4} v(xdut.R5)={vdd / 4} v(xdut.R6)={vdd / 4} v(xdut.R7)={vdd / 4}
+.ic v(OUT0)={vstart} v(OUT1)={vstart} v(OUT2)={vstart} v(OUT3)={vstart}
+.ic v(OUT4)={vstart} v(OUT5)={vstart} v(OUT6)={vstart} v(OUT7)={vstart}
+.ic v(xdut.R0)={vstart} v(xdut.R1)={vstart} v(xdut.R2)={vstart} v(xdut.R3)={vstart}
+.ic v(xdut.R4)={vstart} v(xdut.R5)={vstart} v(xdut.R6)={vstart} v(xdut.R7)={vstart}
 
 * Sparse, not KLU. With KLU the operating point failed at -40 C while the
 * history and rotating nodes float in reset, and in a mismatch sample at tt
-* a singular PSP noise node left the run crawling for over 8 minutes. Sparse
-* ran both in under a minute.
-* reltol 2e-3 takes 17% off the run, which CI needs. At tt it left fc within
-* 0.04%, image rejection and gain within 0.02 dB and the gap within 1.2 ps
-* of a run at 5 ps and the default reltol.
-.options sparse reltol=2e-3
+* a singular PSP noise node left the run crawling for over 8 minutes.
+.options sparse reltol={rtol}
+.tran 5p {window + span + 1n} 0 {tmax}
+.meas tran window_start_ns param='window * 1e9'
+
 .control
 set num_threads=1
 set numdgt=12
@@ -73,8 +82,8 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-tran 5p 213.5n 0 20p
-rusage time
+run
+rusage all
 wrdata response.txt v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(OUT4) v(OUT5) v(OUT6) v(OUT7) v(xdut.P0) v(xdut.P1) v(xdut.P2) v(xdut.P3) v(xdut.P4) v(xdut.P5) v(xdut.P6) v(xdut.P7) i(vdd)
 .endc
 .end

@@ -17,6 +17,9 @@ WHOLE_SLACK   = 1e-12         # s off a whole number of LO periods
 SET_SLACK     = 100e-12       # s either side of Ts between rises of a start-up set
 CM_TOLERANCE  = 1e-3          # V, output common mode against its value in the window
 CM_POINTS     = 64            # samples per LO period for the common-mode mean
+SETTLED       = 1e-3          # of the largest V_C tone, left once one pole is taken out
+POLE_POINTS   = 16            # least steps before the window for the pole
+POLE_PASSES   = 20            # Gauss-Newton passes on the pole
 
 
 class MeasurementError(RuntimeError):
@@ -296,8 +299,9 @@ class Tones:
     def __post_init__(self):
         if self.steps % PHASES:
             raise MeasurementError(f"{self.steps} steps do not hold whole LO periods")
-        if len(self.wanted) < 3 or min(self.wanted) < 1 or len(set(self.wanted)) != len(self.wanted):
-            raise MeasurementError(f"wanted bins {self.wanted}: at least three distinct bins above zero are needed")
+        if len(self.wanted) < 3 or min(self.wanted) < 0 or len(set(self.wanted)) != len(self.wanted):
+            raise MeasurementError(f"wanted bins {self.wanted}: at least three distinct bins at or above zero "
+                                   f"are needed")
         if self.image >= 0:
             raise MeasurementError(f"image bin {self.image} is not below zero")
         missing = [b for b in (*self.wanted, self.image) if not self.amplitudes.get(b, 0) > 0]
@@ -305,11 +309,16 @@ class Tones:
             raise MeasurementError(f"no positive input amplitude for bins {missing}")
 
     @classmethod
-    def default(cls, fs=1.6e9, f_if=20e6, amplitude=1.0, steps=160):
-        """Wanted tones one bin below, at and above IF, the image one bin beyond -IF."""
-        centre = max(2, round(f_if * steps / fs))
+    def default(cls, fs=1.6e9, f_if=20e6, amplitude=1.0, steps=None):
+        """Wanted tones one bin below, at and above IF, the image at exactly -IF.
+
+        The window defaults to whole LO periods with the grid nearest to IF.
+        """
+        if steps is None:
+            steps = PHASES * max(1, round(fs / f_if / PHASES))
+        centre = max(1, round(f_if * steps / fs))
         wanted = (centre - 1, centre, centre + 1)
-        image = -(centre + 1)
+        image = -centre
         return cls(fs, f_if, steps, wanted, image, {b: amplitude for b in (*wanted, image)})
 
     @property
@@ -362,16 +371,111 @@ def fit_first_order(frequencies, magnitudes, fs):
     return FirstOrder(float(big_a), big_b, math.atan2(b_sin, b_cos), fs)
 
 
-def response_figures(samples, tones, f_ref):
-    """Centre, image rejection and gain from per-step OUT0..OUT7 samples."""
+def pole_transient(samples, steps, lead, scale):
+    """Turn-on transient of the differential outputs along one filter pole.
+
+    `samples` holds `lead` steps before a window of `steps` and the window
+    itself. The tones repeat with the window, so x(n + steps) - x(n) holds
+    nothing but the transient. Its complex output gives the pole, and each
+    differential output its own share. Returns the transient of every step
+    of the record, the pole and the residue over `scale`. A residue above
+    SETTLED is an error.
+    """
+    pairs = samples[:, :PHASES // 2] - samples[:, PHASES // 2:]
+    n = np.arange(len(pairs))
+    if lead < 1:
+        return np.zeros_like(pairs), None, 0.0
+    if lead < POLE_POINTS:
+        raise MeasurementError(f"{lead} steps before the window, at least {POLE_POINTS} are needed for the pole")
+    difference = pairs[steps:steps + lead] - pairs[:lead]
+    rotation = np.exp(1j * np.arange(PHASES // 2) * np.pi / 4)
+    complex_difference = difference @ rotation
+    limit = SETTLED * scale
+    if np.max(np.abs(complex_difference)) <= limit:
+        return np.zeros_like(pairs), None, float(np.max(np.abs(complex_difference)) / scale)
+
+    # pole by linear prediction, refined on the decay
+    early, late = complex_difference[:-1], complex_difference[1:]
+    pole = np.vdot(early, late) / np.vdot(early, early)
+    for _ in range(POLE_PASSES):
+        basis = pole ** np.arange(lead)
+        weight = np.vdot(basis, complex_difference) / np.vdot(basis, basis)
+        derivative = weight * np.arange(lead) * pole ** np.maximum(np.arange(lead) - 1, 0)
+        residual = complex_difference - weight * basis
+        pole = pole + np.vdot(derivative, residual) / np.vdot(derivative, derivative)
+    if not 0 < abs(pole) < 1:
+        raise MeasurementError(f"the outputs do not settle: the transient's pole has a radius of {abs(pole):.4g}")
+    basis = pole ** np.arange(lead)
+    weight = np.vdot(basis, complex_difference) / np.vdot(basis, basis)
+
+    # The pole's own sidebands at multiples of fLO are far from every tone,
+    # so the residue is averaged over one LO period before it is judged.
+    residue = np.convolve(complex_difference - weight * basis, np.ones(PHASES) / PHASES, mode="valid")
+    left = np.max(np.abs(residue))
+    if left > limit:
+        raise MeasurementError(f"the outputs are not settled: {left / scale:.2e} of the tones' scale stays "
+                               f"unexplained by one pole before the window, more than {SETTLED:g}")
+
+    # each pair's share, with the conjugate pole for a real output
+    growth = pole ** steps - 1
+    columns = np.column_stack([growth * pole ** np.arange(lead), np.conj(growth * pole ** np.arange(lead))])
+    shares, *_ = np.linalg.lstsq(columns, difference.astype(complex), rcond=None)
+    transient = np.real(np.column_stack([pole ** n, np.conj(pole) ** n]) @ shares)
+    return transient, complex(pole), float(left / scale)
+
+
+def _imbalance(v_c, tones):
+    """Leak of each V_C bin onto its mirror, from wanted tones whose mirror holds no tone."""
+    occupied = {*tones.wanted, tones.image}
+    free = [b for b in tones.wanted if b != 0 and -b not in occupied]
+    if not free:
+        return 0.0
+    tone = np.array([v_c[b % tones.steps] for b in free])
+    mirror = np.array([v_c[-b % tones.steps] for b in free])
+    return np.sum(mirror * tone) / np.sum(np.abs(tone) ** 2)
+
+
+def _tone_values(v_c, tones):
+    """V_C at every tone, with the output imbalance's leak between mirror bins taken out."""
+    leak = _imbalance(v_c, tones)
+    values = {}
+    for b in (*tones.wanted, tones.image):
+        measured = v_c[b % tones.steps]
+        mirror = v_c[-b % tones.steps]
+        if b == 0 or -b in (*tones.wanted, tones.image):
+            measured = (measured - leak * np.conj(mirror)) / (1 - abs(leak) ** 2)
+        values[b] = measured
+    return values, leak
+
+
+def wanted_share(own, other, pair):
+    """Share of the wanted tone in what a pair carries beside a mirror tone at the same frequency."""
+    if abs(own + other) < abs(own) / 2:
+        raise MeasurementError(f"the mirror tone cancels more than half of the wanted tone on output pair {pair}")
+    return abs(own) / abs(own + other)
+
+
+def response_figures(samples, tones, f_ref, lead=0):
+    """Centre, image rejection and gain from per-step OUT0..OUT7 samples.
+
+    The samples hold `lead` steps before the window and the window itself.
+    With a lead, the turn-on transient is taken out along the filter pole.
+    """
     samples = np.asarray(samples, dtype=float)
     if not f_ref > 0:
         raise MeasurementError(f"reference IF {f_ref} Hz is not positive")
-    if samples.shape != (tones.steps, PHASES):
-        raise MeasurementError(f"output samples of shape {samples.shape}, expected ({tones.steps}, {PHASES})")
-    v_c = spectrum(complex_output(samples))
+    if lead < 0 or samples.shape != (lead + tones.steps, PHASES):
+        raise MeasurementError(f"output samples of shape {samples.shape}, expected ({lead + tones.steps}, {PHASES})")
 
-    magnitudes = {b: abs(v_c[b % tones.steps]) / tones.amplitudes[b] for b in (*tones.wanted, tones.image)}
+    # transient along the pole
+    window = samples[lead:]
+    scale = np.max(np.abs(spectrum(complex_output(window))))
+    transient, pole, residue = pole_transient(samples, tones.steps, lead, scale)
+    pairs = window[:, :PHASES // 2] - window[:, PHASES // 2:] - transient[lead:]
+    v_c = spectrum(pairs @ np.exp(1j * np.arange(PHASES // 2) * np.pi / 4))
+
+    values, leak = _tone_values(v_c, tones)
+    magnitudes = {b: abs(values[b]) / tones.amplitudes[b] for b in (*tones.wanted, tones.image)}
     fit = fit_first_order([tones.hz(b) for b in tones.wanted], [magnitudes[b] for b in tones.wanted], tones.fs)
     fc = fit.centre_hz
 
@@ -383,16 +487,22 @@ def response_figures(samples, tones, f_ref):
         shift = fit.magnitude(tones.f_if) / fit.magnitude(tones.hz(nearest))
     wanted = magnitudes[nearest] * shift
 
-    # image moved back to -IF
-    image = magnitudes[tones.image] * fit.magnitude(-tones.f_if) / fit.magnitude(tones.hz(tones.image))
+    # image at -IF, or moved back to it along the fit
+    image = magnitudes[tones.image]
+    if tones.image != -nearest or shift != 1.0:
+        image *= fit.magnitude(-tones.f_if) / fit.magnitude(tones.hz(tones.image))
     if not image > 0:
         raise MeasurementError("the image tone gives no response")
 
-    # weakest differential output
+    # Weakest differential output. A tone on the mirror bin reaches the same
+    # real frequency, so each pair's phasor is scaled by the wanted tone's
+    # share of the two, which an output's own gain error leaves unchanged.
+    mirror = values.get(-nearest, 0.0) if -nearest in (*tones.wanted, tones.image) else 0.0
     amplitudes = []
     for h in range(PHASES // 2):
-        differential = samples[:, h] - samples[:, h + PHASES // 2]
-        amplitudes.append(2 * abs(spectrum(differential)[nearest]))
+        turn = np.exp(1j * h * np.pi / 4)
+        phasor = spectrum(pairs[:, h])[nearest % tones.steps]
+        amplitudes.append(2 * abs(phasor) * wanted_share(values[nearest] / (4 * turn), np.conj(mirror) * turn / 4, h))
     weakest = int(np.argmin(amplitudes))
     output = amplitudes[weakest] * shift / tones.amplitudes[nearest]
     if not output > 0:
@@ -404,6 +514,9 @@ def response_figures(samples, tones, f_ref):
         "image_rejection_db": 20 * math.log10(wanted / image),
         "gain_db":            20 * math.log10(output),
         "weakest_output":     weakest,
+        "pole":               pole,
+        "residue":            residue,
+        "imbalance":          abs(leak),
         "h":                  {tones.hz(b): value for b, value in magnitudes.items()},
     }
 
@@ -626,6 +739,8 @@ def response(args):
     phases = [vector(vectors, f"v({probe}p{k})") for k in range(PHASES)]
     current = vector(vectors, "i(vdd)")
 
+    if args.lead < 0:
+        raise MeasurementError("--lead must not be negative")
     stop = args.start + args.steps / args.fs
     checked = pulse_check(time, phases, args.vdd, args.fs, args.start, stop)
     gap, overlap = phase_gap_overlap(checked, args.fs)
@@ -640,9 +755,12 @@ def response(args):
         more_gap, more_overlap = phase_gap_overlap(more, args.fs)
         gap, overlap = min(gap, more_gap), max(overlap, more_overlap)
     settled = cm_settling(time, outputs, args.fs, args.start, stop)
-    instants = step_times_from_phases(time, phases, args.vdd, args.fs, args.start, args.steps)
+    first = args.start - args.lead / args.fs
+    if first < time[0]:
+        raise MeasurementError(f"the lead of {args.lead} steps begins before the data")
+    instants = step_times_from_phases(time, phases, args.vdd, args.fs, first, args.lead + args.steps)
     samples = np.column_stack([sample(time, values, instants) for values in outputs])
-    figures = response_figures(samples, tones, args.f_if)
+    figures = response_figures(samples, tones, args.f_if, args.lead)
     return {
         "fc_error_pct":       figures["fc_error_pct"],
         "image_rejection_db": figures["image_rejection_db"],
@@ -684,7 +802,8 @@ def main(argv=None):
     run.add_argument("--vdd", type=float, default=1.2, help="phase high level in V")
     run.add_argument("--amplitude", type=float, required=True, help="differential input amplitude in V")
     run.add_argument("--start", type=float, required=True, help="window start in s")
-    run.add_argument("--steps", type=int, default=160, help="steps in the window")
+    run.add_argument("--steps", type=int, default=80, help="steps in the window")
+    run.add_argument("--lead", type=int, default=0, help="steps before the window that give the turn-on transient")
     run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
     run.add_argument("--phase-window", nargs=2, type=float, metavar=("T0", "T1"),
                      help="a second window in s for the phase gap and overlap only")

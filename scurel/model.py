@@ -181,8 +181,16 @@ def simulate(core, tones, steps):
 
 # ---------------------------------------------------------------- figures
 
-def centre_hz(core, f_if, offsets=(-10e6, 0.0, 10e6)):
-    """Centre from the bench's first-order fit to wanted tones at f_if + offsets."""
+def centre_hz(core, f_if, offsets=None):
+    """Centre from the bench's first-order fit to wanted tones at f_if + offsets.
+
+    The offsets default to the wanted tones of the response bench, because
+    the mixer's step integration bends the response and the fitted centre
+    moves with the tones' spread (by 0.4% from 10 to 20 MHz at 1.6 GHz).
+    """
+    if offsets is None:
+        tones = measure.Tones.default(core.fs, f_if)
+        offsets = [tones.hz(b) - f_if for b in tones.wanted]
     f_lo = core.fs / PHASES
     frequencies = [f_if + offset for offset in offsets]
     magnitudes = [abs(Response(core, f_lo - f).v_c(f)) for f in frequencies]

@@ -20,6 +20,7 @@ FIRST = 2
 START = FIRST * 8 * TS
 STEPS = 160
 STOP = START + STEPS * TS
+WINDOW = 80
 
 
 # ---------------------------------------------------------------- helpers
@@ -234,7 +235,7 @@ def test_centre_matches_the_model():
     core = design_core()
     tones = measure.Tones.default()
     figures = measure.response_figures(plan_samples(core, tones, settle=1000), tones, F_IF)
-    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
+    reference = model.centre_hz(core, F_IF)
     assert figures["fc_hz"] == pytest.approx(reference, rel=1e-4)
     assert figures["fc_error_pct"] == pytest.approx(100 * (reference - F_IF) / F_IF, abs=0.01)
 
@@ -269,7 +270,8 @@ def test_off_grid_if():
     core = design_core(f_if, fs)
     tones = measure.Tones.default(fs, f_if, steps=800)
     figures = measure.response_figures(plan_samples(core, tones, settle=3000), tones, f_if)
-    assert figures["fc_hz"] == pytest.approx(model.centre_hz(core, f_if), rel=1e-4)
+    offsets = [tones.hz(b) - f_if for b in tones.wanted]
+    assert figures["fc_hz"] == pytest.approx(model.centre_hz(core, f_if, offsets), rel=1e-4)
     assert figures["image_rejection_db"] == pytest.approx(model.image_rejection_db(core, f_if), abs=0.05)
     assert figures["gain_db"] == pytest.approx(model.gain_db(core, f_if), abs=0.01)
 
@@ -277,13 +279,13 @@ def test_off_grid_if():
 @pytest.mark.parametrize("shape", [lambda w: np.ones_like(w), lambda w: 1 / np.sqrt(1 + 2 * np.cos(w))])
 def test_no_band_pass_fails(shape):
     tones = measure.Tones.default()
-    n = np.arange(STEPS)[:, None]
+    n = np.arange(tones.steps)[:, None]
     h = np.arange(8)
-    samples = np.zeros((STEPS, 8))
+    samples = np.zeros((tones.steps, 8))
     for b in (*tones.wanted, tones.image):
         # a quarter of the amplitude on each output gives V_C that amplitude
-        amplitude = shape(np.array(2 * np.pi * b / STEPS))
-        samples += amplitude / 4 * np.cos(2 * np.pi * b * n / STEPS - h * np.pi / 4)
+        amplitude = shape(np.array(2 * np.pi * b / tones.steps))
+        samples += amplitude / 4 * np.cos(2 * np.pi * b * n / tones.steps - h * np.pi / 4)
     with pytest.raises(measure.MeasurementError, match="band-pass"):
         measure.response_figures(samples, tones, F_IF)
 
@@ -343,7 +345,7 @@ def bench_file(path, settle, dead=False, late=None):
     """
     core = design_core()
     tones = measure.Tones.default()
-    total = settle + STEPS + 8
+    total = settle + WINDOW + 8
     out = model.simulate(core, plan_inputs(tones), total)
 
     # each output moves while its own step's phase is high and holds in the gap
@@ -360,9 +362,10 @@ def bench_file(path, settle, dead=False, late=None):
     return core
 
 
-def run_cli(path, capsys, settle):
+def run_cli(path, capsys, settle, lead=0):
     code = measure.main(["response", str(path), "--fs", "1.6e9", "--if", "20e6", "--vdd", "1.2",
-                         "--amplitude", "1", "--start", repr(settle * TS), "--steps", str(STEPS)])
+                         "--amplitude", "1", "--start", repr(settle * TS), "--steps", str(WINDOW),
+                         "--lead", str(lead)])
     printed = capsys.readouterr()
     return code, printed.out, printed.err
 
@@ -385,6 +388,30 @@ def test_command_line_figures(tmp_path, capsys):
     assert figures["supply_ma"] == pytest.approx(1.0 + 0.2 * 585 / 5000, rel=1e-5)
     assert figures["phase_gap_ps"] == pytest.approx(40.0, abs=1e-3)
     assert figures["phase_overlap_ps"] == 0.0
+
+
+def test_command_line_short_settling_with_a_lead(tmp_path, capsys):
+    """60 steps from rest, with 16 of them giving the pole, against a settled run."""
+    path = tmp_path / "response.txt"
+    bench_file(path, settle=60)
+    code, out, err = run_cli(path, capsys, settle=60, lead=16)
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    settled = tmp_path / "settled.txt"
+    bench_file(settled, settle=1000)
+    code, out, err = run_cli(settled, capsys, settle=1000)
+    reference = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["fc_mhz"]) == pytest.approx(float(reference["fc_mhz"]), rel=2e-4)
+    for name in ("image_rejection_db", "gain_db"):
+        assert float(figures[name]) == pytest.approx(float(reference[name]), abs=0.01)
+
+
+def test_command_line_lead_before_the_data(tmp_path, capsys):
+    path = tmp_path / "response.txt"
+    bench_file(path, settle=60)
+    code, out, err = run_cli(path, capsys, settle=10, lead=16)
+    assert code == 2 and out == ""
+    assert "before the data" in err
 
 
 @pytest.mark.parametrize("late, gap", [((47, 15e-12), 25.0), ((200, 20e-12), 20.0)])
@@ -757,29 +784,26 @@ def test_startup_command_line_bad_file(tmp_path, capsys, kind):
     assert printed.err.startswith("measure: ")
 
 
-# ---------------------------------------------------------------- listed misses
+# ---------------------------------------------------------------- settling and imbalance
 
-# Both cases below fail with the plan's response run and stay in as listed
-# misses (scurel:review:settling_window and scurel:review:tone_collision in
-# signoff/pending). The bench of the whole block must settle them.
-
-def settled_fc_spread(settle, sets=20):
+def settled_fc_spread(settle, lead=0, sets=20):
+    """Worst fc error over fixed-seed tone phases, against the settled plan."""
     core = design_core()
     tones = measure.Tones.default()
-    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
+    reference = model.centre_hz(core, F_IF)
     phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
     worst = 0.0
     for drawn in phases:
         inputs = [(tones.input_hz(b), 1.0, phase) for b, phase in zip((*tones.wanted, tones.image), drawn)]
-        samples = model.simulate(core, inputs, settle + tones.steps)[settle:]
-        fc = measure.response_figures(samples, tones, F_IF)["fc_hz"]
+        samples = model.simulate(core, inputs, settle + tones.steps)[settle - lead:]
+        fc = measure.response_figures(samples, tones, F_IF, lead)["fc_hz"]
         worst = max(worst, abs(fc / reference - 1))
     return 100 * worst
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 160 settling steps leave about 1% of the turn-on "
-                                       "transient, which moves fc by up to 0.18%")
-def test_plan_settling_leaves_fc_within_two_hundredths_of_a_percent():
+@pytest.mark.xfail(strict=True, reason="listed miss: 160 steps of settling without the pole's transient "
+                                       "taken out leave about 1% of it, which moves fc by up to 0.18%")
+def test_settling_alone_leaves_fc_within_two_hundredths_of_a_percent():
     assert settled_fc_spread(160) < 0.02
 
 
@@ -787,28 +811,100 @@ def test_three_windows_of_settling_hold_fc():
     assert settled_fc_spread(480) < 0.02
 
 
-def imbalanced_image_db(image_bin, imbalance, image_ratio):
+@pytest.mark.parametrize("lead", [16, 24])
+def test_transient_along_the_pole_holds_fc_after_sixty_steps(lead):
+    assert settled_fc_spread(60, lead) < 0.02
+
+
+def test_transient_without_the_pole_fails():
+    """A slow mode on the image side, which one pole cannot take out, leaves the run unsettled."""
+    core = design_core()
+    tones = measure.Tones.default()
+    samples = model.simulate(core, plan_inputs(tones), 60 + tones.steps)[44:]
+    n = np.arange(len(samples))[:, None]
+    samples = samples + 0.05 * 0.99 ** n * np.cos(np.pi * n / 40 + np.arange(8) * np.pi / 4)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.response_figures(samples, tones, F_IF, lead=16)
+
+
+def image_side_mode(size):
+    """Step-model run 60 steps from rest, with a slow mode on the image side of the given size."""
+    core = design_core()
+    tones = measure.Tones.default()
+    samples = model.simulate(core, plan_inputs(tones), 60 + tones.steps)[44:]
+    n = np.arange(len(samples))[:, None]
+    return samples + size * 0.99 ** n * np.cos(np.pi * n / 40 + np.arange(8) * np.pi / 4), tones
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.98, True), (1.02, False)])
+def test_residue_limit(ratio, passes):
+    """The mode's size is scaled to put the residue just either side of the limit."""
+    samples, tones = image_side_mode(1e-3)
+    residue = measure.response_figures(samples, tones, F_IF, lead=16)["residue"]
+    samples, tones = image_side_mode(1e-3 * ratio * measure.SETTLED / residue)
+    if passes:
+        assert measure.response_figures(samples, tones, F_IF, lead=16)["residue"] < measure.SETTLED
+    else:
+        with pytest.raises(measure.MeasurementError, match="not settled"):
+            measure.response_figures(samples, tones, F_IF, lead=16)
+
+
+def test_growing_transient_fails():
+    core = design_core()
+    tones = measure.Tones.default()
+    samples = model.simulate(core, plan_inputs(tones), 1000 + tones.steps)[1000 - 16:]
+    n = np.arange(len(samples))[:, None]
+    samples = samples + 0.05 * 1.01 ** n * np.cos(np.pi * n / 40 - np.arange(8) * np.pi / 4)
+    with pytest.raises(measure.MeasurementError, match="do not settle"):
+        measure.response_figures(samples, tones, F_IF, lead=16)
+
+
+@pytest.mark.parametrize("other, passes", [(-0.49, True), (-0.51, False), (0.5j - 0.2, True)])
+def test_wanted_share_limit(other, passes):
+    """A mirror tone that cancels more than half of the wanted one leaves no readable gain."""
+    if passes:
+        assert measure.wanted_share(1.0, other, 0) == pytest.approx(1 / abs(1 + other))
+    else:
+        with pytest.raises(measure.MeasurementError, match="pair 0"):
+            measure.wanted_share(1.0, other, 0)
+
+
+def test_lead_shorter_than_two_lo_periods_fails():
+    core = design_core()
+    tones = measure.Tones.default()
+    samples = model.simulate(core, plan_inputs(tones), 60 + tones.steps)[52:]
+    with pytest.raises(measure.MeasurementError, match="at least 16"):
+        measure.response_figures(samples, tones, F_IF, lead=8)
+
+
+def imbalanced_figures(imbalance, image_ratio, image_bin=-1):
     core = design_core()
     plan = measure.Tones.default()
     amplitudes = {b: 1.0 for b in plan.wanted} | {image_bin: image_ratio}
     tones = measure.Tones(plan.fs, plan.f_if, plan.steps, plan.wanted, image_bin, amplitudes)
     samples = plan_samples(core, tones, settle=1000)
     samples[:, 0] *= 1 + imbalance
-    return measure.response_figures(samples, tones, F_IF)["image_rejection_db"]
+    return measure.response_figures(samples, tones, F_IF)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the -30 MHz image tone shares the +/-30 MHz bins "
-                                       "with the +30 MHz wanted tone, so output imbalance leaks between them")
-def test_plan_image_tone_is_immune_to_output_imbalance():
-    for image_ratio in (1.0, 1 / 3):
-        assert imbalanced_image_db(-3, 0.03, image_ratio) == pytest.approx(
-            imbalanced_image_db(-3, 0.0, image_ratio), abs=0.05)
+@pytest.mark.parametrize("imbalance", [0.03, -0.03])
+@pytest.mark.parametrize("image_ratio", [1.0, 1 / 3, 3.0])
+def test_image_at_minus_if_is_immune_to_output_imbalance(imbalance, image_ratio):
+    """The leak between +IF and -IF is taken from the +40 MHz tone's empty mirror bin."""
+    balanced = imbalanced_figures(0.0, image_ratio)
+    figures = imbalanced_figures(imbalance, image_ratio)
+    assert figures["image_rejection_db"] == pytest.approx(balanced["image_rejection_db"], abs=0.01)
+    assert figures["fc_hz"] == pytest.approx(balanced["fc_hz"], rel=1e-4)
+    assert figures["imbalance"] > 1e-3 > balanced["imbalance"]
 
 
-def test_image_tone_two_bins_beyond_is_immune_to_output_imbalance():
-    for image_ratio in (1.0, 1 / 3):
-        assert imbalanced_image_db(-4, 0.03, image_ratio) == pytest.approx(
-            imbalanced_image_db(-4, 0.0, image_ratio), abs=0.05)
+@pytest.mark.parametrize("imbalance", [0.03, -0.03])
+def test_weakest_pair_reads_its_own_gain_beside_the_image(imbalance):
+    """OUT0 alone off by 3% moves pair 0 by half of that, as OUT4 carries the other half."""
+    balanced = imbalanced_figures(0.0, 1.0)
+    figures = imbalanced_figures(imbalance, 1.0)
+    expected = balanced["gain_db"] + 20 * np.log10(1 + imbalance / 2) if imbalance < 0 else balanced["gain_db"]
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
 
 
 # ---------------------------------------------------------------- output common mode

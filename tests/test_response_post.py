@@ -12,7 +12,8 @@ import pytest
 from test_measure import bench_file
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "response_post.py"
-SETTLE = 180    # steps before the post script's window at 112.5 ns
+SETTLE = 84     # steps before the window that the run reports
+WINDOW = "window_start_ns = 52.5\n"
 
 
 def run_post(folder, vdd="1.2"):
@@ -37,7 +38,7 @@ def folder(tmp_path):
 
 
 def test_figures_and_core_time(folder):
-    (folder / "run.log").write_text("Total analysis time (seconds) = 270.0\n")
+    (folder / "run.log").write_text(WINDOW + "Total analysis time (seconds) = 270.0\n")
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -46,12 +47,20 @@ def test_figures_and_core_time(folder):
     assert float(figures["core_minutes"]) == pytest.approx(4.5)
 
 
-@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = 240.0\n" * 2])
+@pytest.mark.parametrize("log", [WINDOW, WINDOW + "Total analysis time (seconds) = 240.0\n" * 2])
 def test_core_time_needs_one_transient(folder, log):
     (folder / "run.log").write_text(log)
     result = run_post(folder)
     assert result.returncode == 2
     assert "core_minutes" not in result.stdout
+
+
+@pytest.mark.parametrize("log", ["", WINDOW * 2, "window_start_ns = fifty\n", "window_start_ns = 5e\n"])
+def test_window_start_needs_one_value(folder, log):
+    (folder / "run.log").write_text(log + "Total analysis time (seconds) = 240.0\n")
+    result = run_post(folder)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "window_start_ns" in result.stderr
 
 
 def test_supply_level_must_be_given(folder):

@@ -219,8 +219,7 @@ def test_fixed_point_converges(record):
 
 @pytest.mark.parametrize("size, error, says", [
     (15.0, sizing.FixedPointError, "does not settle"),
-    # a swing this large also takes the gm-cell past its g_o bound, which is refused first
-    (40.0, csfilter.TargetError, "g_o"),
+    (40.0, sizing.FixedPointError, "does not settle"),
 ])
 def test_fixed_point_that_cannot_settle_fails(devices, size, error, says):
     passes = iter(range(100))
