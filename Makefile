@@ -24,7 +24,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid phases netlist layout startup cm-loop gm-op check-layout test paper signoff check pending clean core-report FORCE
+.PHONY: all design gmid phases netlist layout startup cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
 
 all: design netlist layout
 
@@ -92,6 +92,9 @@ cm-loop: $(RECORD)
 
 gm-op: $(RECORD)
 	$(PYTHON) -m scurel gm-op --record $(RECORD)
+
+profile: $(TOP) $(PHASES)
+	$(PYTHON) -m scurel profile --jobs $(JOBS)
 
 paper: $(TOOL)
 	$(PYTHON) -m scurel paper --folder build/runs/proof

@@ -123,6 +123,9 @@ def main(argv=None):
     if argv and argv[0] == "cm-loop":
         from . import cmloop
         return cmloop.main(argv[1:])
+    if argv and argv[0] == "profile":
+        from . import profile
+        return profile.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="scurel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -167,6 +170,7 @@ def main(argv=None):
     commands.add_parser("startup", help="phase generator start-up bench at the corners")
     commands.add_parser("gm-op", help="gm-cell operating point and mixer-node load at the corners")
     commands.add_parser("cm-loop", help="loop gain of the gm-cell's CM loop at the corners")
+    commands.add_parser("profile", help="run time of the response bench by part")
 
     args = parser.parse_args(argv)
     return args.run(args)
