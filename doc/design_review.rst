@@ -90,3 +90,95 @@ A second reading of the plan and the specification raised two cases. Both held f
      - ``make check`` runs ``make check-layout`` on the layout just built, which exits non-zero on any finding or on a missing or unreadable layout.
      - The off-centroid and dummy-ring planted faults, and the check's own tests.
      - fixed
+
+3. Review of the reduced RC view
+================================
+
+After the first landing measured the core's RC extraction at 446 to 521 s per 200 ns, the plan moved the benches onto the project's own reduction of Magic's netlist. A fresh reviewer read the changed plan and raised five findings. None is built yet, and each has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 9
+     - The centre-frequency fault builds with ``make netlist layout``, which runs neither Magic nor the reduction, so it would be judged on a missing or stale view.
+     - high
+     - The reduced view is a make target, built by ``make check`` and by the fault's build.
+     - The centre-frequency fault caught on its own row.
+     - open (``reduced_fault_view``)
+   * - 10
+     - 10 core-minutes per whole-block run divided by 3.1 is 3.2, and two Magic extractions were not counted, so CI reached 73 to 79 minutes on two cores.
+     - high
+     - The CI table is recounted with the measured run and both extractions; corners are narrowed to tt and the three extremes only if it still exceeds 60 minutes.
+     - The timed whole-block run on the reduced view, and CI printing each step's time.
+     - partly; the schematic's table is recounted (csbpf schematic report, section 9), the reduced view is not built (``reduced_ci_count``)
+   * - 11
+     - Half of the 3.1 times was the 40 ps step ceiling, and the VSS plane cannot be joined by node elimination, because every MIM bottom plate is a device terminal on it.
+     - medium
+     - An explicit merge step besides the elimination, with the two speed-ups measured apart.
+     - The run-time table of the reduction report.
+     - open (``reduced_merge_step``)
+   * - 12
+     - The short cuts were validated on the core alone with ideal phases, where the phase edges and their return currents are missing.
+     - medium
+     - The threshold is set from the fastest phase edge at ff, -40 C, the far end of each phase line stays a named node, and the view is held against Magic's netlist on the whole block at three corners.
+     - The three-corner comparison in the reduction report.
+     - open (``reduced_threshold``)
+   * - 13
+     - Losing 4.3 fF on every rotating node moves fc by about 1% with no cause flagged, as signoff only asks for half of Magic's capacitance.
+     - medium
+     - The project's own check compares every port's and labelled net's capacitance with Magic's within 0.1%.
+     - That check in ``make check``, with its tests.
+     - open (``reduced_capacitance``)
+
+4. Review of the landed schematic
+=================================
+
+A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9, and ran the step model and three fast-corner mismatch samples. A second deck, written apart from the project's benches, re-measured the schematic at tt and slow and agreed with the project's figures within 0.08% of fc, 0.05 dB of image rejection and 0.05 dB of gain at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 14
+     - Three fast-corner mismatch samples gave least gaps of 17.9, 16.6 and 18.8 ps against 22.6 ps nominal, so a 3-sigma die is near 11.5 ps on the schematic, and signoff runs mismatch only at tt.
+     - high
+     - A 30-seed mismatch run at fast and slow_cold in the phase generator's own benches, judged at 3 sigma, and a redesign for at least 15 ps on the extracted generator.
+     - That run in the phase generator report.
+     - open (``gap_mismatch``)
+   * - 15
+     - The pulse bound of Ts +/- 100 ps leaves 11.5 ps of width margin at slow_cold with CK at 48%, so gap gained at fast is lost there.
+     - medium
+     - The least width is derived from the rotation switch's settling, and a dead, stalled or doubled ring still fails.
+     - Measurement tests on both sides of the new bound.
+     - open (``pulse_bound``)
+   * - 16
+     - The step model reproduces the schematic's centre spread, which comes from the MIM corner, and the bench sits 1.2% under the model at tt.
+     - medium
+     - The estimate takes the gm-cell, the top-cell routes and the output load, ``model_fc`` is found or listed, and the trim centres the extracted block between its extreme corners.
+     - The centre-frequency row after extraction.
+     - open (``model_fc``, ``centre_spread``)
+   * - 17
+     - One tt response run cost 3.6 core-minutes and CI took 3173 s of its 3600 on the schematic alone, leaving no room for the extracted block.
+     - high
+     - The response run is cut to half and held against a 5 ps reference at three corners before the top cell is drawn.
+     - The bench against its reference and the CI table (csbpf schematic report, sections 7 and 9).
+     - see the csbpf schematic report, section 7
+   * - 18
+     - In an RC view, ``v(xdut.P3)`` reads the labelled piece of the phase line at the driver, not the far gates where the gap is smallest.
+     - low
+     - The far end of every phase line stays a named node in the reduced view, and the gap is read there.
+     - The phase bench on the extracted generator.
+     - open (``far_gate_gap``)
