@@ -23,7 +23,7 @@ CS-BPF response
 .param release = 2n
 .param vin     = 10m
 .param vbias   = 0.6
-.param window  = 52.5n
+.param window  = 62.5n
 .param span    = 50n
 .param tmax    = 20p
 .param rtol    = 2e-3
@@ -62,7 +62,9 @@ cl5 OUT5 0 50f
 cl6 OUT6 0 50f
 cl7 OUT7 0 50f
 
-* history and rotating nodes start at V_CM
+* History and rotating nodes start 3 mV under VDD/4. The first steps lift
+* their common mode by about 3 mV, and slow_cold, whose common-mode loop is
+* slowest (about 40 ns), settles some 4 mV under VDD/4, so it starts near.
 .ic v(OUT0)={vstart} v(OUT1)={vstart} v(OUT2)={vstart} v(OUT3)={vstart}
 .ic v(OUT4)={vstart} v(OUT5)={vstart} v(OUT6)={vstart} v(OUT7)={vstart}
 .ic v(xdut.R0)={vstart} v(xdut.R1)={vstart} v(xdut.R2)={vstart} v(xdut.R3)={vstart}

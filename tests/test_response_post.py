@@ -12,8 +12,8 @@ import pytest
 from test_measure import bench_file
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "response_post.py"
-SETTLE = 84     # steps before the window that the run reports
-WINDOW = "window_start_ns = 52.5\n"
+SETTLE = 100    # steps before the window that the run reports
+WINDOW = "window_start_ns = 62.5\n"
 
 
 def run_post(folder, vdd="1.2"):
