@@ -70,6 +70,11 @@ cl7 OUT7 0 50f
 .ic v(xdut.R0)={vstart} v(xdut.R1)={vstart} v(xdut.R2)={vstart} v(xdut.R3)={vstart}
 .ic v(xdut.R4)={vstart} v(xdut.R5)={vstart} v(xdut.R6)={vstart} v(xdut.R7)={vstart}
 
+* The mixer nodes are held at VDD/4 in the operating point. Left free, the
+* C_R-third fault at slow_cold found a second solution there, with the mixer
+* nodes near 50 mV, which the common-mode loop leaves only slowly.
+.ic v(xdut.M_P)={vdd / 4} v(xdut.M_N)={vdd / 4}
+
 * Sparse, not KLU. With KLU the operating point failed at -40 C while the
 * history and rotating nodes float in reset, and in a mismatch sample at tt
 * a singular PSP noise node left the run crawling for over 8 minutes.
