@@ -34,7 +34,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - high
      - ``.options klu`` on every bench, a 200 ns response run, a 500 ns cap on the CI noise record and a recount at 2 core-minutes per response run.
      - The timed transient of the extracted core (core report, section 3), CI printing each step's time, and a KLU against Sparse comparison at tt.
-     - partly; KLU and Sparse agree to the printed digits on the whole schematic at tt (csbpf schematic report, section 7); a response run of the schematic takes about 4.6 core-minutes, not 2, and the extracted view is not built yet
+     - partly; KLU and Sparse agree to the printed digits on the whole schematic at tt (csbpf schematic report, section 7.5); a response run of the schematic now takes about 0.8 core-minutes, and the extracted view is not built yet
    * - 4
      - A dead or stalled ring reads an overlap of 0 ps and a gap taken over no pairs, so both phase rows pass with no phases.
      - medium
@@ -52,7 +52,7 @@ The plan was reviewed once before design work. Its eight findings are listed bel
      - medium
      - The image tone is placed one bin beyond -IF and moved back with the fitted response; gain is read at +IF.
      - A measurement test with wanted and image tones of unequal amplitude, in both orders.
-     - fixed; the response bench drives the image tone at 230 MHz, one bin beyond -IF (csbpf schematic report, section 5)
+     - fixed another way; the response bench now drives the image tone at exactly -IF, and each pair's gain is read as the wanted tone's share of what the pair carries at +IF, with tests of unequal image amplitude in both orders and of one output's gain error (csbpf schematic report, section 7.2)
    * - 7
      - Switch widths follow from C_R and the effective C_R from the switch drains, so a single pass cannot use the parasitics, and CI has no extraction to read back.
      - medium
@@ -175,7 +175,7 @@ A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9,
      - high
      - The response run is cut to half and held against a 5 ps reference at three corners before the top cell is drawn.
      - The bench against its reference and the CI table (csbpf schematic report, sections 7 and 9).
-     - see the csbpf schematic report, section 7
+     - fixed on the schematic; a run costs 0.83 core-minutes at tt on an idle core, 0.54 of the earlier deck on the same machine, every figure lies inside its band against the 5 ps reference at tt, slow_cold and fast, and CI took 679 s on two cores at commit 34e498c
    * - 18
      - In an RC view, ``v(xdut.P3)`` reads the labelled piece of the phase line at the driver, not the far gates where the gap is smallest.
      - low

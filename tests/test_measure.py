@@ -869,12 +869,12 @@ def test_wanted_share_limit(other, passes):
             measure.wanted_share(1.0, other, 0)
 
 
-def test_lead_shorter_than_two_lo_periods_fails():
+def test_lead_one_step_short_of_two_lo_periods_fails():
     core = design_core()
     tones = measure.Tones.default()
-    samples = model.simulate(core, plan_inputs(tones), 60 + tones.steps)[52:]
+    samples = model.simulate(core, plan_inputs(tones), 60 + tones.steps)[45:]
     with pytest.raises(measure.MeasurementError, match="at least 16"):
-        measure.response_figures(samples, tones, F_IF, lead=8)
+        measure.response_figures(samples, tones, F_IF, lead=15)
 
 
 def imbalanced_figures(imbalance, image_ratio, image_bin=-1):

@@ -41,7 +41,7 @@ The gm-cell adds about 108 fF to each mixer node (the inverter and CM device dra
 2. Sizes
 ========
 
-The sizes below are those of ``make design`` at commit aca1dc5, at the default targets. The inverter lengths are fixed at 1 um (NMOS) and 0.5 um (PMOS). With a 0.26 um PMOS, the operating-point bench put 161 uS on each mixer node at the fast corner, and a 1 um PMOS would need coupling caps 2.5 times larger.
+The sizes below are those of ``make design`` at commit aca1dc5, at the default targets. Since the tool's centre fit took the response bench's new tones (section 7.2), the record at commit 34e498c trims the unit to 6.01 um and sizes the inverters at 53.63 / 1 um and 129.08 / 0.5 um for 152.3 uA per side, and the CM device at 7.32 / 1 um. The bias devices are sized from these at the ratios of section 1 and are not tabled again here. The inverter lengths are fixed at 1 um (NMOS) and 0.5 um (PMOS). With a 0.26 um PMOS, the operating-point bench put 161 uS on each mixer node at the fast corner, and a 1 um PMOS would need coupling caps 2.5 times larger.
 
 .. list-table::
    :header-rows: 1
@@ -166,14 +166,22 @@ The inverter PMOS carries 165 uA at tt against the 148.6 uA it was sized for. Th
 
 The loop gain of the CM loop is measured at the six corners by Middlebrook's double injection in Tian's form, with each mixer node loaded by an on mixer switch and 16.1 pF, as the gm-cell common-mode loop report describes. In ``make cm-loop`` at commit d22d677 the worst phase margin is 119.5 degrees at slow_cold, and the DC loop gain is 21.2 to 24.2 dB. A closed-loop CM step at tt settles to 1% in 83.3 ns against 83.7 ns predicted from the measured loop gain.
 
-In the response bench the output common mode is compared, one LO period at a time, with the same period one window later. The tones repeat with the 100 ns window, so a common mode that the tones move repeats too, and only a transient differs. It must be within 1 mV of its repeat in the last LO period before the window opens. In the CI run of section 5 the last period off by more than 1 mV ends at 12.5 ns at tt, sf and fs, 32.5 ns at fast, 42.5 ns at slow, 72.5 ns at slow_cold and 17.5 to 42.5 ns over the tt samples, all before the window opens at 112.5 ns. At slow_cold the tones move the output common mode by about 5 mV over the window, and at tt by about 1 mV (waveforms of the ``signoff sim`` run at commit 17c1716).
+In the response bench the output common mode is compared, one LO period at a time, with the same period one window later. The tones repeat with the 50 ns window, so a common mode that the tones move repeats too, and only a transient differs. It must be within 1 mV of its repeat in the last LO period before the window opens. In the CI run of section 5 the last period off by more than 1 mV ends at 37.5 ns at tt, 12.5 ns at slow, 47.5 ns at slow_cold, 32.5 ns at fast, 37.5 ns at sf, 32.5 ns at fs and 12.5 to 47.5 ns over the tt samples, all before the window opens at 62.5 ns. At slow_cold the tones move the output common mode by about 5 mV over the window, and at tt by about 1 mV (waveforms of the ``signoff sim`` run at commit 17c1716, with the earlier tones).
 
 5. Response bench
 =================
 
-``benches/response.sp`` runs ``csbpf`` from reset with 50 fF on every output. The wanted tones at 190, 180 and 170 MHz land at +10, +20 and +30 MHz of V_C, and the image tone at 230 MHz at -30 MHz. Each has a differential amplitude of 10 mV at the pins. RSTB rises at 2 ns, the ring runs from about 10 ns, and the coherent 100 ns window opens at 112.5 ns, 160 steps later. CK runs at 52% duty for its first 26 periods and at 48% from there on. The phase gap and overlap are read both over three LO periods at 52% (15.5 to 30.5 ns) and over the window at 48%, so the phase rows cover both ends of the duty tolerance, and the filter figures are read at 48%. The deck uses Sparse, a 20 ps step ceiling and a reltol of 2e-3 (section 7). ``benches/response_post.py`` calls ``python -m scurel measure response`` and prints the rows' figures, the fitted centre, the end of the common-mode settling of section 4 and ngspice's own analysis time.
+``benches/response.sp`` runs ``csbpf`` from reset with 50 fF on every output. Four tones of 10 mV differential amplitude each are applied at the pins. The wanted tones at 200, 180 and 160 MHz land at 0, +20 and +40 MHz of V_C, and the image tone at 220 MHz at exactly -20 MHz. The window holds 80 steps (50 ns), so every tone sits on its 20 MHz grid. RSTB rises at 2 ns, the ring runs from about 6 ns, and the window opens at 62.5 ns. CK runs at 52% duty for its first 21 periods and at 48% from there on. The phase gap and overlap are read both over three LO periods at 52% (10.5 to 25.5 ns) and over the window at 48%, so the phase rows cover both ends of the duty tolerance, and the filter figures are read at 48%. The deck uses Sparse, a 20 ps step ceiling and a reltol of 2e-3. ``benches/response_post.py`` calls ``python -m scurel measure response`` and prints the rows' figures, the fitted centre, the end of the common-mode settling of section 4 and ngspice's own analysis time.
 
-The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit d22d677, held to two cores. The mismatch samples are the six fixed-seed tt samples of the specification, on which the rows with samples are judged. The phase gap is the least over both duty windows.
+The measurement differs from that of the earlier bench in three ways, each described in section 7.
+
+- The turn-on transient is taken out along the filter pole, which is found from the difference of the outputs one window apart over the 16 steps before the window.
+- The image figure is read at -IF. The leak of an output's gain error between the +IF and -IF bins is taken from the empty mirror bin of the +40 MHz tone.
+- The wanted and image tones reach every differential output at the same 20 MHz, so each pair's gain is read as the wanted tone's share of what the pair carries there.
+
+The history and rotating nodes start 3 mV under VDD/4 and the mixer nodes are held at VDD/4 in the operating point (section 7.3).
+
+The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit 34e498c, held to two cores. The mismatch samples are the six fixed-seed tt samples of the specification, on which the rows with samples are judged. The phase gap is the least over both duty windows.
 
 .. list-table::
    :header-rows: 1
@@ -193,72 +201,73 @@ The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean
      - at most 8
      - at least 10
      - at most 0
-     - before 112.5
+     - before 62.5
    * - tt
-     - 3.02
-     - 13.70
-     - 12.23
-     - 1.43
+     - 2.92
+     - 13.72
+     - 12.15
+     - 1.44
      - 34.2
      - 0
-     - 12.5
+     - 37.5
    * - slow
-     - 4.32
-     - 13.91
-     - 9.01
-     - 1.27
+     - 4.14
+     - 13.89
+     - 8.90
+     - 1.28
      - 51.5
      - 0
-     - 42.5
+     - 12.5
    * - slow_cold
-     - 4.57
-     - 13.75
-     - 11.72
-     - 1.26
+     - 4.09
+     - 13.72
+     - 11.56
+     - 1.27
      - 60.0
      - 0
-     - 72.5
+     - 47.5
    * - fast
-     - 1.34
+     - 1.47
      - 13.38
-     - 14.65
-     - 1.62
+     - 14.61
+     - 1.64
      - 22.6
      - 0
      - 32.5
    * - sf
-     - 3.07
-     - 13.71
-     - 12.17
-     - 1.43
+     - 2.95
+     - 13.72
+     - 12.09
+     - 1.44
      - 32.4
      - 0
-     - 12.5
+     - 37.5
    * - fs
-     - 2.91
-     - 13.70
-     - 12.28
-     - 1.43
+     - 2.83
+     - 13.72
+     - 12.21
+     - 1.44
      - 34.6
      - 0
-     - 12.5
+     - 32.5
    * - tt samples
-     - 2.89 to 3.20
-     - 13.67 to 13.72
-     - 12.18 to 12.27
-     - 1.43 to 1.45
+     - 2.88 to 3.26
+     - 13.68 to 13.73
+     - 12.10 to 12.23
+     - 1.44 to 1.46
      - 26.8 to 28.8
      - 0
-     - 17.5 to 42.5
+     - 12.5 to 47.5
 
-Every row is met on the schematic. The least margins are 0.43% of fc at slow_cold, 3.4 dB of image rejection at fast, 3.0 dB of gain at slow, 6.4 mA of supply current at fast, and 16.8 ps of gap over the tt samples (12.6 ps at fast). The measured centre is low at every corner, by 3.0% at tt. The schematic has no wiring, and the tool trims the unit side for the drawn core, whose wiring puts about 30 fF on every R node and 195 fF on every H node. Fed with the drains alone, the step model puts fc 1.8% low at tt (section 6). The extracted view of the laid-out top cell will carry that wiring.
 
-One response run took 3.3 to 5.0 core-minutes by ngspice's own count in that CI run, two at a time on two cores while pytest ran beside them at the lowest priority.
+Every row is met on the schematic. The least margins are 0.86% of fc at slow, 3.4 dB of image rejection at fast, 2.9 dB of gain at slow, 6.4 mA of supply current at fast, and 16.8 ps of gap over the tt samples (12.6 ps at fast). The measured centre is low at every corner, by 2.9% at tt. The schematic has no wiring, and the tool trims the unit side for the drawn core, whose wiring puts about 30 fF on every R node and 195 fF on every H node.
+
+One response run took 0.69 to 0.90 core-minutes by ngspice's own count in that CI run, two at a time on two cores while pytest ran beside them at the lowest priority.
 
 6. Bench against the step model
 ===============================
 
-The step model of ``scurel/model.py`` was fed with the record's sizes at tt, with two sets of node parasitics. The record's set is the drawn core's, wiring included. The schematic's set is the switch drains alone, read from the same drawing (``parasitics.drain_ff``), because the schematic holds no wiring. The bench figures are those of the tt run of section 5.
+The step model of ``scurel/model.py`` was fed with the record's sizes at tt, with two sets of node parasitics. The record's set is the drawn core's, wiring included. The schematic's set is the switch drains alone, read from the same drawing (``parasitics.drain_ff``), because the schematic holds no wiring. The model's centre is fitted to the bench's own wanted tones. The figures came from a one-off evaluation of the record of commit 34e498c, against the tt run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -270,128 +279,257 @@ The step model of ``scurel/model.py`` was fed with the record's sizes at tt, wit
      - Bench against model (drains only)
      - Asked
    * - fc
-     - 19.999 MHz
-     - 19.640 MHz
-     - 19.395 MHz
+     - 19.994 MHz
+     - 19.645 MHz
+     - 19.417 MHz
      - -1.2%
      - within 1%
    * - Image rejection
-     - 13.90 dB
-     - 13.88 dB
-     - 13.70 dB
-     - -0.18 dB
+     - 13.92 dB
+     - 13.89 dB
+     - 13.72 dB
+     - -0.17 dB
      - within 1 dB
    * - Gain
-     - 11.97 dB
-     - 12.53 dB
-     - 12.23 dB
-     - -0.30 dB
+     - 11.98 dB
+     - 12.51 dB
+     - 12.15 dB
+     - -0.36 dB
      - within 1 dB
 
-Image rejection and gain agree within their bounds. The centre is 1.2% under the model, outside the 1% asked, and is listed as scurel:review:model_fc. The model's g_o is the tables' 95 uS, against the bench's 120 uS, and with 120 uS the model's gain falls to 12.25 dB.
+Image rejection and gain agree within their bounds. The centre is still about 1.2% under the model, outside the 1% asked, and stays listed as scurel:review:model_fc. An earlier diagnostic run with an ideal transconductor in place of ``csbpf_gm`` (netlist of commit 14b8d14, deck of commit 17c1716) put fc within 0.28% of the model, so the difference comes with the gm-cell, whose 108 fF on each mixer node does not act as the plain capacitance that the model takes. The cause has not been found.
 
-To find where the centre goes, the tt run was repeated once with an ideal transconductor in place of ``csbpf_gm`` (1.5 mS per side from the differential input, 10 kohm to 0.3 V), so that each mixer node carried only its switch drains (14.6 fF). That run, on the netlist of commit 14b8d14 with the deck of commit 17c1716 at a reltol of 1e-3, put fc at 18.399 MHz against 18.450 MHz from the model with the same C_M and g_o, 0.28% apart. At tt the core and the phase generator follow the model that closely, and the difference comes with the gm-cell, whose 108 fF on each mixer node does not act as the plain capacitance that the model takes. Every 10 fF of C_M moves fc by about 0.5%, so the bench behaves as if about 20 fF less were there. The cause has not been found.
+7. Bench cost and accuracy
+==========================
 
-7. Solver, step ceiling and tolerance
-=====================================
+7.1 Profile
+-----------
 
-The tt response run was first repeated with a changed solver and step ceiling, on the deck of commit 17c1716, which also ran CK at 52% for the phase figures, and the netlist of commit 14b8d14. The 52% run kept its 20 ps ceiling in every case, and the run times are those of both runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - fc error (%)
-     - Image rejection (dB)
-     - Gain (dB)
-     - Core-minutes
-   * - Sparse, 20 ps
-     - 2.881
-     - 13.708
-     - 12.217
-     - 4.6
-   * - KLU, 20 ps
-     - 2.881
-     - 13.708
-     - 12.217
-     - 4.5
-   * - Sparse, 10 ps
-     - 2.987
-     - 13.714
-     - 12.223
-     - 8.0
-   * - Sparse, 40 ps
-     - 3.225
-     - 13.717
-     - 12.230
-     - 3.8
-
-KLU and Sparse agree to the printed digits, so the comparison of design review finding 3 (within 0.1 dB and 0.2% of fc) is met. A 40 ps ceiling would save only 17% of the run time and moves fc by 0.34%, so the ceiling stays at 20 ps.
-
-With its two runs and the default reltol, the bench took CI over an hour on two cores (section 9). The 52% run was therefore folded into the start of the one run, and ngspice's reltol was raised from 1e-3 to 2e-3. The deck of commit fb83675, which ran CK at 48% throughout, was run at tt with the following step controls, on the same netlist.
+``make profile`` runs the response bench at tt and four decks of ``benches/profile/`` in which one part of the block is replaced by what a probe of the rest needs. Every deck has the bench's length (113.5 ns), step ceiling and tolerance, and runs alone on a core of its own. The table below was printed by ``make profile`` at commit 385fa56 with five decks at a time on eight cores, while a two-core CI run held two other cores. Device load is the share of the analysis time spent evaluating the models, and LU the share spent factoring and solving the matrix.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - fc error (%)
-     - Image rejection (dB)
-     - Gain (dB)
-     - Phase gap (ps)
+   * - Deck
+     - Stand-in for the rest
      - Core-minutes
-   * - 5 ps, reltol 1e-3
-     - 2.965
-     - 13.715
-     - 12.224
-     - 33.04
-     - 11.3
-   * - 20 ps, reltol 1e-3
-     - 2.881
-     - 13.708
-     - 12.217
-     - 32.32
-     - 4.3
-   * - 20 ps, reltol 2e-3 (the bench)
-     - 2.998
-     - 13.697
-     - 12.225
-     - 34.20
-     - 3.6
+     - Share of the block
+     - Time points
+     - Rejected
+     - Iterations per point
+     - Device load / LU (%)
+     - Equations
+   * - ``csbpf`` (the bench)
+     - none
+     - 0.827
+     - 1.00
+     - 6684
+     - 0
+     - 3.44
+     - 88.5 / 7.4
+     - 1418
+   * - gm-cell and core
+     - ideal phases
+     - 0.166
+     - 0.20
+     - 7877
+     - 0
+     - 2.30
+     - 91.5 / 4.4
+     - 423
+   * - core
+     - ideal phases and transconductor
+     - 0.123
+     - 0.15
+     - 7877
+     - 0
+     - 2.34
+     - 91.2 / 4.5
+     - 313
+   * - gm-cell
+     - 4 pF on each mixer node
+     - 0.041
+     - 0.05
+     - 5685
+     - 0
+     - 2.81
+     - 92.5 / 3.6
+     - 135
+   * - phase generator
+     - lumped line loads of 266 fF
+     - 0.546
+     - 0.66
+     - 7059
+     - 246
+     - 3.39
+     - 91.6 / 5.1
+     - 1012
 
-Against the 5 ps run, the bench's settings move fc by 0.03%, the image rejection and gain by under 0.02 dB and the gap by 1.2 ps, inside the 0.2%, 0.1 dB and 2 ps that the plan asks of a faster view. Note that the gap reads high by that much. A 25 ps ceiling with the same reltol saved only another 5% and moved fc by 0.16% and the gap by 1.7 ps, so the ceiling stays at 20 ps.
+The phase generator costs two thirds of the block. Its flops, latches and drivers hold most of the equations, need about 3.4 Newton iterations per point against 2.3 for the core, and reject 3.5% of their steps on their own edges. In every deck nearly 90% of the time goes to evaluating the transistor models, so the run time follows the number of time points and the devices switching at them, not the solver. The 20 ps ceiling sets most of the steps, which is why a reltol of 3e-3 in place of 2e-3 gave the same figures and the same cost (0.82 against 0.83 core-minutes at tt, a one-off ``signoff sim`` with ``--at rtol=3e-3`` at commit 385fa56). The bench's length is therefore the lever.
+
+The earlier deck, at commit 8e7f7d9, was run once on the same netlist and under the same load, through the profile's include (``build/runs/old_bench``). It took 1.541 core-minutes for 12528 points, so the new bench costs 0.54 of it by ngspice's count and 0.53 by its points. Both are well under the 1.8 core-minutes asked, which is half of the 3.6 that the earlier deck took on the machine of the earlier report. On this machine the bench falls just short of half of the earlier deck's own cost. A window at 52.5 ns would give 0.49 of it, but leaves the slow_cold common mode 0.04 mV inside its 1 mV bound (section 7.3).
+
+7.2 Tone plan
+-------------
+
+The window is 50 ns, so V_C is read on a 20 MHz grid and the image tone lies at exactly -IF. The image figure is then the row's own, read at -IF, and the move along the fitted response that the earlier bench made from -30 MHz is dropped. Two things come with a wanted and an image tone at +IF and -IF.
+
+- Every real differential output carries both at 20 MHz, which made the weakest pair read 1.3 to 1.7 dB low in design review finding 6. Each pair's amplitude at +IF is therefore scaled by the wanted tone's share of what the pair carries, taken from V_C at +IF and -IF. A gain error of one output scales both tones alike, so the share leaves it in the figure. The measurement refuses a pair on which the image cancels more than half of the wanted tone.
+- A gain error of one output leaks each V_C bin onto its mirror bin, which moved the earlier image figure by 0.37 dB for 3% on one output (scurel:review:tone_collision). The +40 MHz tone's mirror bin holds no tone, so its content gives the leak, and the +IF and -IF bins and the 0 Hz bin are solved for it.
+
+The fit needs three wanted-side tones, and the image tone is kept out of it. On the step model of the drawn core, a fit through 0, +20 and -20 MHz moves the centre by -1.2%, because the mixer's step integration lowers the response to the higher image input. The wanted tones at 0, +20 and +40 MHz spread twice as far as the earlier 10, 20 and 30 MHz, and the step integration bends the response, so the fitted centre is 0.37% higher for the same filter in the step model. The tool's trim now fits the same tones as the bench, which moved the trimmed unit from 5.92 to 6.01 um. On the netlist of that record, the earlier deck and tones read fc at 19.330 MHz at tt, 0.40% under the new plan's reference of section 7.4 (19.408 MHz), the image figure at 13.727 dB against 13.725 dB and the gain at 12.211 dB against 12.157 dB (the one-off run of section 7.1, measured with the earlier plan's tones and window). Up to 0.16% of the fc difference can be the earlier deck's own settling residue. The 0.05 dB of gain was not broken down further.
+
+The measurement tests hold the new plan on step-model data: 3% on one output, up or down, with the image tone at a third, one or three times the wanted tones' amplitude, moves the image figure by under 0.01 dB, and the weakest pair reads its own gain beside the image within 0.01 dB.
+
+7.3 Turn-on transient
+---------------------
+
+The tones repeat with the 80-step window, so the difference x(n + 80) - x(n) of the outputs holds nothing but the turn-on transient. Over the 16 steps before the window, the complex output's difference gives the filter pole by linear prediction and a few Gauss-Newton passes, and each differential pair's difference gives its own share along the pole and its conjugate. The transient is then taken out of the window before the spectra are read. The pole's sidebands at multiples of fLO lie far from every tone, so the residue of the difference is averaged over one LO period before it is judged, and a residue over 0.1% of the largest V_C tone is an error that prints no figure. On step-model data, 60 steps from rest hold fc within 0.02% over 20 fixed-seed tone phases, where 160 steps without the transient taken out leave up to 0.18% (``tests/test_measure.py``, the latter a listed miss).
+
+The output common mode must still be within 1 mV of its repeat one window later in the last LO period before the window (section 4). The first steps of the ring lift the history nodes' common mode by about 3 mV, and the common-mode loop then takes it to where each corner settles with a time constant of about 18 ns at tt and 40 ns at slow_cold. slow_cold settles about 4 mV under VDD/4, and the tt samples 2 to 10 mV over it, so the history and rotating nodes start 3 mV under VDD/4, which suits both. With the window at 62.5 ns, the last LO period more than 1 mV off ends at 47.5 ns at worst in the CI run of section 5.
+
+The mixer nodes are held at VDD/4 in the operating point. With them free, the C_R-third fault at slow_cold started from a second operating point with the mixer nodes near 50 mV (its CI run at commit 385fa56), from which the common-mode loop had not recovered after 110 ns. Whether the gm-cell's common-mode loop has a second stable state at power-up is open (scurel:review:cm_start).
+
+7.4 Against the reference
+-------------------------
+
+The reference is the same deck and the same tones with a 5 ps step ceiling, a reltol of 1e-3 and the window opened at 342.5 ns, 540 steps after the ring starts, where the turn-on transient has fallen under 1e-7. It was run once at tt, slow_cold and fast with ``signoff sim signoff/csbpf.toml response --corner C --samples 0 --at window=342.5n --at tmax=5p --at rtol=1e-3`` on the netlist of commit e5230bd, at 8.0 to 8.7 core-minutes a run. The bench's figures are those of the CI run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fc bench / reference (MHz)
+     - fc difference (%)
+     - Image rejection difference (dB)
+     - Gain difference (dB)
+     - Gap bench / reference (ps)
+     - Supply difference (%)
+   * - band
+     - 
+     - within 0.2
+     - within 0.1
+     - within 0.1
+     - within 2
+     - within 1
+   * - tt
+     - 19.417 / 19.408
+     - +0.046
+     - -0.008
+     - -0.010
+     - 34.18 / 33.01
+     - +0.24
+   * - slow_cold
+     - 19.183 / 19.197
+     - -0.076
+     - -0.003
+     - -0.010
+     - 60.02 / 59.62
+     - -0.07
+   * - fast
+     - 19.707 / 19.711
+     - -0.022
+     - +0.007
+     - -0.006
+     - 22.61 / 21.60
+     - +0.60
+
+
+Every figure lies inside its band at the three corners: fc within 0.2%, image rejection and gain within 0.1 dB, the gap within 2 ps and the supply current within 1%. As with the earlier bench, the 20 ps ceiling reads the gap about 1 ps high at tt and fast.
+
+7.5 Solver and step control
+---------------------------
+
+The tt response run of the earlier bench was repeated with a changed solver and step ceiling, on the deck of commit 17c1716 and the netlist of commit 14b8d14. KLU and Sparse gave 2.881% of fc error, 13.708 dB of image rejection and 12.217 dB of gain alike, at 4.5 and 4.6 core-minutes, so the comparison of design review finding 3 is met. Against a 5 ps run at a reltol of 1e-3 (fc error 2.965%, gap 33.04 ps, 11.3 core-minutes on the deck of commit fb83675), the 20 ps ceiling with a reltol of 2e-3 moved fc by 0.03%, the image rejection and gain by under 0.02 dB and the gap by 1.2 ps. A 25 ps ceiling saved only another 5% and moved fc by 0.16% and the gap by 1.7 ps, and a 40 ps ceiling saved 17% and moved fc by 0.34%, so the ceiling stays at 20 ps.
 
 8. Planted fault
 ================
 
-``tests/faults/cr_third_dropped.patch`` drops two of the six C_R units of every rotating capacitor in the generators, in the core netlist and in the core layout alike, while the design record still counts six. signoff applies it to a copy, builds it with ``make netlist layout`` and simulates the centre-frequency row alone. In the CI run at commit d22d677 the fault put the centre at 14.21 to 14.96 MHz, an error of 25.2 to 29.0% over the six corners, and the row failed as it must.
+``tests/faults/cr_third_dropped.patch`` drops two of the six C_R units of every rotating capacitor in the generators, in the core netlist and in the core layout alike, while the design record still counts six. signoff applies it to a copy, builds it with ``make netlist layout`` and simulates the centre-frequency row alone. In the CI run of section 5 the fault put the centre at 14.33 to 14.90 MHz, an error of 25.5 to 28.3% over the six corners, and the row failed as it must.
 
 9. Run time and CI
 ==================
 
-The CI runs on a clean clone, held to two cores with taskset, are given below.
+The CI runs on a clean clone, held to two cores with taskset, are given below. signoff simulates the planted fault's six response runs on one core, and pytest runs beside signoff at the lowest priority.
 
 .. list-table::
    :header-rows: 1
 
    * - Commit
      - Response bench
-     - make check
      - spec / faults (s)
      - Total (s)
    * - d257b27
-     - 48% run and a 31.5 ns run at 52%, reltol 1e-3
-     - pytest, then signoff
+     - 48% run and a 31.5 ns run at 52%, reltol 1e-3, pytest then signoff
      - 2021 / 1928
      - 4352, with other runs on the machine
    * - fb83675
-     - one run at 48%, reltol 2e-3
-     - pytest, then signoff
+     - one run at 48%, reltol 2e-3, pytest then signoff
      - 1450 / 1605
      - 3491
    * - d22d677
      - one run, 52% then 48%, reltol 2e-3
-     - signoff with pytest beside it
      - 1591 / 1500
      - 3173 to the end of signoff
+   * - 34e498c
+     - 50 ns window at 62.5 ns, transient taken out along the pole
+     - 295 / 356
+     - 679
 
-signoff simulates the planted fault's six response runs on one core (its inner run is given ``-j 1``), so the fault alone takes about 25 minutes while the other core is idle. pytest therefore runs beside signoff at the lowest priority and finishes on that core. The run at d22d677 failed one test, whose window started at a negative time that the argparse of Python 3.11 takes for an option. The test now places its window past the end of the data.
+The CI table of the plan is recounted below from the run at commit 34e498c. Wall time is that of the two-core run, and the response runs' core-minutes are ngspice's own counts summed over the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI step
+     - Wall time (s)
+     - Core-minutes
+   * - install and build (venv, gm/ID tables on two jobs, record, netlists, core GDS)
+     - 27
+     - not counted
+   * - own layout check
+     - under 1
+     - not counted
+   * - signoff drc, lvs and pex of the core
+     - 107, 1 and 57
+     - not counted
+   * - signoff spec, 6 corners and 6 samples (12 runs, two at a time)
+     - 295
+     - 9.2 by ngspice
+   * - signoff faults, the C_R-third fault's 6 runs one at a time, and the DRC, LVS and layout-check faults
+     - 356
+     - 4.9 by ngspice for the six runs
+   * - pytest, beside signoff at the lowest priority
+     - 591
+     - 4.2, from a one-off timed run of the same tests (user and system time)
+   * - make check from start to end
+     - 679
+     - 22.6 held on two cores
+
+
+The extracted block will cost more per run than the schematic. The projection below scales the response runs of the specification and of the fault by 1.5 and 2 and keeps every other step as measured. The Magic extraction of the whole block, and that of the reduced RC view in the fault's copy (design review finding 10), are not counted, because neither exists yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response run cost
+     - spec (s)
+     - faults (s)
+     - signoff (s)
+     - CI to the end (s)
+   * - schematic, as measured
+     - 295
+     - 356
+     - 652
+     - 679
+   * - 1.5 times the schematic's
+     - 442
+     - 504
+     - 947
+     - 974
+   * - 2 times the schematic's
+     - 590
+     - 652
+     - 1243
+     - 1270
+
