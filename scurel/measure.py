@@ -502,7 +502,8 @@ def response_figures(samples, tones, f_ref, lead=0):
     for h in range(PHASES // 2):
         turn = np.exp(1j * h * np.pi / 4)
         phasor = spectrum(pairs[:, h])[nearest % tones.steps]
-        amplitudes.append(2 * abs(phasor) * wanted_share(values[nearest] / (4 * turn), np.conj(mirror) * turn / 4, h))
+        share = wanted_share(values[nearest] / (4 * turn), np.conj(mirror) * turn / 4, h)
+        amplitudes.append(2 * abs(phasor) * share)
     weakest = int(np.argmin(amplitudes))
     output = amplitudes[weakest] * shift / tones.amplitudes[nearest]
     if not output > 0:

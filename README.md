@@ -47,7 +47,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make profile` | the run time of the response bench at tt by part: the whole block, the gm-cell and core with ideal phases, the core with ideal phases and transconductor, the gm-cell alone and the phase generator with lumped loads, from ngspice's own counts |
 | `make core-report` | extraction of the core, its node capacitance against the tool's estimate with the error and band of each node, and a timed 200 ns transient (about 9 minutes) |
 
-The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run takes about 0.7 core-minutes. Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
+The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run takes about 0.8 core-minutes. Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
 
 The phase generator benches use two more commands. `python -m scurel measure phases DATA [DATA ...] --start T0 --stop T1` takes one run per CK duty and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over a window of whole LO periods. `python -m scurel measure startup DATA --max-cycles N` finds the first full set of eight phases after every RSTB release, checks that exactly one token follows it and that every phase stays low while RSTB is low, and prints the longest start-up in CK periods and the number of releases. Both exit non-zero, printing no figure, when any run or release fails.
 
