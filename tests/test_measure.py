@@ -2,6 +2,8 @@
 # test_measure.py   Pulse checks, spectra and figures from waveforms
 # ----------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -787,8 +789,12 @@ def test_startup_command_line_bad_file(tmp_path, capsys, kind):
 # ---------------------------------------------------------------- settling and imbalance
 
 def settled_fc_spread(settle, lead=0, sets=20):
-    """Worst fc error over fixed-seed tone phases, against the settled plan."""
-    core = design_core()
+    """Worst fc error over fixed-seed tone phases, against the settled plan.
+
+    The mixer nodes carry 120 fF and 100 uS, as the gm-cell's do, so that the
+    transient holds the pole's sidebands at multiples of fLO too.
+    """
+    core = dataclasses.replace(design_core(), c_m=120e-15, g_o=100e-6)
     tones = measure.Tones.default()
     reference = model.centre_hz(core, F_IF)
     phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
@@ -801,9 +807,9 @@ def settled_fc_spread(settle, lead=0, sets=20):
     return 100 * worst
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 160 steps of settling without the pole's transient "
-                                       "taken out leave about 1% of it, which moves fc by up to 0.18%")
-def test_settling_alone_leaves_fc_within_two_hundredths_of_a_percent():
+@pytest.mark.xfail(strict=True, reason="listed miss: 160 steps of settling on the IF grid without the pole's "
+                                       "transient taken out move fc by up to 0.20%")
+def test_settling_alone_on_the_if_grid_leaves_fc_within_two_hundredths_of_a_percent():
     assert settled_fc_spread(160) < 0.02
 
 
@@ -905,6 +911,60 @@ def test_weakest_pair_reads_its_own_gain_beside_the_image(imbalance):
     figures = imbalanced_figures(imbalance, 1.0)
     expected = balanced["gain_db"] + 20 * np.log10(1 + imbalance / 2) if imbalance < 0 else balanced["gain_db"]
     assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
+
+
+# ---------------------------------------------------------------- earlier tone plan
+
+# The response bench up to commit 8e7f7d9 read a 160-step window with wanted
+# tones at +10, +20 and +30 MHz and the image at -30 MHz. Its two listed
+# misses are kept on that plan, as it was.
+
+def earlier_plan(amplitudes=None):
+    bins = (1, 2, 3, -3)
+    return measure.Tones(FS, F_IF, 160, (1, 2, 3), -3, amplitudes or {b: 1.0 for b in bins})
+
+
+def earlier_settled_fc_spread(settle, sets=20):
+    core = design_core()
+    tones = earlier_plan()
+    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
+    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
+    worst = 0.0
+    for drawn in phases:
+        inputs = [(tones.input_hz(b), 1.0, phase) for b, phase in zip((*tones.wanted, tones.image), drawn)]
+        samples = model.simulate(core, inputs, settle + tones.steps)[settle:]
+        fc = measure.response_figures(samples, tones, F_IF)["fc_hz"]
+        worst = max(worst, abs(fc / reference - 1))
+    return 100 * worst
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 160 settling steps leave about 1% of the turn-on "
+                                       "transient, which moves fc by up to 0.18%")
+def test_plan_settling_leaves_fc_within_two_hundredths_of_a_percent():
+    assert earlier_settled_fc_spread(160) < 0.02
+
+
+def earlier_imbalanced_image_db(image_bin, imbalance, image_ratio):
+    core = design_core()
+    plan = earlier_plan()
+    amplitudes = {b: 1.0 for b in plan.wanted} | {image_bin: image_ratio}
+    tones = measure.Tones(plan.fs, plan.f_if, plan.steps, plan.wanted, image_bin, amplitudes)
+    samples = plan_samples(core, tones, settle=1000)
+    samples[:, 0] *= 1 + imbalance
+    return measure.response_figures(samples, tones, F_IF)["image_rejection_db"]
+
+
+def test_plan_image_tone_is_immune_to_output_imbalance():
+    """The earlier listed miss, which the leak taken from the empty mirror bins now meets."""
+    for image_ratio in (1.0, 1 / 3):
+        assert earlier_imbalanced_image_db(-3, 0.03, image_ratio) == pytest.approx(
+            earlier_imbalanced_image_db(-3, 0.0, image_ratio), abs=0.05)
+
+
+def test_image_tone_two_bins_beyond_is_immune_to_output_imbalance():
+    for image_ratio in (1.0, 1 / 3):
+        assert earlier_imbalanced_image_db(-4, 0.03, image_ratio) == pytest.approx(
+            earlier_imbalanced_image_db(-4, 0.0, image_ratio), abs=0.05)
 
 
 # ---------------------------------------------------------------- output common mode

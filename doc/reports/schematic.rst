@@ -384,7 +384,7 @@ The measurement tests hold the new plan on step-model data: 3% on one output, up
 7.3 Turn-on transient
 ---------------------
 
-The tones repeat with the 80-step window, so the difference x(n + 80) - x(n) of the outputs holds nothing but the turn-on transient. Over the 16 steps before the window, the complex output's difference gives the filter pole by linear prediction and a few Gauss-Newton passes, and each differential pair's difference gives its own share along the pole and its conjugate. The transient is then taken out of the window before the spectra are read. The pole's sidebands at multiples of fLO lie far from every tone, so the residue of the difference is averaged over one LO period before it is judged, and a residue over 0.1% of the largest V_C tone is an error that prints no figure. On step-model data, 60 steps from rest hold fc within 0.02% over 20 fixed-seed tone phases, where 160 steps without the transient taken out leave up to 0.18% (``tests/test_measure.py``, the latter a listed miss).
+The tones repeat with the 80-step window, so the difference x(n + 80) - x(n) of the outputs holds nothing but the turn-on transient. Over the 16 steps before the window, the complex output's difference gives the filter pole by linear prediction and a few Gauss-Newton passes, and each differential pair's difference gives its own share along the pole and its conjugate. The transient is then taken out of the window before the spectra are read. The pole's sidebands at multiples of fLO lie far from every tone, so the residue of the difference is averaged over one LO period before it is judged, and a residue over 0.1% of the largest V_C tone is an error that prints no figure. On step-model data with the gm-cell's load on the mixer nodes (120 fF and 100 uS), 60 steps from rest with the 16-step lead hold fc within 0.012% over 20 fixed-seed tone phases, where 160 steps without the transient taken out move it by up to 0.20%, and by 0.18% on the earlier 160-step plan (``tests/test_measure.py``, the latter two listed misses).
 
 The output common mode must still be within 1 mV of its repeat one window later in the last LO period before the window (section 4). The first steps of the ring lift the history nodes' common mode by about 3 mV, and the common-mode loop then takes it to where each corner settles with a time constant of about 18 ns at tt and 40 ns at slow_cold. slow_cold settles about 4 mV under VDD/4, and the tt samples 2 to 10 mV over it, so the history and rotating nodes start 3 mV under VDD/4, which suits both. With the window at 62.5 ns, the last LO period more than 1 mV off ends at 47.5 ns at worst in the CI run of section 5.
 
