@@ -377,7 +377,7 @@ The window is 50 ns, so V_C is read on a 20 MHz grid and the image tone lies at 
 - Every real differential output carries both at 20 MHz, which made the weakest pair read 1.3 to 1.7 dB low in design review finding 6. Each pair's amplitude at +IF is therefore scaled by the wanted tone's share of what the pair carries, taken from V_C at +IF and -IF. A gain error of one output scales both tones alike, so the share leaves it in the figure. The measurement refuses a pair on which the image cancels more than half of the wanted tone.
 - A gain error of one output leaks each V_C bin onto its mirror bin, which moved the earlier image figure by 0.37 dB for 3% on one output (scurel:review:tone_collision). The +40 MHz tone's mirror bin holds no tone, so its content gives the leak, and the +IF and -IF bins and the 0 Hz bin are solved for it.
 
-The fit needs three wanted-side tones, and the image tone is kept out of it. On the step model of the drawn core, a fit through 0, +20 and -20 MHz moves the centre by -1.2%, because the mixer's step integration lowers the response to the higher image input. The wanted tones at 0, +20 and +40 MHz spread twice as far as the earlier 10, 20 and 30 MHz, and the step integration bends the response, so the fitted centre is 0.37% higher for the same filter in the step model. The tool's trim now fits the same tones as the bench, which moved the trimmed unit from 5.92 to 6.01 um. On the netlist of that record, the earlier deck and tones read fc at 19.330 MHz at tt, 0.40% under the new plan's reference of section 7.4 (19.408 MHz), the image figure at 13.727 dB against 13.725 dB and the gain at 12.211 dB against 12.157 dB (the one-off run of section 7.1, measured with the earlier plan's tones and window). Up to 0.16% of the fc difference can be the earlier deck's own settling residue. The 0.05 dB of gain was not broken down further.
+The fit needs three wanted-side tones, and the image tone is kept out of it. On the step model of the drawn core, a fit through 0, +20 and -20 MHz puts the centre 1.6% under the fit through the three wanted tones, because the mixer's step integration lowers the response to the higher image input. The wanted tones at 0, +20 and +40 MHz spread twice as far as the earlier 10, 20 and 30 MHz, and the step integration bends the response, so the fitted centre is 0.37% higher for the same filter in the step model. The tool's trim now fits the same tones as the bench, which moved the trimmed unit from 5.92 to 6.01 um. On the netlist of that record, the earlier deck and tones read fc at 19.330 MHz at tt, 0.40% under the new plan's reference of section 7.4 (19.408 MHz), the image figure at 13.727 dB against 13.725 dB and the gain at 12.211 dB against 12.157 dB (the one-off run of section 7.1, measured with the earlier plan's tones and window). Up to 0.16% of the fc difference can be the earlier deck's own settling residue. The 0.05 dB of gain was not broken down further.
 
 The measurement tests hold the new plan on step-model data: 3% on one output, up or down, with the image tone at a third, one or three times the wanted tones' amplitude, moves the image figure by under 0.01 dB, and the weakest pair reads its own gain beside the image within 0.01 dB.
 
@@ -386,7 +386,7 @@ The measurement tests hold the new plan on step-model data: 3% on one output, up
 
 The tones repeat with the 80-step window, so the difference x(n + 80) - x(n) of the outputs holds nothing but the turn-on transient. Over the 16 steps before the window, the complex output's difference gives the filter pole by linear prediction and a few Gauss-Newton passes, and each differential pair's difference gives its own share along the pole and its conjugate. The transient is then taken out of the window before the spectra are read. The pole's sidebands at multiples of fLO lie far from every tone, so the residue of the difference is averaged over one LO period before it is judged, and a residue over 0.1% of the largest V_C tone is an error that prints no figure. On step-model data with the gm-cell's load on the mixer nodes (120 fF and 100 uS), 60 steps from rest with the 16-step lead hold fc within 0.012% over 20 fixed-seed tone phases, where 160 steps without the transient taken out move it by up to 0.20%, and by 0.18% on the earlier 160-step plan (``tests/test_measure.py``, the latter two listed misses).
 
-The output common mode must still be within 1 mV of its repeat one window later in the last LO period before the window (section 4). The first steps of the ring lift the history nodes' common mode by about 3 mV, and the common-mode loop then takes it to where each corner settles with a time constant of about 18 ns at tt and 40 ns at slow_cold. slow_cold settles about 4 mV under VDD/4, and the tt samples 2 to 10 mV over it, so the history and rotating nodes start 3 mV under VDD/4, which suits both. With the window at 62.5 ns, the last LO period more than 1 mV off ends at 47.5 ns at worst in the CI run of section 5.
+The output common mode must still be within 1 mV of its repeat one window later in the last LO period before the window (section 4). The first steps of the ring lift the history nodes' common mode by about 3 mV, and the common-mode loop then takes it to where each corner settles with a time constant of about 18 ns at tt and 40 ns at slow_cold (one-off ``signoff sim`` runs with the window and the start level moved by ``--at``). slow_cold settles about 4 mV under VDD/4, and the tt run and samples of the earlier deck 2 to 10 mV over VDD/4 (window means at commit 8e7f7d9), so the history and rotating nodes start 3 mV under VDD/4, which suits both. With the window at 62.5 ns, the last LO period more than 1 mV off ends at 47.5 ns at worst in the CI run of section 5.
 
 The mixer nodes are held at VDD/4 in the operating point. With them free, the C_R-third fault at slow_cold started from a second operating point with the mixer nodes near 50 mV (its CI run at commit 385fa56), from which the common-mode loop had not recovered after 110 ns. Whether the gm-cell's common-mode loop has a second stable state at power-up is open (scurel:review:cm_start).
 
