@@ -788,15 +788,15 @@ def test_startup_command_line_bad_file(tmp_path, capsys, kind):
 
 # ---------------------------------------------------------------- settling and imbalance
 
-def settled_fc_spread(settle, lead=0, sets=20):
+def settled_fc_spread(settle, lead=0, sets=20, tones=None, core=None, offsets=None):
     """Worst fc error over fixed-seed tone phases, against the settled plan.
 
-    The mixer nodes carry 120 fF and 100 uS, as the gm-cell's do, so that the
-    transient holds the pole's sidebands at multiples of fLO too.
+    By default the mixer nodes carry 120 fF and 100 uS, as the gm-cell's do,
+    so that the transient holds the pole's sidebands at multiples of fLO too.
     """
-    core = dataclasses.replace(design_core(), c_m=120e-15, g_o=100e-6)
-    tones = measure.Tones.default()
-    reference = model.centre_hz(core, F_IF)
+    core = core or dataclasses.replace(design_core(), c_m=120e-15, g_o=100e-6)
+    tones = tones or measure.Tones.default()
+    reference = model.centre_hz(core, F_IF, offsets)
     phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
     worst = 0.0
     for drawn in phases:
@@ -924,24 +924,10 @@ def earlier_plan(amplitudes=None):
     return measure.Tones(FS, F_IF, 160, (1, 2, 3), -3, amplitudes or {b: 1.0 for b in bins})
 
 
-def earlier_settled_fc_spread(settle, sets=20):
-    core = design_core()
-    tones = earlier_plan()
-    reference = model.centre_hz(core, F_IF, offsets=(-10e6, 0.0, 10e6))
-    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, (sets, 4))
-    worst = 0.0
-    for drawn in phases:
-        inputs = [(tones.input_hz(b), 1.0, phase) for b, phase in zip((*tones.wanted, tones.image), drawn)]
-        samples = model.simulate(core, inputs, settle + tones.steps)[settle:]
-        fc = measure.response_figures(samples, tones, F_IF)["fc_hz"]
-        worst = max(worst, abs(fc / reference - 1))
-    return 100 * worst
-
-
 @pytest.mark.xfail(strict=True, reason="listed miss: 160 settling steps leave about 1% of the turn-on "
                                        "transient, which moves fc by up to 0.18%")
 def test_plan_settling_leaves_fc_within_two_hundredths_of_a_percent():
-    assert earlier_settled_fc_spread(160) < 0.02
+    assert settled_fc_spread(160, tones=earlier_plan(), core=design_core(), offsets=(-10e6, 0.0, 10e6)) < 0.02
 
 
 def earlier_imbalanced_image_db(image_bin, imbalance, image_ratio):
