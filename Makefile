@@ -18,6 +18,7 @@ PHASES   := build/csbpf/phases.json
 GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
 TOP      := build/spice/csbpf.spice
+GENERATOR := build/spice/csbpf_phases.spice
 GDS      := build/gds/csbpf_core.gds
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
@@ -45,7 +46,7 @@ $(TOOL): requirements.txt pyproject.toml
 gmid: $(GMID)
 design: $(RECORD)
 phases: $(PHASES)
-netlist: $(SPICE) $(TOP)
+netlist: $(SPICE) $(TOP) $(GENERATOR)
 layout: $(GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
@@ -70,8 +71,8 @@ $(RECORD): $(SOURCES) $(TOOL) $(GMID) $(WANTED)
 $(PHASES): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel phases --record $(RECORD) --out $@
 
-$(SPICE) $(TOP) &: $(RECORD) $(PHASES) $(SOURCES)
-	$(PYTHON) -m scurel netlist --record $(RECORD) --phases $(PHASES) --out $(SPICE) --top $(TOP)
+$(SPICE) $(TOP) $(GENERATOR) &: $(RECORD) $(PHASES) $(SOURCES)
+	$(PYTHON) -m scurel netlist --record $(RECORD) --phases $(PHASES) --out $(SPICE) --top $(TOP) --generator $(GENERATOR)
 
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@

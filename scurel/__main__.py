@@ -88,6 +88,8 @@ def write_netlist(args):
     netlist.write_core(record, args.out)
     if args.top:
         netlist.write_top(record | {"phases": phases.read(args.phases)}, args.top)
+    if args.generator:
+        netlist.write_phases(record | {"phases": phases.read(args.phases)}, args.generator)
     return 0
 
 
@@ -152,6 +154,7 @@ def main(argv=None):
     command.add_argument("--out", default="build/spice/csbpf_core.spice")
     command.add_argument("--top", help="also write the top cell csbpf here")
     command.add_argument("--phases", default=PHASES, help="phase generator sizes, for the top cell")
+    command.add_argument("--generator", help="also write the phase generator csbpf_phases here")
     command.set_defaults(run=write_netlist)
 
     command = commands.add_parser("layout", help="GDS of the core")

@@ -41,8 +41,7 @@ def phases(record):
         "keeper_n": cells["latch_keeper"]["n"], "keeper_p": cells["latch_keeper"]["p"],
     }
     return render("csbpf_phases.spice.j2", inverters=inverters + stages, latch=latch, gate=cells["phase_gate"], enable=cells["enable"],
-                  driver=[stage["name"] for stage in stages], phases=PHASES,
-                  length=f"{sizes['length_um']:g}")
+                  driver=[stage["name"] for stage in stages], phases=PHASES)
 
 
 def gm_cell(record, loop_break=False):
@@ -65,6 +64,12 @@ def write_core(record, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(core(record))
+
+
+def write_phases(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(phases(record))
 
 
 def write_top(record, path):

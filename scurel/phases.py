@@ -38,14 +38,15 @@ class DriverError(ValueError):
     """No driver chain of a sensible length fits the phase line load."""
 
 
-def device(width_um):
-    """Total width and finger count, no finger wider than FINGER_MAX_UM."""
+def device(width_um, length_um=LENGTH_UM):
+    """Total width, length and finger count, no finger wider than FINGER_MAX_UM."""
     width = round(width_um, 2)
-    return {"w_um": float(width), "fingers": max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))}
+    return {"w_um": float(width), "l_um": float(round(length_um, 3)),
+            "fingers": max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))}
 
 
-def pair(nmos_um, pmos_um):
-    return {"n": device(nmos_um), "p": device(pmos_um)}
+def pair(nmos_um, pmos_um, length_um=LENGTH_UM):
+    return {"n": device(nmos_um, length_um), "p": device(pmos_um, length_um)}
 
 
 # ---------------------------------------------------------------- loads

@@ -30,7 +30,7 @@ def subckt(text, name):
 
 @pytest.mark.parametrize("width, fingers", [(0.5, 1), (2.5, 1), (2.51, 2), (5.0, 2), (5.01, 3)])
 def test_fingers_stay_within_the_finger_limit(width, fingers):
-    assert phases.device(width) == {"w_um": width, "fingers": fingers}
+    assert phases.device(width) == {"w_um": width, "l_um": 0.13, "fingers": fingers}
 
 
 @pytest.mark.parametrize("load_ff", [10.0, 60.0, 266.0, 1000.0, 4000.0])
