@@ -9,7 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scurel import measure
+from scurel import filter as csfilter
+from scurel import measure, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # three LO periods at 52% CK duty, and the steps before the window that give the pole
 DUTY_WINDOW = (10.5e-9, 25.5e-9)
@@ -37,12 +40,13 @@ try:
     log = (folder / "run.log").read_text(errors="replace")
     start = logged(log, "window_start_ns") * 1e-9
     analysis = logged(log, r"Total analysis time \(seconds\)")
-except (OSError, measure.MeasurementError) as error:
+    settle = sizing.settle_s(sizing.read_record(os.environ.get("SCUREL_RECORD", ROOT / "build/csbpf/design.json")))
+except (OSError, ValueError, measure.MeasurementError, csfilter.TargetError) as error:
     print(f"response_post: {error}", file=sys.stderr)
     sys.exit(2)
 
 status = measure.main(["response", str(folder / "response.txt"), "--vdd", vdd, "--amplitude", repr(AMPLITUDE),
-                       "--start", repr(start), "--lead", str(LEAD), "--probe", "xdut.",
+                       "--start", repr(start), "--lead", str(LEAD), "--probe", "xdut.", "--settle", repr(settle),
                        "--phase-window", *(repr(value) for value in DUTY_WINDOW)])
 
 # ngspice runs on one thread, so its analysis time is the core time

@@ -115,6 +115,12 @@ def main(argv=None):
     if argv and argv[0] == "startup":
         from . import startup
         return startup.main(argv[1:])
+    if argv and argv[0] == "phase-mismatch":
+        from . import phasebench
+        return phasebench.main(argv[1:])
+    if argv and argv[0] == "phase-table":
+        from . import phasebench
+        return phasebench.table_main(argv[1:])
     if argv and argv[0] == "gmid":
         from . import gmid
         return gmid.main(argv[1:])
@@ -171,6 +177,8 @@ def main(argv=None):
     commands.add_parser("measure", help="response figures from a bench's waveforms")
     commands.add_parser("gmid", help="gm/ID tables of the lv devices at the corners")
     commands.add_parser("startup", help="phase generator start-up bench at the corners")
+    commands.add_parser("phase-mismatch", help="phase generator gap and pulse over fixed-seed mismatch")
+    commands.add_parser("phase-table", help="phase generator, schematic against extracted, at the corners")
     commands.add_parser("gm-op", help="gm-cell operating point and mixer-node load at the corners")
     commands.add_parser("cm-loop", help="loop gain of the gm-cell's CM loop at the corners")
     commands.add_parser("profile", help="run time of the response bench by part")

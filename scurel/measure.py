@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 PHASES        = 8
-WIDTH_SLACK   = 100e-12       # s either side of Ts
+WIDTH_SLACK   = 100e-12       # s over Ts, the widest pulse
+FULL_ON       = 0.9           # of VDD, where a rotation switch is taken as on
 RISE_SPACING  = (0.5, 1.5)    # LO periods between rises of one phase
 WHOLE_SLACK   = 1e-12         # s off a whole number of LO periods
 SET_SLACK     = 100e-12       # s either side of Ts between rises of a start-up set
@@ -128,10 +129,35 @@ def pulses(time, values, level):
     return np.column_stack([rises, ends])
 
 
-def pulse_check(time, phases, vdd, fs, start, stop):
-    """Check one pulse per LO period on every phase and return the (rise, fall) list of each."""
+def edges(time, values, rows, vdd):
+    """Time from VDD/2 up to FULL_ON VDD and back down, for each (rise, fall) at VDD/2.
+
+    A pulse that never reaches FULL_ON VDD gets an infinite edge time.
+    """
+    high = pulses(time, values, FULL_ON * vdd)
+    found = []
+    for rise, fall in rows:
+        inside = high[(high[:, 0] >= rise) & (high[:, 0] <= fall)]
+        inside = inside[~np.isnan(inside[:, 1])]
+        inside = inside[inside[:, 1] <= fall]
+        if len(inside) == 0:
+            found.append(math.inf)
+            continue
+        found.append(float((inside[0, 0] - rise) + (fall - inside[-1, 1])))
+    return found
+
+
+def pulse_check(time, phases, vdd, fs, start, stop, *, settle):
+    """Check one pulse per LO period on every phase and return the (rise, fall) list of each.
+
+    Every pulse must hold a rotation switch on for `settle` seconds (5.3 of
+    its time constants at the worst corner), so its width at VDD/2 must
+    cover `settle` and its own edges between VDD/2 and FULL_ON VDD.
+    """
     if len(phases) != PHASES:
         raise MeasurementError(f"{len(phases)} phase waveforms, expected {PHASES}")
+    if not (math.isfinite(settle) and 0 < settle < 1.0 / fs):
+        raise MeasurementError(f"settling time {settle * 1e12:.4g} ps is not inside one step")
     time = np.asarray(time, dtype=float)
     step = 1.0 / fs
     period = PHASES * step
@@ -141,7 +167,7 @@ def pulse_check(time, phases, vdd, fs, start, stop):
         raise MeasurementError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the data")
     cycles = round((stop - start) / period)
     level = vdd / 2
-    narrow, wide = step - WIDTH_SLACK, step + WIDTH_SLACK
+    wide = step + WIDTH_SLACK
     inside = (time >= start) & (time < stop)
 
     # dead ring
@@ -175,12 +201,28 @@ def pulse_check(time, phases, vdd, fs, start, stop):
         for rise, fall in rows:
             if math.isnan(fall):
                 raise MeasurementError(f"{name} rises at {rise * 1e9:.3f} ns and has not fallen by the end of the data")
-            width = fall - rise
-            if not narrow <= width <= wide:
-                raise MeasurementError(f"{name} pulse at {rise * 1e9:.3f} ns is {width * 1e12:.1f} ps wide, "
-                                       f"outside {narrow * 1e12:.0f} to {wide * 1e12:.0f} ps")
+            if fall - rise > wide:
+                raise MeasurementError(f"{name} pulse at {rise * 1e9:.3f} ns is {(fall - rise) * 1e12:.1f} ps wide, "
+                                       f"over {wide * 1e12:.0f} ps")
+        for (rise, fall), edge in zip(rows, edges(time, values, rows, vdd)):
+            if math.isinf(edge):
+                raise MeasurementError(f"{name} pulse at {rise * 1e9:.3f} ns never reaches {FULL_ON:g} VDD")
+            if fall - rise < settle + edge:
+                raise MeasurementError(f"{name} pulse at {rise * 1e9:.3f} ns is {(fall - rise) * 1e12:.1f} ps wide, "
+                                       f"under the {settle * 1e12:.1f} ps of settling and {edge * 1e12:.1f} ps of edges")
         checked.append([(float(rise), float(fall)) for rise, fall in rows])
     return checked
+
+
+def full_on(time, phases, checked, vdd):
+    """Least time any listed pulse spends above FULL_ON VDD, in s."""
+    least = math.inf
+    for values, rows in zip(phases, checked):
+        for (rise, fall), edge in zip(rows, edges(time, values, rows, vdd)):
+            least = min(least, fall - rise - edge)
+    if math.isinf(least):
+        raise MeasurementError("no pulse listed")
+    return least
 
 
 # ---------------------------------------------------------------- gap and overlap
@@ -194,14 +236,15 @@ def _partner(fall, rises, step, name):
     return nearest
 
 
-def phase_gap_overlap(pulses, fs):
-    """Least fall-to-next-rise gap and longest overlap of adjacent phases, in s.
+def pair_gaps(pulses, fs):
+    """Least fall-to-next-rise gap of each adjacent pair P_k, P_(k+1), and the longest overlap, in s.
 
     A fall of P_k is left out when every listed rise of P_(k+1) lies more than
     half a step before it, because its partner then rises after the window.
+    A pair with no fall left has an infinite gap.
     """
     step = 1.0 / fs
-    gap, overlap = math.inf, 0.0
+    gaps, overlap = [], 0.0
     for k in range(PHASES):
         following = (k + 1) % PHASES
         this = np.asarray(pulses[k], dtype=float).reshape(-1, 2)
@@ -209,15 +252,24 @@ def phase_gap_overlap(pulses, fs):
         if len(this) == 0 or len(rises) == 0:
             raise MeasurementError(f"no pulses listed for P{k} or P{following}")
 
+        gap = math.inf
         for fall in this[:, 1]:
             if rises[-1, 0] < fall - step / 2:
                 continue
             rise = _partner(fall, rises[:, 0], step, f"P{following}")
             gap = min(gap, rise - fall)
+        gaps.append(float(gap))
 
         # both above VDD/2
         common = (np.minimum.outer(this[:, 1], rises[:, 1]) - np.maximum.outer(this[:, 0], rises[:, 0]))
         overlap = max(overlap, float(common.max()))
+    return gaps, overlap
+
+
+def phase_gap_overlap(pulses, fs):
+    """Least fall-to-next-rise gap and longest overlap of adjacent phases, in s."""
+    gaps, overlap = pair_gaps(pulses, fs)
+    gap = min(gaps)
     if math.isinf(gap):
         raise MeasurementError("no adjacent pair of pulses lies inside the window")
     return gap, overlap
@@ -580,42 +632,51 @@ def supply_ma(time, current, start, stop):
 
 # ---------------------------------------------------------------- phase generator runs
 
-def _phase_run(time, vectors, vdd, fs, start, stop, probe=""):
-    """Gap, overlap, supply and pulse width range of one run, in s and mA."""
+def _phase_run(time, vectors, vdd, fs, start, stop, settle, probe=""):
+    """Figures of one run and window: pair gaps and overlap in s, supply in mA, widths in s."""
     phases = [vector(vectors, f"v({probe}p{k})") for k in range(PHASES)]
     current = vector(vectors, "i(vdd)")
-    checked = pulse_check(time, phases, vdd, fs, start, stop)
-    gap, overlap = phase_gap_overlap(checked, fs)
+    checked = pulse_check(time, phases, vdd, fs, start, stop, settle=settle)
+    gaps, overlap = pair_gaps(checked, fs)
+    if math.isinf(min(gaps)):
+        raise MeasurementError("no adjacent pair of pulses lies inside the window")
     widths = [fall - rise for rows in checked for rise, fall in rows]
-    return gap, overlap, supply_ma(time, current, start, stop), min(widths), max(widths)
+    return {"gaps": gaps, "overlap": overlap, "supply": supply_ma(time, current, start, stop),
+            "narrowest": min(widths), "widest": max(widths), "full_on": full_on(time, phases, checked, vdd)}
 
 
-def phase_figures(runs, vdd, fs, start, stop, names=None, probe=""):
+def phase_figures(runs, vdd, fs, start, stop, *, settle, names=None, probe=""):
     """Worst phase figures over (time, vectors) runs, such as one run per CK duty.
 
     `probe` is the instance path of the phase nets, such as "xdut.".
+    The runs may share one data set, each (time, vectors, start, stop) with
+    a window of its own, in place of one (time, vectors) per run.
     """
     if not runs:
         raise MeasurementError("no phase generator run given")
     period = PHASES / fs
-    if abs(stop - start - round((stop - start) / period) * period) > WHOLE_SLACK:
-        raise MeasurementError(f"window of {(stop - start) * 1e9:.4f} ns is not a whole number of LO periods")
     names = names or [f"run {n}" for n in range(1, len(runs) + 1)]
 
     found = []
-    for name, (time, vectors) in zip(names, runs):
+    for name, run in zip(names, runs):
+        time, vectors, first, last = run if len(run) == 4 else (*run, start, stop)
+        if abs(last - first - round((last - first) / period) * period) > WHOLE_SLACK:
+            raise MeasurementError(f"window of {(last - first) * 1e9:.4f} ns is not a whole number of LO periods")
         try:
-            found.append(_phase_run(time, vectors, vdd, fs, start, stop, probe))
+            found.append(_phase_run(time, vectors, vdd, fs, first, last, settle, probe))
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
-    gaps, overlaps, currents, narrowest, widest = zip(*found)
-    return {
-        "phase_gap_ps":     min(gaps) * 1e12,
-        "phase_overlap_ps": max(overlaps) * 1e12,
-        "supply_ma":        max(currents),
-        "pulse_min_ps":     min(narrowest) * 1e12,
-        "pulse_max_ps":     max(widest) * 1e12,
+    pairs = [min(run["gaps"][k] for run in found) for k in range(PHASES)]
+    figures = {
+        "phase_gap_ps":     min(pairs) * 1e12,
+        "phase_overlap_ps": max(run["overlap"] for run in found) * 1e12,
+        "supply_ma":        max(run["supply"] for run in found),
+        "pulse_min_ps":     min(run["narrowest"] for run in found) * 1e12,
+        "pulse_max_ps":     max(run["widest"] for run in found) * 1e12,
+        "full_on_min_ps":   min(run["full_on"] for run in found) * 1e12,
     }
+    figures.update({f"gap_p{k}_ps": value * 1e12 for k, value in enumerate(pairs)})
+    return figures
 
 
 # ---------------------------------------------------------------- start-up
@@ -638,32 +699,35 @@ def _held_low(time, phases, level, begin, end):
             raise MeasurementError(f"P{k} is above VDD/2 at {points[high[0]] * 1e9:.3f} ns while RSTB is low")
 
 
-def _first_set(found, step):
-    """Index of the first eight pulses P_k .. P_(k+7) in ring order, or None."""
-    narrow, wide = step - WIDTH_SLACK, step + WIDTH_SLACK
+def _first_set(found, step, settle):
+    """Index of the first eight (rise, fall, k, edges) pulses P_k .. P_(k+7) in ring order, or None."""
+    wide = step + WIDTH_SLACK
     for index in range(len(found) - PHASES + 1):
         run = found[index:index + PHASES]
-        rises = np.array([rise for rise, _, _ in run])
-        widths = np.array([fall - rise for rise, fall, _ in run])
-        order = all(k == (run[0][2] + m) % PHASES for m, (_, _, k) in enumerate(run))
+        rises = np.array([row[0] for row in run])
+        widths = np.array([row[1] - row[0] for row in run])
+        least = np.array([settle + row[3] for row in run])
+        order = all(row[2] == (run[0][2] + m) % PHASES for m, row in enumerate(run))
         spaced = np.all(np.abs(np.diff(rises) - step) <= SET_SLACK)
-        if order and spaced and np.all((widths >= narrow) & (widths <= wide)):
+        if order and spaced and np.all((widths >= least) & (widths <= wide)):
             return index
     return None
 
 
-def _start(time, phases, vdd, fs, release, end):
+def _start(time, phases, vdd, fs, release, end, settle):
     """Start of the ring in the segment [release, end), then one token to the end."""
     step = 1.0 / fs
     period = PHASES * step
-    found = sorted(((rise, fall, k) for k, values in enumerate(phases)
-                    for rise, fall in pulses(time, values, vdd / 2) if release <= rise < end),
-                   key=lambda row: row[0])
-    first = _first_set(found, step)
+    found = []
+    for k, values in enumerate(phases):
+        rows = [row for row in pulses(time, values, vdd / 2) if release <= row[0] < end]
+        found += [(rise, fall, k, edge) for (rise, fall), edge in zip(rows, edges(time, values, rows, vdd))]
+    found.sort(key=lambda row: row[0])
+    first = _first_set(found, step, settle)
     if first is None:
         raise MeasurementError(f"the ring did not start after the release at {release * 1e9:.3f} ns "
                                f"({len(found)} pulses, no full set of eight)")
-    rise, _, phase = found[first]
+    rise, _, phase, _ = found[first]
     last_fall = found[first + PHASES - 1][1]
 
     # one token
@@ -674,7 +738,7 @@ def _start(time, phases, vdd, fs, release, end):
     # The window opens half a step before the first rise, so that neither
     # of its edges lands on a rise of the ring.
     try:
-        pulse_check(time, phases, vdd, fs, rise - step / 2, rise - step / 2 + cycles * period)
+        pulse_check(time, phases, vdd, fs, rise - step / 2, rise - step / 2 + cycles * period, settle=settle)
     except MeasurementError as error:
         raise MeasurementError(f"after the release at {release * 1e9:.3f} ns: {error}") from None
     return Start(float(release), float((last_fall - release) / (2 * step)), phase)
@@ -691,7 +755,7 @@ def slowest_start(starts, max_cycles):
     return slowest
 
 
-def startup(time, phases, rstb, vdd, fs):
+def startup(time, phases, rstb, vdd, fs, *, settle):
     """One Start per rise of RSTB, with every phase held low while RSTB is low."""
     if len(phases) != PHASES:
         raise MeasurementError(f"{len(phases)} phase waveforms, expected {PHASES}")
@@ -717,7 +781,7 @@ def startup(time, phases, rstb, vdd, fs):
 
     # releases
     ends = [*resets, time[-1]]
-    return [_start(time, phases, vdd, fs, release, ends[index]) for index, release in enumerate(releases)]
+    return [_start(time, phases, vdd, fs, release, ends[index], settle) for index, release in enumerate(releases)]
 
 
 # ---------------------------------------------------------------- command line
@@ -743,7 +807,7 @@ def response(args):
     if args.lead < 0:
         raise MeasurementError("--lead must not be negative")
     stop = args.start + args.steps / args.fs
-    checked = pulse_check(time, phases, args.vdd, args.fs, args.start, stop)
+    checked = pulse_check(time, phases, args.vdd, args.fs, args.start, stop, settle=args.settle)
     gap, overlap = phase_gap_overlap(checked, args.fs)
 
     # a second window for the phases only, such as one at the other end of the CK duty
@@ -752,7 +816,7 @@ def response(args):
         period = PHASES / args.fs
         if abs(last - first - round((last - first) / period) * period) > WHOLE_SLACK:
             raise MeasurementError(f"phase window of {(last - first) * 1e9:.4f} ns is not a whole number of LO periods")
-        more = pulse_check(time, phases, args.vdd, args.fs, first, last)
+        more = pulse_check(time, phases, args.vdd, args.fs, first, last, settle=args.settle)
         more_gap, more_overlap = phase_gap_overlap(more, args.fs)
         gap, overlap = min(gap, more_gap), max(overlap, more_overlap)
     settled = cm_settling(time, outputs, args.fs, args.start, stop)
@@ -779,7 +843,8 @@ def phase_command(args):
     if not (args.fs > 0 and args.vdd > 0):
         raise MeasurementError("--fs and --vdd must be positive")
     runs = [read_waveforms(path) for path in args.data]
-    return phase_figures(runs, args.vdd, args.fs, args.start, args.stop, names=args.data, probe=args.probe.lower())
+    return phase_figures(runs, args.vdd, args.fs, args.start, args.stop, settle=args.settle, names=args.data,
+                         probe=args.probe.lower())
 
 
 def startup_command(args):
@@ -787,7 +852,7 @@ def startup_command(args):
         raise MeasurementError("--fs, --vdd and --max-cycles must be positive")
     time, vectors = read_waveforms(args.data)
     phases = [vector(vectors, f"v({args.probe.lower()}p{k})") for k in range(PHASES)]
-    starts = startup(time, phases, vector(vectors, "v(rstb)"), args.vdd, args.fs)
+    starts = startup(time, phases, vector(vectors, "v(rstb)"), args.vdd, args.fs, settle=args.settle)
     slowest = slowest_start(starts, args.max_cycles)
     return {"startup_cycles": slowest.cycles, "releases": len(starts)}
 
@@ -806,6 +871,7 @@ def main(argv=None):
     run.add_argument("--steps", type=int, default=80, help="steps in the window")
     run.add_argument("--lead", type=int, default=0, help="steps before the window that give the turn-on transient")
     run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
+    run.add_argument("--settle", type=float, required=True, help="least time in s a pulse holds a rotation switch on")
     run.add_argument("--phase-window", nargs=2, type=float, metavar=("T0", "T1"),
                      help="a second window in s for the phase gap and overlap only")
     run.set_defaults(run=response)
@@ -817,6 +883,7 @@ def main(argv=None):
     run.add_argument("--start", type=float, required=True, help="window start in s")
     run.add_argument("--stop", type=float, required=True, help="window stop in s")
     run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
+    run.add_argument("--settle", type=float, required=True, help="least time in s a pulse holds a rotation switch on")
     run.set_defaults(run=phase_command)
 
     run = commands.add_parser("startup", help="ring start-up after every RSTB release")
@@ -825,6 +892,7 @@ def main(argv=None):
     run.add_argument("--vdd", type=float, default=1.2, help="phase and RSTB high level in V")
     run.add_argument("--max-cycles", type=float, required=True, help="start-up limit in CK periods")
     run.add_argument("--probe", default="", help="instance path of the phase nets, such as xdut.")
+    run.add_argument("--settle", type=float, required=True, help="least time in s a pulse holds a rotation switch on")
     run.set_defaults(run=startup_command)
 
     try:

@@ -11,7 +11,7 @@ from . import parasitics
 LENGTH_UM          = 0.13
 FINGER_MAX_UM      = 2.5
 PMOS_RATIO         = 2.0
-STAGE_EFFORT       = 4.0
+STAGE_EFFORT       = 2.0
 FIRST_WN_UM        = 2.0
 ROUTE_ALLOWANCE_FF = 40.0     # generator to core routes, not drawn yet
 LINE_ROTATION      = 8

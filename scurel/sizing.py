@@ -29,7 +29,8 @@ GAIN_TOLERANCE_DB    = 0.01
 
 SETTLING_TAU         = 5.3      # time constants per share at the worse ss corner
 CK_DUTY_TOLERANCE    = 0.02     # CK duty 50 +/- 2 %
-PHASE_GAP_S          = 40e-12
+PHASE_GAP_S          = 70e-12   # phase gap allowance at the slow corners, where it is widest
+PHASE_EDGES_S        = 90e-12   # a pulse's rise and fall between VDD/2 and 0.9 VDD at the slow corners
 MIXER_RON_OHM        = 1000.0
 FINGER_MAX_UM        = 8.0
 V_CM_SLOW_MAX        = 0.29     # highest V_CM allowed at the ss corners
@@ -133,11 +134,15 @@ def solve_c_tot(a, f_if, fs, gm, gain_db):
 # ---------------------------------------------------------------- switches
 
 def on_time_s(fs, worst=True):
-    """Time a phase is high: the slot, shortened by the CK duty error, less the gap."""
+    """Time a phase holds a rotation switch on: the slot, shortened by the CK duty error, less the gap and edges.
+
+    The phase generator's own check holds every pulse to 5.3 time constants
+    above 0.9 VDD, so these allowances are what it must deliver.
+    """
     slot = 1.0 / fs
     if worst:
         slot *= 1 - 2 * CK_DUTY_TOLERANCE
-    return slot - PHASE_GAP_S
+    return slot - PHASE_GAP_S - PHASE_EDGES_S
 
 
 def size_switches(devices, fs, ch_eff_ff, cr_eff_ff, length_um):
@@ -573,3 +578,14 @@ def read_record(path):
     if not path.is_file():
         raise FileNotFoundError(f"no design record at {path}; run make design")
     return json.loads(path.read_text())
+
+
+def settle_s(record):
+    """Least time a phase pulse must hold a rotation switch on: 5.3 of its time constants at the worst corner."""
+    try:
+        tau = record["switches"]["rotation"]["tau_ps"]
+    except (KeyError, TypeError):
+        raise csfilter.TargetError("the record holds no rotation switch time constant") from None
+    if not isinstance(tau, (int, float)) or isinstance(tau, bool) or not 0 < tau < math.inf:
+        raise csfilter.TargetError(f"rotation switch time constant {tau!r} ps is not a positive number")
+    return SETTLING_TAU * tau * 1e-12

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners, measure, phases, sizing, spice
+from . import filter as csfilter
 
 ROOT       = Path(__file__).resolve().parent.parent
 DECK       = ROOT / "benches" / "startup.sp"
@@ -32,11 +33,12 @@ def run(record, corner_name, folder, schematic):
     folder = write_includes(record, corner, folder)
 
     began = time.perf_counter()
-    spice.run(DECK, folder, files=[schematic], figures_expected=False)
+    spice.run(DECK, folder, files=[(schematic, "csbpf.spice")], figures_expected=False)
     data_time, vectors = measure.read_waveforms(folder / "startup.txt")
     phases = [measure.vector(vectors, f"v(p{k})") for k in range(8)]
     try:
-        starts = measure.startup(data_time, phases, measure.vector(vectors, "v(rstb)"), corner.vdd, FS)
+        starts = measure.startup(data_time, phases, measure.vector(vectors, "v(rstb)"), corner.vdd, FS,
+                                 settle=sizing.settle_s(record))
         slowest = measure.slowest_start(starts, MAX_CYCLES).cycles
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{corner_name}: {error}") from None
@@ -64,7 +66,8 @@ def main(argv=None):
     try:
         record = sizing.read_record(args.record) | {"phases": phases.read(args.phases)}
         results = run_corners(record, args.corners.split(","), args.folder, args.schematic, args.jobs)
-    except (measure.MeasurementError, spice.SimulationError, corners.CornerError, phases.DriverError) as error:
+    except (measure.MeasurementError, spice.SimulationError, corners.CornerError, phases.DriverError,
+            csfilter.TargetError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2
     print(f"{'corner':<10}{'releases':>9}{'CK periods to the first full set':>36}{'core-min':>10}")

@@ -29,7 +29,8 @@ def simulated_gap_ps(record, corner_name, folder):
     (folder / "phases.spice").write_text(netlist.phases(record))
     spice.run(DECK, folder, figures_expected=False)
     time, vectors = measure.read_waveforms(folder / "phase_gap.txt")
-    return measure.phase_figures([(time, vectors)], corner.vdd, FS, *WINDOW)["phase_gap_ps"]
+    return measure.phase_figures([(time, vectors)], corner.vdd, FS, *WINDOW,
+                                 settle=sizing.settle_s(record))["phase_gap_ps"]
 
 
 # ---------------------------------------------------------------- table lookups

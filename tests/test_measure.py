@@ -23,6 +23,8 @@ START = FIRST * 8 * TS
 STEPS = 160
 STOP = START + STEPS * TS
 WINDOW = 80
+SETTLE = 500e-12
+EDGES = 0.8 * EDGE      # VDD/2 to 0.9 VDD on a linear 20 ps edge, rise and fall
 
 
 # ---------------------------------------------------------------- helpers
@@ -79,25 +81,88 @@ def write_wrdata(path, time, vectors):
 
 # ---------------------------------------------------------------- pulse check
 
-@pytest.mark.parametrize("width, passes", [(524e-12, False), (526e-12, True), (724e-12, True), (726e-12, False)])
+@pytest.mark.parametrize("width, passes", [(SETTLE + EDGES - 1e-12, False), (SETTLE + EDGES + 1e-12, True),
+                                           (724e-12, True), (726e-12, False)])
 def test_width_limits(width, passes):
     pulses = ring()
     rise, _ = pulses[3][10]
     pulses[3][10] = (rise, rise + width)
     time, phases = trapezoids(pulses)
     if passes:
-        checked = measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        checked = measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
         rise, fall = checked[3][10 - FIRST]
         assert fall - rise == pytest.approx(width, abs=1e-15)
     else:
         with pytest.raises(measure.MeasurementError, match="wide"):
-            measure.pulse_check(time, phases, VDD, FS, START, STOP)
+            measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
+
+
+def slow_edged(pulses, k, cycle, edge):
+    """Phase waveforms with one pulse's edges `edge` long, its VDD/2 crossings kept."""
+    time, phases = trapezoids(pulses)
+    rise, fall = pulses[k][cycle]
+    shape = [0.0, rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2, time[-1]]
+    values = [0.0, 0.0, VDD, VDD, 0.0, 0.0]
+    near = (time > rise - TS / 4) & (time < fall + TS / 4)
+    knots = np.unique(np.concatenate([time, shape]))
+    phases = [np.interp(knots, time, values_k) for values_k in phases]
+    phases[k] = np.where((knots > rise - TS / 4) & (knots < fall + TS / 4), np.interp(knots, shape, values), phases[k])
+    return knots, phases
+
+
+@pytest.mark.parametrize("edge, passes", [(100e-12, True), (125e-12, False)])
+def test_least_width_counts_the_pulse_own_edges(edge, passes):
+    # 585 ps at VDD/2 holds 500 ps of settling with up to 85 ps of edges, 0.8 of one edge's length
+    time, phases = slow_edged(ring(), 5, 9, edge)
+    if passes:
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
+    else:
+        with pytest.raises(measure.MeasurementError, match="of edges"):
+            measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
+
+
+@pytest.mark.parametrize("settle, passes", [(WIDTH - EDGES - 1e-12, True), (WIDTH - EDGES + 1e-12, False)])
+def test_least_width_follows_the_settling_time(settle, passes):
+    time, phases = trapezoids(ring())
+    if passes:
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=settle)
+    else:
+        with pytest.raises(measure.MeasurementError, match="of settling"):
+            measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=settle)
+
+
+def test_runt_pulse_fails():
+    # a pulse that crosses VDD/2 but stops at 0.85 VDD never turns a rotation switch fully on
+    time, phases = trapezoids(ring())
+    rise, fall = ring()[2][11]
+    inside = (time > rise - EDGE) & (time < fall + EDGE)
+    phases[2] = np.where(inside, np.minimum(phases[2], 0.85 * VDD), phases[2])
+    with pytest.raises(measure.MeasurementError, match="never reaches"):
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
+
+
+@pytest.mark.parametrize("settle", [0.0, -1e-12, float("nan"), float("inf"), TS])
+def test_settling_time_must_lie_inside_a_step(settle):
+    time, phases = trapezoids(ring())
+    with pytest.raises(measure.MeasurementError, match="settling time"):
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=settle)
+
+
+def test_full_on_time_is_the_least_over_pulses():
+    pulses = ring()
+    for k, cycle, width in ((1, 6, WIDTH - 30e-12), (6, 12, WIDTH - 20e-12)):
+        rise, _ = pulses[k][cycle]
+        pulses[k][cycle] = (rise, rise + width)
+    for order in (pulses, [pulses[0], pulses[6], *pulses[2:6], pulses[1], pulses[7]]):
+        time, phases = trapezoids(order)
+        checked = [measure.pulses(time, values, VDD / 2)[FIRST:FIRST + 20].tolist() for values in phases]
+        assert measure.full_on(time, phases, checked, VDD) == pytest.approx(WIDTH - 30e-12 - EDGES, abs=1e-15)
 
 
 @pytest.mark.parametrize("shift", [0.0, 3.5 * TS])
 def test_clean_ring_passes(shift):
     time, phases = trapezoids(ring())
-    checked = measure.pulse_check(time, phases, VDD, FS, START + shift, STOP + shift)
+    checked = measure.pulse_check(time, phases, VDD, FS, START + shift, STOP + shift, settle=SETTLE)
     assert [len(rows) for rows in checked] == [20] * 8
     gap, overlap = measure.phase_gap_overlap(checked, FS)
     assert gap == pytest.approx(40e-12, abs=1e-15)
@@ -124,7 +189,7 @@ def test_pulse_count_off_by_one_fails(edit):
     edit(pulses)
     time, phases = trapezoids(pulses)
     with pytest.raises(measure.MeasurementError, match="pulses in the window"):
-        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
 
 
 @pytest.mark.parametrize("spacing, passes", [(0.49, False), (0.51, True), (1.49, True), (1.51, False)])
@@ -136,10 +201,10 @@ def test_rise_spacing_limits(spacing, passes):
     pulses[4][10] = (rise, rise + WIDTH)
     time, phases = trapezoids(pulses)
     if passes:
-        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
     else:
         with pytest.raises(measure.MeasurementError, match="LO periods after"):
-            measure.pulse_check(time, phases, VDD, FS, START, STOP)
+            measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
 
 
 @pytest.mark.parametrize("phase, level, reason", [(6, VDD, "P6 is stuck high"), (1, 0.0, "P1 is stuck low")])
@@ -147,26 +212,26 @@ def test_stuck_phase_fails(phase, level, reason):
     time, phases = trapezoids(ring())
     phases[phase] = np.full_like(time, level)
     with pytest.raises(measure.MeasurementError, match=reason):
-        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
 
 
 def test_dead_ring_fails():
     time, phases = trapezoids([[] for _ in range(8)])
     with pytest.raises(measure.MeasurementError, match="dead ring"):
-        measure.pulse_check(time, phases, VDD, FS, START, STOP)
+        measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
 
 
 def test_window_shorter_than_lo_period_fails():
     time, phases = trapezoids(ring())
     with pytest.raises(measure.MeasurementError, match="shorter than one LO period"):
-        measure.pulse_check(time, phases, VDD, FS, START, START + 7 * TS)
+        measure.pulse_check(time, phases, VDD, FS, START, START + 7 * TS, settle=SETTLE)
 
 
 def test_swapped_phases_fail():
     pulses = ring()
     pulses[1], pulses[2] = pulses[2], pulses[1]
     time, phases = trapezoids(pulses)
-    checked = measure.pulse_check(time, phases, VDD, FS, START, STOP)
+    checked = measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE)
     with pytest.raises(measure.MeasurementError, match="phase order"):
         measure.phase_gap_overlap(checked, FS)
 
@@ -185,7 +250,7 @@ def late_falls(delays):
 @pytest.mark.parametrize("delays", [{7: (12, 25e-12), 0: (5, 10e-12)}, {7: (12, 10e-12), 0: (5, 25e-12)}])
 def test_least_gap_follows_the_worst_pair(delays):
     time, phases = trapezoids(late_falls(delays))
-    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP), FS)
+    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE), FS)
     assert gap == pytest.approx(15e-12, abs=1e-15)
     assert overlap == 0.0
 
@@ -193,7 +258,7 @@ def test_least_gap_follows_the_worst_pair(delays):
 @pytest.mark.parametrize("delays", [{7: (12, 60e-12), 0: (5, 50e-12)}, {7: (12, 50e-12), 0: (5, 60e-12)}])
 def test_longest_overlap_follows_the_worst_pair(delays):
     time, phases = trapezoids(late_falls(delays))
-    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP), FS)
+    gap, overlap = measure.phase_gap_overlap(measure.pulse_check(time, phases, VDD, FS, START, STOP, settle=SETTLE), FS)
     assert gap == pytest.approx(-20e-12, abs=1e-15)
     assert overlap == pytest.approx(20e-12, abs=1e-15)
 
@@ -367,7 +432,7 @@ def bench_file(path, settle, dead=False, late=None):
 def run_cli(path, capsys, settle, lead=0):
     code = measure.main(["response", str(path), "--fs", "1.6e9", "--if", "20e6", "--vdd", "1.2",
                          "--amplitude", "1", "--start", repr(settle * TS), "--steps", str(WINDOW),
-                         "--lead", str(lead)])
+                         "--lead", str(lead), "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     return code, printed.out, printed.err
 
@@ -422,7 +487,7 @@ def test_command_line_worst_gap_over_both_windows(tmp_path, capsys, late, gap):
     path = tmp_path / "response.txt"
     bench_file(path, settle=160, late=late)
     code = measure.main(["response", str(path), "--amplitude", "1", "--start", repr(160 * TS),
-                         "--phase-window", repr(40 * TS), repr(56 * TS)])
+                         "--phase-window", repr(40 * TS), repr(56 * TS), "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     assert code == 0, printed.err
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
@@ -434,7 +499,7 @@ def test_command_line_phase_window_must_be_whole_and_inside(tmp_path, capsys, wi
     path = tmp_path / "response.txt"
     bench_file(path, settle=160)
     code = measure.main(["response", str(path), "--amplitude", "1", "--start", repr(160 * TS),
-                         "--phase-window", *(repr(value) for value in window)])
+                         "--phase-window", *(repr(value) for value in window), "--settle", repr(SETTLE)])
     assert code == 2
     assert says in capsys.readouterr().err
 
@@ -472,7 +537,7 @@ def widened(k, cycle, width):
 @pytest.mark.parametrize("delays", [(25e-12, 10e-12), (10e-12, 25e-12)])
 def test_least_gap_over_runs(delays):
     runs = [phase_run(late_falls({7: (12, delay)})) for delay in delays]
-    figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+    figures = measure.phase_figures(runs, VDD, FS, START, STOP, settle=SETTLE)
     assert figures["phase_gap_ps"] == pytest.approx(15.0, abs=1e-3)
     assert figures["phase_overlap_ps"] == 0.0
 
@@ -480,7 +545,7 @@ def test_least_gap_over_runs(delays):
 @pytest.mark.parametrize("delays", [(60e-12, 50e-12), (50e-12, 60e-12)])
 def test_greatest_overlap_over_runs(delays):
     runs = [phase_run(late_falls({0: (5, delay)})) for delay in delays]
-    figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+    figures = measure.phase_figures(runs, VDD, FS, START, STOP, settle=SETTLE)
     assert figures["phase_overlap_ps"] == pytest.approx(20.0, abs=1e-3)
     assert figures["phase_gap_ps"] == pytest.approx(-20.0, abs=1e-3)
 
@@ -489,22 +554,23 @@ def test_greatest_overlap_over_runs(delays):
 def test_greatest_supply_and_width_range_over_runs(swap):
     # the narrow pulse and the larger current in one run, the wide pulse in the other
     runs = [phase_run(widened(2, 7, 560e-12), current_ma=1.5), phase_run(widened(6, 9, 650e-12), current_ma=1.0)]
-    figures = measure.phase_figures(runs[::-1] if swap else runs, VDD, FS, START, STOP)
+    figures = measure.phase_figures(runs[::-1] if swap else runs, VDD, FS, START, STOP, settle=SETTLE)
     assert figures["supply_ma"] == pytest.approx(1.5, rel=1e-9)
     assert figures["pulse_min_ps"] == pytest.approx(560.0, abs=1e-3)
     assert figures["pulse_max_ps"] == pytest.approx(650.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("width, passes", [(524e-12, False), (526e-12, True), (724e-12, True), (726e-12, False)])
+@pytest.mark.parametrize("width, passes", [(SETTLE + EDGES - 1e-12, False), (SETTLE + EDGES + 1e-12, True),
+                                           (724e-12, True), (726e-12, False)])
 def test_run_width_limits(width, passes):
     runs = [phase_run(ring()), phase_run(widened(3, 10, width))]
     if passes:
-        figures = measure.phase_figures(runs, VDD, FS, START, STOP)
+        figures = measure.phase_figures(runs, VDD, FS, START, STOP, settle=SETTLE)
         assert min(figures["pulse_min_ps"], figures["pulse_max_ps"], key=lambda ps: abs(ps - width * 1e12)) == \
             pytest.approx(width * 1e12, abs=1e-3)
     else:
         with pytest.raises(measure.MeasurementError, match="run 2: P3 pulse .* wide"):
-            measure.phase_figures(runs, VDD, FS, START, STOP)
+            measure.phase_figures(runs, VDD, FS, START, STOP, settle=SETTLE)
 
 
 @pytest.mark.parametrize("slack, passes", [(0.5e-12, True), (-0.5e-12, True), (1.5e-12, False), (-1.5e-12, False),
@@ -512,22 +578,22 @@ def test_run_width_limits(width, passes):
 def test_window_of_whole_lo_periods(slack, passes):
     runs = [phase_run(ring())]
     if passes:
-        measure.phase_figures(runs, VDD, FS, START, STOP + slack)
+        measure.phase_figures(runs, VDD, FS, START, STOP + slack, settle=SETTLE)
     else:
         with pytest.raises(measure.MeasurementError, match="not a whole number"):
-            measure.phase_figures(runs, VDD, FS, START, STOP + slack)
+            measure.phase_figures(runs, VDD, FS, START, STOP + slack, settle=SETTLE)
 
 
 def test_no_phase_run_fails():
     with pytest.raises(measure.MeasurementError, match="no phase generator run"):
-        measure.phase_figures([], VDD, FS, START, STOP)
+        measure.phase_figures([], VDD, FS, START, STOP, settle=SETTLE)
 
 
 def test_run_without_supply_current_fails():
     time, vectors = phase_run(ring())
     del vectors["i(vdd)"]
     with pytest.raises(measure.MeasurementError, match=r"run 1: no vector i\(vdd\)"):
-        measure.phase_figures([(time, vectors)], VDD, FS, START, STOP)
+        measure.phase_figures([(time, vectors)], VDD, FS, START, STOP, settle=SETTLE)
 
 
 def garble(path):
@@ -536,7 +602,7 @@ def garble(path):
 
 def run_phases(paths, capsys):
     code = measure.main(["phases", *map(str, paths), "--fs", "1.6e9", "--vdd", "1.2",
-                         "--start", repr(START), "--stop", repr(STOP)])
+                         "--start", repr(START), "--stop", repr(STOP), "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     return code, printed.out, printed.err
 
@@ -548,9 +614,12 @@ def test_phases_command_line(tmp_path, capsys):
     code, out, err = run_phases(paths, capsys)
     assert code == 0, err
     figures = {name.strip(): float(value) for name, value in (line.split("=") for line in out.splitlines())}
-    assert list(figures) == ["phase_gap_ps", "phase_overlap_ps", "supply_ma", "pulse_min_ps", "pulse_max_ps"]
+    pairs = {f"gap_p{k}_ps": 20.0 if k == 4 else 40.0 for k in range(8)}
+    assert list(figures) == ["phase_gap_ps", "phase_overlap_ps", "supply_ma", "pulse_min_ps", "pulse_max_ps",
+                             "full_on_min_ps", *pairs]
     assert figures == pytest.approx({"phase_gap_ps": 20.0, "phase_overlap_ps": 0.0, "supply_ma": 1.25,
-                                     "pulse_min_ps": 585.0, "pulse_max_ps": 605.0}, abs=1e-3)
+                                     "pulse_min_ps": 585.0, "pulse_max_ps": 605.0,
+                                     "full_on_min_ps": (585e-12 - EDGES) * 1e12} | pairs, abs=1e-3)
 
 
 @pytest.mark.parametrize("second", ["absent", "garbled", "wide", "absorbing"])
@@ -570,7 +639,7 @@ def test_phases_command_line_bad_file(tmp_path, capsys, second):
 
 
 def test_phases_command_line_without_files(capsys):
-    code = measure.main(["phases", "--start", repr(START), "--stop", repr(STOP)])
+    code = measure.main(["phases", "--start", repr(START), "--stop", repr(STOP), "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     assert code == 2 and printed.out == "" and printed.err.startswith("measure: ")
 
@@ -615,7 +684,7 @@ def after(segment, gap=3 * CK + 0.3e-9):
 
 def startup_of(segments, end=None):
     end = end if end is not None else after(segments[-1])
-    return measure.startup(*reset_data(segments, end), VDD, FS)
+    return measure.startup(*reset_data(segments, end), VDD, FS, settle=SETTLE)
 
 
 @pytest.mark.parametrize("first", [0, 3])
@@ -627,7 +696,7 @@ def test_clean_start(first):
     assert starts[0].first_phase == first
 
 
-@pytest.mark.parametrize("width, moved", [(300e-12, True), (524e-12, True), (526e-12, False)])
+@pytest.mark.parametrize("width, moved", [(300e-12, True), (SETTLE + EDGES - 1e-12, True), (SETTLE + EDGES + 1e-12, False)])
 def test_runt_first_pulse_moves_the_set(width, moved):
     release, reset, found = running(RELEASE)
     rise, _, k = found[0]
@@ -657,7 +726,8 @@ def run_startup(tmp_path, capsys, segments, max_cycles, end=None):
     vectors = {f"v(p{k})": phases[k] for k in range(8)}
     vectors["v(rstb)"] = rstb
     write_wrdata(path, time, vectors)
-    code = measure.main(["startup", str(path), "--fs", "1.6e9", "--vdd", "1.2", "--max-cycles", repr(max_cycles)])
+    code = measure.main(["startup", str(path), "--fs", "1.6e9", "--vdd", "1.2", "--max-cycles", repr(max_cycles),
+                         "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     return code, printed.out, printed.err
 
@@ -734,13 +804,13 @@ def test_data_starting_with_rstb_high_fails():
     time, phases, rstb = reset_data([running(RELEASE)], after(running(RELEASE)))
     rstb = np.where(time < 1e-9, VDD, rstb)
     with pytest.raises(measure.MeasurementError, match="not low"):
-        measure.startup(time, phases, rstb, VDD, FS)
+        measure.startup(time, phases, rstb, VDD, FS, settle=SETTLE)
 
 
 def test_no_release_fails():
     time, phases = trapezoids([[] for _ in range(8)], end=20e-9)
     with pytest.raises(measure.MeasurementError, match="never rises"):
-        measure.startup(time, phases, np.zeros_like(time), VDD, FS)
+        measure.startup(time, phases, np.zeros_like(time), VDD, FS, settle=SETTLE)
 
 
 def test_rstb_low_for_less_than_a_step_fails():
@@ -780,7 +850,7 @@ def test_startup_command_line_bad_file(tmp_path, capsys, kind):
         write_wrdata(path, time, vectors)
         if kind == "garbled":
             garble(path)
-    code = measure.main(["startup", str(path), "--max-cycles", "20"])
+    code = measure.main(["startup", str(path), "--max-cycles", "20", "--settle", repr(SETTLE)])
     printed = capsys.readouterr()
     assert code == 2 and printed.out == ""
     assert printed.err.startswith("measure: ")

@@ -2,6 +2,7 @@
 # test_response_post.py   Post script of the response bench
 # ----------------------------------------------------------------------
 
+import json
 import os
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from test_measure import SETTLE as SETTLE_S
 from test_measure import bench_file
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "response_post.py"
@@ -16,8 +18,15 @@ SETTLE = 100    # steps before the window that the run reports
 WINDOW = "window_start_ns = 62.5\n"
 
 
-def run_post(folder, vdd="1.2"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def write_record(path, tau_ps):
+    path.write_text(json.dumps({"switches": {"rotation": {"tau_ps": tau_ps}}}))
+
+
+def run_post(folder, vdd="1.2", record=None):
+    if record is None:
+        record = folder / "design.json"
+        write_record(record, SETTLE_S / 5.3 * 1e12)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SCUREL_RECORD=str(record))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
@@ -73,3 +82,26 @@ def test_missing_waveforms_fail(folder):
     (folder / "run.log").write_text("")
     result = run_post(folder)
     assert result.returncode == 2 and result.stdout == ""
+
+
+@pytest.mark.parametrize("content", [None, "{", json.dumps({"switches": {}}), json.dumps({"switches": {"rotation": {"tau_ps": -1}}})])
+def test_settling_time_needs_a_record(folder, content):
+    (folder / "run.log").write_text(WINDOW + "Total analysis time (seconds) = 240.0\n")
+    record = folder / "record.json"
+    if content is not None:
+        record.write_text(content)
+    result = run_post(folder, record=record)
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.startswith("response_post: ")
+
+
+@pytest.mark.parametrize("tau_ps, passes", [(100.0, True), (111.0, False)])
+def test_settling_time_from_the_record(folder, tau_ps, passes):
+    """The bench file's pulses are 585 ps wide with 16 ps of edges, so 569 ps holds 5.3 tau of 107.4 ps."""
+    (folder / "run.log").write_text(WINDOW + "Total analysis time (seconds) = 240.0\n")
+    record = folder / "record.json"
+    write_record(record, tau_ps)
+    result = run_post(folder, record=record)
+    assert (result.returncode == 0) is passes, result.stderr
+    if not passes:
+        assert "of settling" in result.stderr

@@ -145,7 +145,7 @@ def test_rotation_switch_settles_in_5_3_tau(record):
     rotation = switches["rotation"]
     assert rotation["corner"] in sizing.SLOW_CORNERS
     assert 5.3 <= rotation["time_constants"] < 5.4
-    assert switches["on_time_ps"] == pytest.approx(560)
+    assert switches["on_time_ps"] == pytest.approx(440)
     assert rotation["fingers"] % 2 == 0
     assert switches["mixer"]["ron_ohm"] <= sizing.MIXER_RON_OHM
 
