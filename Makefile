@@ -25,7 +25,7 @@ ARRAYS   := csbpf_ch_array,csbpf_cr_array
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid phases netlist layout startup phase-mismatch cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
+.PHONY: all design gmid phases netlist layout startup phase-mismatch phase-table cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
 
 all: design netlist layout
 
@@ -94,9 +94,17 @@ cm-loop: $(RECORD)
 gm-op: $(RECORD)
 	$(PYTHON) -m scurel gm-op --record $(RECORD)
 
-# 30 fixed seeds at fast (gap) and slow_cold (pulse), judged at 3 sigma
-phase-mismatch: $(GENERATOR) $(PHASES)
-	$(PYTHON) -m scurel phase-mismatch --generator $(GENERATOR) --corners fast,slow_cold --seeds 30 --jobs $(JOBS)
+# 30 fixed seeds at fast (gap) and slow_cold (pulse), judged at 3 sigma on
+# the extracted generator with the extracted core's phase line wiring
+build/extracted/csbpf_phases.spice: build/gds/csbpf_phases.gds $(GENERATOR)
+	signoff extract signoff/csbpf.toml csbpf_phases
+
+phase-mismatch: build/extracted/csbpf_phases.spice build/extracted/csbpf_core.spice $(PHASES)
+	$(PYTHON) -m scurel phase-mismatch --generator build/extracted/csbpf_phases.spice \
+		--core build/extracted/csbpf_core.spice --corners fast,slow_cold --seeds 30 --jobs $(JOBS)
+
+phase-table: build/extracted/csbpf_phases.spice build/extracted/csbpf_core.spice $(PHASES)
+	$(PYTHON) -m scurel phase-table --jobs $(JOBS)
 
 profile: $(TOP) $(PHASES)
 	$(PYTHON) -m scurel profile --jobs $(JOBS)

@@ -51,8 +51,8 @@ def read(record):
         raise GapError(f"the record's phases section is incomplete: {error!r}") from None
     if not isinstance(length, (int, float)) or isinstance(length, bool) or not length > 0:
         raise GapError(f"phases.length_um {length!r} is not a positive number")
-    if not isinstance(stages, list) or len(stages) != 3:
-        raise GapError(f"the estimate covers a three-stage driver, the record lists {stages!r}")
+    if not isinstance(stages, list) or len(stages) % 2 != 1:
+        raise GapError(f"the estimate covers a driver of an odd number of stages, the record lists {stages!r}")
     if not isinstance(lines, dict) or not lines:
         raise GapError("phases.loads.lines_ff lists no line")
     loads = list(lines.values())
@@ -146,18 +146,17 @@ def hand_gap(record, devices, corner="tt"):
 
     latch_input, latch_gate = sizes["latch_input"], sizes["latch_gate"]
     keeper, gate = sizes["latch_keeper"], sizes["phase_gate"]
-    first, second, third = sizes["driver"]
+    driver = sizes["driver"]
 
     # node loads
     x_ff = (gates(latch_gate) + gates(gate)
             + drains(latch_input["n"], latch_input["p"], keeper["n"], keeper["p"]))
     l_ff = (gates(latch_input) + gates(keeper) + gates(gate)
             + drains(latch_gate["p"], latch_gate["n"], latch_gate["n"]))
-    pb_ff = gates(first) + drains(gate["n"], gate["p"], gate["p"], gate["p"])
+    pb_ff = gates(driver[0]) + drains(gate["n"], gate["p"], gate["p"], gate["p"])
     stack_ff = 2 * switch_drain_ff(*gate["n"])
-    s1_ff = gates(second) + drains(first["n"], first["p"])
-    s2_ff = gates(third) + drains(second["n"], second["p"])
-    p_ff = line_ff + drains(third["n"], third["p"])
+    outputs = [gates(following) + drains(stage_["n"], stage_["p"]) for stage_, following in zip(driver, driver[1:])]
+    outputs.append(line_ff + drains(driver[-1]["n"], driver[-1]["p"]))
 
     # X_(k+1) falls
     _, x_edge = stage(2 * r_n / latch_input["n"][0], x_ff, 0.0)
@@ -169,17 +168,17 @@ def hand_gap(record, devices, corner="tt"):
     # PB_k rises
     nand_rise, pb_rise_edge = stage(r_p / gate["p"][0], pb_ff + stack_ff, x_edge)
 
-    # drivers
-    rise, edge = 0.0, pb_fall_edge
-    for resistance, load in ((r_p / first["p"][0], s1_ff), (r_n / second["n"][0], s2_ff),
-                             (r_p / third["p"][0], p_ff)):
-        delay, edge = stage(resistance, load, edge)
-        rise += delay
-    fall, edge = 0.0, pb_rise_edge
-    for resistance, load in ((r_n / first["n"][0], s1_ff), (r_p / second["p"][0], s2_ff),
-                             (r_n / third["n"][0], p_ff)):
-        delay, edge = stage(resistance, load, edge)
-        fall += delay
+    # drivers, each stage pulling the other way from the one before
+    def chain(edge, pull_up):
+        total = 0.0
+        for index, (pair, load) in enumerate(zip(driver, outputs)):
+            up = pull_up == (index % 2 == 0)
+            delay, edge = stage((r_p / pair["p"][0]) if up else (r_n / pair["n"][0]), load, edge)
+            total += delay
+        return total
+
+    rise = chain(pb_fall_edge, pull_up=True)
+    fall = chain(pb_rise_edge, pull_up=False)
 
     return {
         "nor_ps":          nor,

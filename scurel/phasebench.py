@@ -143,6 +143,7 @@ def main(argv=None):
     parser.add_argument("--generator", default="build/spice/csbpf_phases.spice",
                         help="netlist holding the subcircuit csbpf_phases, schematic or extracted")
     parser.add_argument("--loads", help="JSON with lines_ff, the load of every phase line in fF (default: the record's)")
+    parser.add_argument("--core", help="extracted core whose phase line wiring sets the loads, in place of --loads")
     parser.add_argument("--folder", default="build/runs/phase_mismatch")
     parser.add_argument("--corners", default="fast,slow_cold")
     parser.add_argument("--seeds", type=int, default=LEAST_SEEDS, help="mismatch samples per corner, seeds 1 to N")
@@ -153,7 +154,11 @@ def main(argv=None):
     began = time.perf_counter()
     try:
         record = sizing.read_record(args.record) | {"phases": phases.read(args.phases)}
+        if args.loads and args.core:
+            raise BenchError("give --loads or --core, not both")
         loads = read_loads(args.loads) if args.loads else None
+        if args.core:
+            loads = extracted_loads(record, args.core)
         names = args.corners.split(",")
         seeds = [None] if args.nominal else list(range(1, args.seeds + 1))
         results = run_all(record, args.jobs, args.folder, args.generator, names, seeds, loads)
@@ -178,6 +183,7 @@ def main(argv=None):
     except BenchError as error:
         print(f"phase-mismatch: {error}", file=sys.stderr)
         return 2
+    print(f"generator {args.generator}, loads from {args.core or args.loads or 'the record'}")
     print(f"settling time {settle_ps:.1f} ps, gap target {GAP_TARGET:g} ps")
     for name, figures in summary.items():
         gap, on = figures["gap_ps"], figures["full_on_ps"]

@@ -149,7 +149,9 @@ def simulate(case, folder):
     ts = 1 / case.fs
     start = case.settle_steps * ts
     phases = [measure.vector(vectors, f"v(p{k})") for k in range(PHASES)]
-    measure.pulse_check(time, phases, 1.0, case.fs, start, start + case.steps * ts)
+    # The phases are drawn pulses, so each must keep its drawn top, less one edge.
+    measure.pulse_check(time, phases, 1.0, case.fs, start, start + case.steps * ts,
+                        settle=(1 - 1 / GAP) * ts - ts / 50)
 
     # end of every step, in the middle of the gap
     instants = measure.grid_times(start, case.fs, case.steps, offset=ts)

@@ -162,11 +162,18 @@ def test_garbled_entry(record, devices, value, path):
 
 
 @pytest.mark.parametrize("count", [2, 4])
-def test_driver_of_another_length(record, devices, count):
+def test_driver_of_an_even_length(record, devices, count):
     stages = record["phases"]["driver"]["stages"]
     changed = _with(record, (stages * 2)[:count], "phases", "driver", "stages")
-    with pytest.raises(gap.GapError, match="three-stage"):
+    with pytest.raises(gap.GapError, match="odd number of stages"):
         gap.hand_gap(changed, devices)
+
+
+@pytest.mark.parametrize("count", [1, 3, 5])
+def test_driver_of_any_odd_length(record, devices, count):
+    stages = record["phases"]["driver"]["stages"]
+    changed = _with(record, (stages * 5)[:count], "phases", "driver", "stages")
+    assert 0 < gap.hand_gap(changed, devices)["driver_rise_ps"] < 1e12 / FS
 
 
 # ---------------------------------------------------------------- against ngspice
