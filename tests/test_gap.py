@@ -188,9 +188,10 @@ def test_simulated_gap_is_inside_a_step(simulated_tt):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="hand gap 52.7 ps against 36.5 ps simulated at tt, 44 % high. The gap is "
-                          "a small difference of five delays, and the hand NAND3 stack fall alone is "
-                          "13 ps (27 %) slower than in ngspice.")
+                   reason="hand gap 51.5 ps against 36.1 ps simulated at tt with the five-stage driver, 43 % "
+                          "high (52.7 against 36.5 ps with the earlier three stages). The gap is a small "
+                          "difference of delays, and the hand NAND3 stack fall alone was 13 ps (27 %) slower "
+                          "than in ngspice.")
 def test_hand_gap_against_ngspice(record, devices, simulated_tt):
     hand = gap.hand_gap(record, devices)["gap_ps"]
     assert abs(hand - simulated_tt) <= LIMIT * simulated_tt, f"hand {hand:.1f} ps, simulated {simulated_tt:.1f} ps"

@@ -23,14 +23,14 @@ The circuit has the following parts.
    * - Reset synchroniser
      - Three flip-flops on CKI, cleared at once by RSTB low. The ring leaves reset just after a rising CK edge, while stage 7 holds its token and stage 0 is open. EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall, and a pulse that began after RSTB fell lasted until 700 ps after it.
    * - Drivers
-     - An odd chain of inverters for each line, sized by the tool from the line's gate load (section 2).
+     - An odd chain of inverters for each line, sized by the tool from the line's load (section 2). Five stages of effort 2 are used, because the edges of a chain of effort 3 took 90 ps of the narrowest pulse at slow_cold (section 3).
 
 A phase gate of L_k and stage k's own clock was considered and not used, because that clock opens stage k again two slots later while L_k is still high, which would give a short pulse on every phase once per LO period. It was not simulated.
 
 2. Sizes
 ========
 
-The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by ``make phases`` (``python -m scurel phases``) for the largest line load, which is the sum of the switch gates on the line, the wiring of that line in the drawn core, and 40 fF for the routes from the generator to the core, which are not drawn yet. Each line carries eight rotation switches of 9.54 um and two mixer switches of 2.6 um, 81.52 um of gate in all, at the tt table's Cgg/W of 1.79 fF/um at VGS = VDD (145.7 fF). The wiring comes from the parasitic estimate of the drawn core. The estimate and Magic's RC extraction of the same core are compared in the table below, and ``tests/test_phases.py`` holds them within 20% (stored case ``tests/cases/core_phase_lines.json``, made by ``tests/cases/make_core_parasitic.py --phase-lines`` from the extraction of ``signoff run`` at commit a5a0c69, whose core is the same as at 2fedc57).
+The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by ``make phases`` (``python -m scurel phases``) for the largest line load, which is the sum of the switch gates on the line, the wiring of that line in the drawn core, and 40 fF for the routes from the generator to the core, which are not drawn yet. Each line carries eight rotation switches of 12.14 um and two mixer switches of 2.6 um, 102.3 um of gate in all, at the tt table's Cgg/W of 1.79 fF/um at VGS = VDD (182.9 fF). The rotation switch is sized for the pulse that the generator delivers (section 3). The wiring comes from the parasitic estimate of the drawn core. The estimate and Magic's RC extraction of the same core (``signoff extract signoff/csbpf.toml csbpf_core`` at commit 1fe5a08) are compared in the table below. ``tests/test_phases.py`` holds the estimate within 20% of a stored extraction (``tests/cases/core_phase_lines.json``, made by ``tests/cases/make_core_parasitic.py --phase-lines`` at commit a5a0c69, where the switches were 9.54 um).
 
 .. list-table::
    :header-rows: 1
@@ -45,34 +45,43 @@ The cell sizes are fixed in ``scurel/phases.py``. The driver chain is sized by `
      - P6
      - P7
    * - Estimate (fF)
-     - 58.5
-     - 80.5
-     - 78.1
-     - 74.5
-     - 69.8
-     - 67.6
-     - 65.6
-     - 49.7
+     - 62.6
+     - 85.7
+     - 83.3
+     - 79.8
+     - 75.1
+     - 72.8
+     - 70.8
+     - 54.0
    * - Extraction (fF)
-     - 51.9
-     - 73.4
-     - 71.0
-     - 67.6
-     - 62.9
-     - 60.7
-     - 58.7
-     - 43.3
-   * - Line load (fF)
-     - 244.2
-     - 266.2
-     - 263.8
-     - 260.3
-     - 255.6
-     - 253.3
-     - 251.3
-     - 235.5
+     - 54.5
+     - 77.0
+     - 74.7
+     - 71.2
+     - 66.6
+     - 64.4
+     - 62.4
+     - 46.0
+   * - Line load, estimate (fF)
+     - 285.5
+     - 308.6
+     - 306.2
+     - 302.7
+     - 298.0
+     - 295.7
+     - 293.7
+     - 276.9
+   * - Line load, extraction (fF)
+     - 277.4
+     - 299.9
+     - 297.6
+     - 294.1
+     - 289.5
+     - 287.3
+     - 285.3
+     - 268.9
 
-The estimate reads 10 to 15% high, so the driver is sized on the safe side. The sizes written by ``make phases`` at commit a5a0c69 are given below (widths in um, NMOS / PMOS).
+The estimate reads 11 to 17% high, so the driver is sized on the safe side. The lines are not alike. P0 and P7 run to the ends of the switch matrix's trunks and carry 23 to 31 fF less than P1, so the pairs P6 to P7 and P7 to P0 see unequal loads. The sizes written by ``make phases`` at commit 1fe5a08 are given below (widths in um, NMOS / PMOS, every length 0.13 um).
 
 .. list-table::
    :header-rows: 1
@@ -104,13 +113,50 @@ The estimate reads 10 to 15% high, so the driver is sized on the safe side. The 
    * - EN NAND2
      - 2.0 / 2.0
      -
-   * - Driver stages 1, 2, 3
-     - 2.0 / 4.0, 6.02 / 12.04, 18.12 / 36.25
-     - stage effort 3.01 into 266.2 fF
+   * - Driver stages 1 to 5
+     - 2.0 / 4.0, 3.99 / 7.98, 7.96 / 15.92, 15.89 / 31.77, 31.7 / 63.4
+     - stage effort 2.00 into 308.6 fF
 
-The first design used cells of half these widths. It met every corner at nominal, but six mismatch samples at tt spread the gap from 14.1 to 26.5 ps against 28.7 ps nominal. At the widths above, the spread is under 2 ps (section 3).
+The first design used cells of half these widths. It met every corner at nominal, but six mismatch samples at tt spread the gap from 14.1 to 26.5 ps against 28.7 ps nominal. At the widths above, the spread is under 2 ps at tt (section 4).
 
-3. Phase and supply figures
+3. Pulse width
+==============
+
+A phase pulse must hold each rotation switch on long enough for the charge sharing to settle. The sizing allows 5.3 time constants at the worse slow corner, and the settling time constant is R_on times the series capacitance C_H C_R / (C_H + C_R). The switch is taken as on while its gate is above 0.9 VDD, because below that level its overdrive, and its conductance, fall off quickly at the 0.29 V common mode of the slow corners. The pulse check of ``scurel/measure.py`` therefore holds every pulse in its window to a width at VDD/2 of at least 5.3 time constants (``sizing.settle_s``, from the record) plus the pulse's own edges between VDD/2 and 0.9 VDD. A pulse that never reaches 0.9 VDD fails. The widest pulse stays at Ts + 100 ps, and a dead, stalled or doubled ring still fails on its pulse count or spacing before any width is judged. The same rule finds the first full set in the start-up bench.
+
+The sizing used to allow the whole CK slot less a 40 ps gap, 560 ps at 48% duty, and no edges. The generator delivers far less. At slow_cold with CK at 48% its narrowest pulse was 534.8 ps wide at VDD/2, and the least time a pulse spent above 0.9 VDD was 438.8 ps (three-stage driver, 328.3 fF lines), 4.2 time constants of the 9.54 um switch. The sizing now allows the narrow slot (600 ps) less 70 ps of gap and 90 ps of edges at the slow corners, 440 ps in all, and sizes the switch for 5.3 time constants in it. The switch grows from 9.54 to 12.14 um (214 ohm at slow_cold, a time constant of 83.0 ps, a settling time of 439.7 ps), and the rotating-node parasitic from 84 to 101 fF, 24.4% of C_R against the 20% that the plan aims for.
+
+A switch of 13.35 um, sized for 400 ps, was tried first. On the schematic it moved the centre to -3.91% at tt and -5.47% at slow, and the common mode at slow_cold had not settled when the window opened. At 12.14 um the centre reads -3.13% at tt, -4.75% at slow, -4.58% at slow_cold and -1.18% at fast (``signoff sim signoff/csbpf.toml response --schematic`` at each corner, at commit 1fe5a08). The schematic has no wiring on the rotating and history nodes, which the trim counts, and its junctions are the kit's defaults. With the 13.35 um switch an AC run of ``benches/core_nodes.sp`` on the schematic core gave 73 fF of parasitic on R0 against 109 fF in the estimate, so these figures read low, and the centre is judged on the extracted block.
+
+The edges were cut with a longer driver chain. The table below gives single runs of the phase bench (``benches/phases.sp``, section 5) at the record's line loads with the 12.14 um switch. The five-stage chain gains 34 ps of full-on time at slow_cold over the three-stage chain of effort 3.23 at no cost in gap at fast, for 31% more supply current. A narrower or longer NOR PMOS adds 2 ps of gap at fast for 10 to 24 ps of full-on time at slow_cold, so no delay was added to the gap path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Gap at fast (ps)
+     - Full-on at slow_cold (ps)
+     - Supply at fast (mA)
+   * - Five stages, effort 2.0 (used)
+     - 24.15
+     - 473.4
+     - 2.093
+   * - Same, NOR PMOS 4.0 um
+     - 26.12
+     - 463.7
+     - 2.091
+   * - Same, NOR PMOS 3.5 um
+     - 26.14
+     - 450.7
+     - 2.089
+   * - Same, NOR 1.66 / 6.2 um at L 0.18 um
+     - 26.12
+     - 449.2
+     - 2.115
+
+A first batch on the 13.35 um record (328.3 fF lines) compared the chains: three stages of effort 3.23 gave 23.89 ps at fast and 438.8 ps at slow_cold, a first stage of 3 um gave 21.56 and 457.3 ps, one of 4 um 20.70 and 466.1 ps, and five stages of effort 2.02 gave 24.12 and 472.7 ps. The runs were made by scripts outside the repository that call ``scurel.phasebench.run`` on variants of the record, and are not repeatable from the repository.
+
+4. Phase and supply figures
 ===========================
 
 The response bench (``benches/response.sp``, post script ``benches/response_post.py``) runs ``csbpf`` from reset. RSTB rises at 2 ns, and the figures are read over three LO periods from 15.5 to 30.5 ns, at the far end of each phase line (the core's gate pins in the schematic). The deck runs the transient twice, with CK at 48% and at 52% duty and CKB its complement, and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over both runs. The pulse check of ``scurel/measure.py`` runs first, so a dead, stalled or doubled ring prints no figure. Until the gm-cell is drawn, a bench transconductor of 3 mS per side with 10 kohm to 0.3 V drives IN_P and IN_N with the wanted tones at 170, 180 and 190 MHz and the image tone at 230 MHz, and no filter figure is printed. The supply current is the mean current from VDD, which feeds only the phase generator in this release.
@@ -188,7 +234,70 @@ The figures below are those of the signoff run in ``.ci/run`` on a clean clone a
 
 The specification's limits are a gap of at least 10 ps, an overlap of at most 0 ps and a supply current of at most 8 mA, and every pulse must be 525 to 725 ps wide. The gap is least at fast, where the gate delays are shortest, and the pulse is narrowest at slow_cold with CK at 48%, where the gap is longest and the CK-high slot is 600 ps. The two margins (12.4 ps of gap at fast and 11.5 ps of width at slow_cold) were balanced with the width of the NOR's PMOS.
 
-4. Checks of the figures
+5. Mismatch at fast and slow_cold
+=================================
+
+signoff draws mismatch at tt only, but the gap is thinnest at fast and the pulse narrowest at slow_cold. The phase bench (``benches/phases.sp``, run by ``scurel/phasebench.py``) therefore runs the generator alone at those corners with 30 fixed seeds each (1 to 30), the kit's mismatch sections and ``.option seed``. Each line carries its own load. CK runs at 52% for 17 periods and at 48% after, and the figures are read over two LO periods at each duty, from 10.5 and from 25.5 ns. The steps are those of the response bench's reference (5 ps ceiling, reltol 1e-3, KLU). Each seed is one die, so its least gap over the eight pairs and its least full-on time are its figures, and each corner is judged at the mean less three sigma of those figures over the seeds. The design keeps 15 ps of gap there, against the 10 ps of the specification, and full-on time of at least the settling time (section 3). ``make phase-mismatch`` runs the 60 seeds on the extracted generator with the extracted core's line loads (section 10). The run on the schematic with the record's line loads is given below (``scurel phase-mismatch`` at commit 1fe5a08, five runs at a time, 8.5 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least gap per die, mean / sigma (ps)
+     - At 3 sigma (ps)
+     - Least die (ps)
+     - Full-on, mean / sigma (ps)
+     - At 3 sigma (ps)
+     - Core-minutes
+   * - fast
+     - 20.86 / 1.01
+     - 17.82
+     - 18.56
+     - 541.2 / 1.98
+     - 535.3
+     - 19.4
+   * - slow_cold
+     - 54.87 / 2.80
+     - 46.47
+     - 49.62
+     - 466.2 / 5.35
+     - 450.1
+     - 21.0
+
+The gap at fast holds 2.8 ps over the 15 ps kept, and the full-on time at slow_cold 10.4 ps over the 439.7 ps of settling. In the same run the gap of one pair at fast had a sigma of 2.2 to 3.1 ps over the seeds, and the least of the eight pairs per die a sigma of 1.0 ps, with its mean 3.3 ps under the nominal gap of 24.15 ps. The review's estimate of 11.5 ps lay 3.6 sigmas of one pair under its nominal of 22.6 ps. The kit's mismatch holds a length sigma of 2 nm that does not shrink with width, so the wide devices of the drivers do not average it out.
+
+6. Gap at the gate taps
+=======================
+
+The response bench reads the gap at the labelled end of each phase line. The tap bench (``benches/phase_taps.sp``, ``scurel.phasebench.run_taps``) drives the extracted core's phase lines (Magic's RC netlist from ``signoff extract``) from the schematic generator, with the history and mixer nodes held at VDD/4 and 40 fF of route allowance on each line. It reads every gate tap and takes each handover of a node from one switch to the next (80 switches, 144 handovers, from the device list of the extraction), from the later fall of the first switch's fingers to the earlier rise of the second's. The runs at commit 1fe5a08 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap at the labelled ends (ps)
+     - Least gap at the taps (ps)
+     - Handover
+     - Core-minutes
+   * - tt
+     - 34.91
+     - 33.95
+     - H1, from R2 to R1
+     - 2.0
+   * - fast
+     - 23.64
+     - 22.41
+     - H1, from R2 to R1
+     - 1.8
+   * - slow_cold
+     - 60.84
+     - 59.96
+     - H1, from R2 to R1
+     - 1.9
+
+The taps read 0.9 to 1.2 ps under the labelled ends. The response bench still reads the labelled ends, so the row ``far_gate_gap`` stays open until the top cell is read at its far taps.
+
+7. Checks of the figures
 ========================
 
 The gap is held against a hand calculation in ``scurel/gap.py``. Each of the five delays that make up the gap is taken as ln2 R C, with R averaged from the gm/ID tables over the output swing (devices in series add), C from the tables' gate capacitance and the kit's drain figures, and an input-slope term. The result does not meet the 20% asked for, as shown below (``tests/test_gap.py`` at commit a5a0c69, where the comparison is a listed miss).
@@ -245,7 +354,7 @@ The response bench steps at most 20 ps. The figures below come from two tt runs 
 
 The 20 ps ceiling reads the gap 0.74 ps (2.2%) low and the current 0.3% high, and takes less than half the time.
 
-5. Start-up
+8. Start-up
 ===========
 
 The start-up bench (``benches/startup.sp``, ``make startup`` or ``python -m scurel startup``) runs the phase generator with every line loaded by the record's largest line load. RSTB is released four times: 10 ps and 120 ps after a rising CK edge, and at 0.3 and 0.6 of the CK period. The first two fall either side of the instant at which the first synchroniser stage stops taking a release at that edge, because CKI lags CK by the clock buffer, so the second release starts 0.91 CK periods later than the first. The instant itself, where that stage may resolve late, is not searched for. Each release runs 14 CK periods and is followed by two periods of reset. After every release, ``scurel/measure.py`` finds the first full set of eight pulses in phase order, checks that exactly one token follows it, and checks that every phase is low from one step after RSTB falls until the next release. The first full set must end within 10 CK periods of the release. The bench runs at the six corners of the specification in ``tests/test_phases.py``. The figures of ``make startup`` at commit 927c489, six runs at a time are given below.
@@ -302,13 +411,13 @@ Every release at every corner started exactly one token, and no phase rose while
 
 The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4. That delay is not counted by hand here; it is taken from the probe run of section 4 (331.5 ps from the CKB crossing to the fall of P0 at tt, 0.27 CK periods), which gives 6.77 against the 6.76 of the start-up bench. The count of whole and half periods is the part checked by hand, and the first full set starting at P3 after a 494.5 ps pulse of P2 was read from the start-up run's waveforms.
 
-6. Run times
+9. Run times
 ============
 
 Each response run (two transients of 31.5 ns) took 0.72 to 1.16 core-minutes on the schematic in that ``.ci/run``, and the twelve runs of the phase and supply rows 10.9 core-minutes. The whole ``.ci/run`` took 838 s on two cores, 308 s of it in pytest. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
 
-7. Open items
-=============
+10. Open items
+==============
 
 The following items of this release stay open.
 
