@@ -26,7 +26,7 @@ CS-BPF response
 .param window  = 62.5n
 .param span    = 50n
 .param tmax    = 20p
-.param rtol    = 2e-3
+.param rtol    = 1e-3
 .param vstart  = {vdd / 4 - 3m}
 
 xdut IN_P IN_N OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 CK CKB RSTB IBIAS VDD VSS csbpf
