@@ -25,7 +25,7 @@ CS-BPF response
 .param vbias   = 0.6
 .param window  = 62.5n
 .param span    = 50n
-.param tmax    = 20p
+.param tmax    = 10p
 .param rtol    = 1e-3
 .param vstart  = {vdd / 4 - 3m}
 
