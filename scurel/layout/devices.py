@@ -78,12 +78,12 @@ def strip_via(cell, x, y):
 
 # ---------------------------------------------------------------- fingers
 
-def finger_strips(cell, x_first, y, width, gates, length, metal_low, metal_high, poly_top):
+def finger_strips(cell, x_first, y, width, gates, length, metal_low, metal_high, poly_top, poly_bottom=-POLY_ENDCAP):
     """A run of gates with a contacted strip of diffusion on either side.
 
-    Heights are taken from the bottom of the Activ at y. The gates stop at
-    poly_top, where a bridge joins them. Returns the strip centres and the
-    left edges of the gates.
+    Heights are taken from the bottom of the Activ at y. The gates run from
+    poly_bottom to poly_top, and a bridge joins them at one end. Returns the
+    strip centres and the left edges of the gates.
     """
     pitch = gate_pitch(length)
     strips = [snap(x_first + index * pitch) for index in range(gates + 1)]
@@ -92,7 +92,7 @@ def finger_strips(cell, x_first, y, width, gates, length, metal_low, metal_high,
     rect(cell, "Activ", strips[0] - STRIP_EDGE, y, strips[-1] + STRIP_EDGE, y + width)
 
     for left in gate_left:
-        rect(cell, "GatPoly", left, y - POLY_ENDCAP, left + length, y + poly_top)
+        rect(cell, "GatPoly", left, y + poly_bottom, left + length, y + poly_top)
 
     for x in strips:
         cut_run(cell, "Cont", x - CONT_SIZE / 2, y + CONT_IN_ACTIV, x + CONT_SIZE / 2, y + width - CONT_IN_ACTIV)
@@ -117,6 +117,17 @@ def substrate_tie(cell, x1, x2, y_centre, metal_x1=None, metal_x2=None):
     """A horizontal p+ tie on Activ x1..x2, its Metal1 running metal_x1..metal_x2."""
     rect(cell, "Activ", x1, y_centre - TIE_ACTIV / 2, x2, y_centre + TIE_ACTIV / 2)
     rect(cell, "pSD", x1 - PSD_OVER_ACTIV, y_centre - TIE_PSD / 2, x2 + PSD_OVER_ACTIV, y_centre + TIE_PSD / 2)
+    cut_run(cell, "Cont", x1 + CONT_IN_ACTIV, y_centre - CONT_SIZE / 2, x2 - CONT_IN_ACTIV, y_centre + CONT_SIZE / 2)
+    left = x1 if metal_x1 is None else metal_x1
+    right = x2 if metal_x2 is None else metal_x2
+    return rect(cell, "Metal1", left, y_centre - TIE_METAL / 2, right, y_centre + TIE_METAL / 2)
+
+
+# ---------------------------------------------------------------- well tie
+
+def well_tie(cell, x1, x2, y_centre, metal_x1=None, metal_x2=None):
+    """A horizontal n+ tie on Activ x1..x2, for inside an NWell, without pSD."""
+    rect(cell, "Activ", x1, y_centre - TIE_ACTIV / 2, x2, y_centre + TIE_ACTIV / 2)
     cut_run(cell, "Cont", x1 + CONT_IN_ACTIV, y_centre - CONT_SIZE / 2, x2 - CONT_IN_ACTIV, y_centre + CONT_SIZE / 2)
     left = x1 if metal_x1 is None else metal_x1
     right = x2 if metal_x2 is None else metal_x2

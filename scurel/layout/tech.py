@@ -13,6 +13,7 @@ GRID = 0.005
 
 LAYERS = {
     "Activ":     (1, 0),
+    "NWell":     (31, 0),
     "GatPoly":   (5, 0),
     "Cont":      (6, 0),
     "pSD":       (14, 0),
