@@ -20,12 +20,14 @@ SPICE    := build/spice/csbpf_core.spice
 TOP      := build/spice/csbpf.spice
 GENERATOR := build/spice/csbpf_phases.spice
 GDS      := build/gds/csbpf_core.gds
+PHASE_GDS := build/gds/csbpf_phases.gds
+PICTURE  := doc/reports/phases_layout.png
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid phases netlist layout startup cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
+.PHONY: all design gmid phases netlist layout phases-picture startup cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
 
 all: design netlist layout
 
@@ -47,7 +49,7 @@ gmid: $(GMID)
 design: $(RECORD)
 phases: $(PHASES)
 netlist: $(SPICE) $(TOP) $(GENERATOR)
-layout: $(GDS)
+layout: $(GDS) $(PHASE_GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
          signoff/csbpf.limits.toml $(TOOL)
@@ -76,6 +78,13 @@ $(SPICE) $(TOP) $(GENERATOR) &: $(RECORD) $(PHASES) $(SOURCES)
 
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@
+
+$(PHASE_GDS): $(PHASES) $(SOURCES)
+	$(PYTHON) -m scurel layout-phases --phases $(PHASES) --out $@
+
+# The picture is committed, so it is made on request only.
+phases-picture: $(PHASE_GDS)
+	$(PYTHON) -m scurel layout-picture $(PHASE_GDS) --top csbpf_phases --out $(PICTURE)
 
 # ---------------------------------------------------------------- checks
 

@@ -99,6 +99,26 @@ def layout(args):
     return 0
 
 
+def layout_phases(args):
+    from .layout import generator
+    try:
+        path = generator.write_phases(generator.read_sizes(args.phases), args.out)
+    except generator.LayoutError as error:
+        print(f"scurel: {error}", file=sys.stderr)
+        return 2
+    box = generator.drawn_box(path)
+    print(f"{'drawn box':<22} {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    print(f"{'layout':<22} {path}")
+    return 0
+
+
+def layout_picture(args):
+    from .layout import picture
+    picture.write(args.gds, args.out, args.top, args.width)
+    print(f"{'picture':<22} {args.out}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
@@ -161,6 +181,18 @@ def main(argv=None):
     command.add_argument("--record", default=RECORD)
     command.add_argument("--out", default="build/gds/csbpf_core.gds")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("layout-phases", help="GDS of the phase generator")
+    command.add_argument("--phases", default=PHASES, help="phase generator sizes")
+    command.add_argument("--out", default="build/gds/csbpf_phases.gds")
+    command.set_defaults(run=layout_phases)
+
+    command = commands.add_parser("layout-picture", help="PNG of a GDS cell")
+    command.add_argument("gds")
+    command.add_argument("--top", default="csbpf_phases")
+    command.add_argument("--out", default="doc/reports/phases_layout.png")
+    command.add_argument("--width", type=int, default=1400, help="image width in pixels")
+    command.set_defaults(run=layout_picture)
 
     command = commands.add_parser("paper", help="filter equations and the ideal-switch proof")
     command.add_argument("--folder", default="build/runs/proof")
