@@ -31,7 +31,7 @@ SPINE         = 1.00
 SPINE_GAP     = 0.80
 ARRAY_GAP     = 1.00
 FAN_MARGIN    = 0.60
-FAN_LEVEL     = 0.80
+FAN_LEVEL     = 2.00
 DIP_SPACE     = 0.50
 TRUNK         = switches.TRUNK
 TRUNK_PITCH   = snap(switches.TRUNK + switches.TRUNK_SPACE)
@@ -39,7 +39,7 @@ TRUNK_LENGTH  = 1.50
 PIN           = switches.PORT
 
 # array lines, bottom to top of the band, and the risers that take each
-LEVELS = ["LRET", None, "CKI", "CKBI", "RING", "RINGN", "L", "X", "EN", None, "XRET"]
+LEVELS = ["LRET", None, None, "CKI", "CKBI", "RING", "RINGN", "L", "X", "EN", None, None, "XRET"]
 REACH = {"CK": ("CKI", "CKBI"), "CKB": ("CKI", "CKBI"), "RST": ("RING", "RINGN"),
          "D": ("L", "LRET"), "L": ("L", "LRET"), "X": ("X", "XRET"), "B": ("X", "XRET"), "EN": ("EN",)}
 CONTROL_REACH = {"CKI": ("CKI",), "CKBI": ("CKBI",), "RING": ("RING",), "RINGN": ("RINGN",), "EN": ("EN",)}
@@ -71,10 +71,12 @@ def slice_members(cells, set_stage):
     latch = cells["latch_s"] if set_stage else cells["latch_r"]
     reset = "RSTN" if set_stage else "RST"
     latch_row = [(latch, "XL", {"D": "D", "CK": "CK", "CKB": "CKB", reset: "RST", "Q": "L", "X": "X"})]
+    limit = max(cells["latch_r"].width, cells["latch_s"].width, cells["nand3"].width)
+    stages = [logic.split(stage, limit) for stage in cells["stages"]]
+    limit = max([limit] + [part.width for parts in stages for part in parts])
     path = [(cells["nand3"], "XG", {"A": "L", "B": "B", "C": "EN", "Y": "PB"})]
-    path += logic.driver(cells["stages"], "XD", {"A": "PB", "Y": "P"})
+    path += logic.driver(stages, "XD", {"A": "PB", "Y": "P"})
 
-    limit = max([cells["latch_r"].width, cells["latch_s"].width] + [leaf.width for leaf, _, _ in path])
     packed, width = [[]], 0.0
     for member in path:
         need = member[0].width + (rows.LEAF_GAP if packed[-1] else 0.0)
@@ -165,14 +167,20 @@ def via_stack_4(cell, x, y, lower, upper):
 
 # ---------------------------------------------------------------- slices
 
-def _route(member_rows, exits_of, x0, right, name, pins=()):
+def _route(member_rows, exits_of, x0, right, name, pins=(), like=None):
+    """Rows of leaves from x0; `like` gives rows whose exit tracks these rows keep."""
     built = []
     for index, members in enumerate(member_rows):
         placed = logic.place_leaves(members, x0)
         nets = {placed_item.net(net) for placed_item in placed for net in placed_item.leaf.nets()}
         exits = sorted(net for net in nets if net in exits_of(index))
+        pinned = {}
+        if like:
+            same = [(leaf.name, name) for leaf, name, _ in members] == [
+                (item.leaf.name, item.name) for item in like[index].placed]
+            pinned = dict(like[index].tracks) if same else {net: like[index].tracks[net] for net in exits}
         built.append(rows.Row(f"{name}_row{index}", placed, exits=exits,
-                              pins=[net for net in pins if net in nets], left=0.0, right=right))
+                              pins=[net for net in pins if net in nets], left=0.0, right=right, pinned=pinned))
     return built
 
 
@@ -231,8 +239,9 @@ class Slices:
         self.cells = cells
         self.members = {kind: slice_members(cells, kind == "s") for kind in ("r", "s")}
         self.exits = {kind: _slice_exits(members) for kind, members in self.members.items()}
-        self.plans = {kind: _route(self.members[kind], self.exits[kind], 0.0, None, f"probe_{kind}")
-                      for kind in ("r", "s")}
+        reset = _route(self.members["r"], self.exits["r"], 0.0, None, "probe_r")
+        self.plans = {"r": reset,
+                      "s": _route(self.members["s"], self.exits["s"], 0.0, None, "probe_s", like=reset)}
         count = len(self.members["r"])
         tracks = [max(self.plans[kind][index].track_count for kind in self.plans) for index in range(count)]
         self.stack = Stack([mos.Frame(n_width, p_width, track) for track in tracks])
@@ -285,16 +294,24 @@ class Slices:
 def draw_slice(layout, slices, kind, risers, zone, width):
     name = "csbpf_phases_slice" + ("_set" if kind == "s" else "")
     cell = layout.create_cell(name)
-    plan = _route(slices.members[kind], slices.exits[kind], zone, width, name)
+    like = None if kind == "r" else slices.plans["r"]
+    plan = _route(slices.members[kind], slices.exits[kind], zone, width, name, like=like)
+    if [row.tracks for row in plan] != [row.tracks for row in slices.plans[kind]]:
+        raise LayoutError(f"{name}: the rows took other tracks once moved past the zone")
     columns = {riser.net: column_x(riser.column) for riser in risers}
     for index, row in enumerate(plan):
         row_cell = row.draw(layout, slices.frames[index], {net: columns[net] for net in row.exits}, ties=False)
         cell.insert(db.DCellInstArray(row_cell.cell_index(), slices.stack.trans(index)))
 
-    # risers, to every level the net may take in any slice
+    # risers, to every level the net may take in any slice, full width between close cuts
     for net, ys in slices.exit_ys(kind, plan).items():
         x = columns[net]
-        rect(cell, "Metal4", x - WIRE / 2, min(ys) - VIA / 2, x + WIRE / 2, max(ys) + VIA / 2)
+        points = sorted(set(ys))
+        for y in points:
+            landing(cell, "Metal4", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        for low, high in zip(points, points[1:]):
+            half = LANDING / 2 if high - low < LANDING + RULES["Metal4"]["space"] else WIRE / 2
+            rect(cell, "Metal4", x - half, low, x + half, high)
 
     # supply straps over every row, up to the buses
     buses = slices.bus_y()
@@ -344,6 +361,8 @@ def build(sizes, layout=None):
         top.insert(db.DCellInstArray(slice_cells[kind].cell_index(), db.DTrans(db.DVector(x, base))))
 
     control = _route(control_rows, control_exits, control_zone, None, "csbpf_phases_control", pins=pins)[0]
+    if control.tracks != probe[0].tracks:
+        raise LayoutError("the control row took other tracks once moved past its zone")
     control_x = {riser.net: column_x(riser.column) for riser in control_risers}
     control_cell = control.draw(layout, control_frame, control_x, ties=False)
     top.insert(db.DCellInstArray(control_cell.cell_index(), db.DTrans()))
@@ -478,16 +497,6 @@ def _fan_in(cell, slices, base, origins, columns):
         rect(cell, "Metal3", target - TRUNK / 2, join - LANDING / 2, target + TRUNK / 2, edge)
         lengths.append(snap(sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))))
 
-    # grounded trunks outside P0 and P7, so that every trunk has two neighbours
-    bus = snap(base + slices.bus_y()["VSS"])
-    for target, outward, source in ((targets[0] - TRUNK_PITCH, -1, sources[0]),
-                                    (targets[-1] + TRUNK_PITCH, 1, sources[-1])):
-        side = snap(source + outward * 2 * DIP_SPACE)
-        rect(cell, "Metal3", target - TRUNK / 2, join - LANDING / 2, target + TRUNK / 2, edge)
-        via_stack_4(cell, target, join, "Metal3", "Metal5")
-        tech.wire(cell, "Metal5", [(target, join), (side, join), (side, bus)], WIRE)
-        via_stack_4(cell, side, bus, "Metal3", "Metal5")
-        tech.via(cell, "Via2", side, bus)
     return {"sources": sources, "targets": targets, "levels": levels, "join": join, "edge": edge,
             "lengths": lengths, "start": start}
 

@@ -116,13 +116,30 @@ def driver_stages(sizes):
     return [inverter(f"csbpf_stage{index}", stage) for index, stage in enumerate(stages, 1)]
 
 
+def split(stage, limit):
+    """A stage as parallel inverters, none wider than `limit` where its fingers allow."""
+    most = min(device.fingers for device in stage.mosfets)
+    for parts in range(1, most + 1):
+        pieces = []
+        for part in range(parts):
+            sizes = {}
+            for device in stage.mosfets:
+                fingers = device.fingers // parts + (1 if part < device.fingers % parts else 0)
+                sizes[device.kind] = {"w_um": device.width * fingers, "l_um": device.length, "fingers": fingers}
+            pieces.append(inverter(f"{stage.name}_part{part + 1}" if parts > 1 else stage.name, sizes))
+        if max(piece.width for piece in pieces) <= limit + 1e-6 or parts == most:
+            return pieces
+
+
 def driver(stages, name, nets):
-    """The chain of csbpf_driver: stage i drives stage i + 1."""
+    """The chain of csbpf_driver: stage i drives stage i + 1, each stage one or more parallel parts."""
     chain = []
-    for index, stage in enumerate(stages, 1):
+    for index, parts in enumerate(stages, 1):
         source = nets["A"] if index == 1 else f"{name}.S{index - 1}"
         target = nets["Y"] if index == len(stages) else f"{name}.S{index}"
-        chain.append((stage, f"{name}.X{index}", {"A": source, "Y": target}))
+        for part, stage in enumerate(parts, 1):
+            suffix = f".{part}" if len(parts) > 1 else ""
+            chain.append((stage, f"{name}.X{index}{suffix}", {"A": source, "Y": target}))
     return chain
 
 

@@ -104,6 +104,7 @@ class Row:
     pins: list = field(default_factory=list)
     left: float = 0.0
     right: float = None
+    pinned: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.terminals = {}
@@ -140,15 +141,22 @@ class Row:
         spans = []
         for net, terminals in self.terminals.items():
             xs = [terminal.x for terminal in terminals]
-            leaves = net in self.exits or net in self.pins
-            low, high = (self.left, max(xs)) if leaves else (min(xs), max(xs))
-            high = max(high, low + TRACK_LEAST - 2 * TRACK_END)
+            if net in self.exits or net in self.pins:
+                low, high = self.left, max(xs)
+            else:
+                low, high = min(xs), max(min(xs) + TRACK_LEAST - 2 * TRACK_END, max(xs))
             spans.append((low, high, net))
         spans.sort()
-        tracks = []
+        tracks = [[] for _ in range(1 + max(self.pinned.values(), default=-1))]
         for low, high, net in spans:
+            if net in self.pinned:
+                tracks[self.pinned[net]].append((low, high, net))
+        for low, high, net in spans:
+            if net in self.pinned:
+                continue
             for members in tracks:
-                if members[-1][1] + SEGMENT_SPACE <= low + 1e-6:
+                if all(high + SEGMENT_SPACE <= other_low + 1e-6 or other_high + SEGMENT_SPACE <= low + 1e-6
+                       for other_low, other_high, _ in members):
                     members.append((low, high, net))
                     break
             else:
@@ -162,7 +170,8 @@ class Row:
                     count[terminal.side == "p"] += 1
             return (count[1] - count[0]) / max(1, sum(count))
 
-        tracks.sort(key=lean)
+        if not self.pinned:
+            tracks.sort(key=lean)
         self.spans = {net: (low, high) for members in tracks for low, high, net in members}
         return {net: index for index, members in enumerate(tracks) for _, _, net in members}
 
