@@ -84,7 +84,7 @@ $(PHASE_GDS): $(PHASES) $(SOURCES)
 
 # The picture is committed, so it is made on request only.
 phases-picture: $(PHASE_GDS)
-	$(PYTHON) -m scurel layout-picture $(PHASE_GDS) --top csbpf_phases --out $(PICTURE)
+	$(PYTHON) -m scurel.layout.picture $(PHASE_GDS) --top csbpf_phases --out $(PICTURE)
 
 # ---------------------------------------------------------------- checks
 

@@ -112,13 +112,6 @@ def layout_phases(args):
     return 0
 
 
-def layout_picture(args):
-    from .layout import picture
-    picture.write(args.gds, args.out, args.top, args.width)
-    print(f"{'picture':<22} {args.out}")
-    return 0
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
@@ -186,13 +179,6 @@ def main(argv=None):
     command.add_argument("--phases", default=PHASES, help="phase generator sizes")
     command.add_argument("--out", default="build/gds/csbpf_phases.gds")
     command.set_defaults(run=layout_phases)
-
-    command = commands.add_parser("layout-picture", help="PNG of a GDS cell")
-    command.add_argument("gds")
-    command.add_argument("--top", default="csbpf_phases")
-    command.add_argument("--out", default="doc/reports/phases_layout.png")
-    command.add_argument("--width", type=int, default=1400, help="image width in pixels")
-    command.set_defaults(run=layout_picture)
 
     command = commands.add_parser("paper", help="filter equations and the ideal-switch proof")
     command.add_argument("--folder", default="build/runs/proof")

@@ -316,11 +316,23 @@ def draw_slice(layout, slices, kind, risers, zone, width):
     # supply straps over every row, up to the buses
     buses = slices.bus_y()
     for net, x in slices.strap_x(width).items():
-        rect(cell, "Metal3", x - STRAP / 2, 0.0, x + STRAP / 2, buses[net] + BUS / 2)
+        rect(cell, "Metal3", x - STRAP / 2, -mos.PATCH / 2, x + STRAP / 2, buses[net] + BUS / 2)
         for y, rail in zip(slices.stack.bottoms, slices.stack.rail_nets()):
             if rail == net:
-                tech.via_stack(cell, x, y, "Metal1", "Metal3")
+                strap_stack(cell, x, y)
     return cell
+
+
+def strap_stack(cell, x, y):
+    """Via1 and Via2 from a rail to a strap, their Metal2 no taller than a via patch.
+
+    A square landing would reach past the rail into the row below, whose
+    PMOS stacks may sit under the strap.
+    """
+    for name in ("Via1", "Via2"):
+        half = VIAS[name]["size"] / 2
+        rect(cell, name, x - half, y - half, x + half, y + half)
+    rect(cell, "Metal2", x - STRAP / 2, y - mos.PATCH / 2, x + STRAP / 2, y + mos.PATCH / 2)
 
 
 # ---------------------------------------------------------------- whole cell

@@ -248,10 +248,10 @@ def p_stack(cell, x, y):
 
 
 def p_stack_y(frame, column):
-    """Centre of the stack on a PMOS strip, or on a gate pad with its via patch inside the pad."""
+    """Centre of the stack on a PMOS strip, its landings below the finger's top, or on a gate pad."""
     if column.gate:
         return snap(frame.p_contact + CONT_SIZE + METAL1_END - PATCH / 2)
-    return snap(frame.p_top - column.width + STACK_ABOVE)
+    return snap(min(frame.p_top - column.width + STACK_ABOVE, frame.p_top - LANDING_HEIGHT / 2))
 
 
 def n_terminal_y(frame, column):

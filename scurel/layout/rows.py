@@ -124,8 +124,11 @@ class Row:
             if supply not in self.terminals:
                 continue
             gates = self.terminals[supply]
-            strips = [(snap(item.x + column.x), column) for item in self.placed
-                      for column in (item.leaf.p if kind == "p" else item.leaf.n).strips(supply)]
+            strips = []
+            for item in self.placed:
+                side = item.leaf.p if kind == "p" else item.leaf.n
+                contacts = {column.x for column in side.columns if column.gate}
+                strips += [(snap(item.x + column.x), column) for column in side.strips(supply) if column.x not in contacts]
             if not strips:
                 raise ValueError(f"row {self.name}: a gate is held at {supply} but no strip carries it")
             x, column = min(strips, key=lambda strip: abs(strip[0] - gates[0].x))
