@@ -13,7 +13,7 @@ from . import logic, mos, rows, switches, tech
 from .tech import RULES, VIAS, landing, rect, snap
 
 PHASES = 8
-PORTS = ["CK", "CKB", "RSTB"] + [f"P{k}" for k in range(PHASES)] + ["VDD", "VSS"]
+INPUTS = ("CK", "CKB", "RSTB")
 
 # ---------------------------------------------------------------- floorplan (um)
 
@@ -53,7 +53,7 @@ class LayoutError(ValueError):
 # ---------------------------------------------------------------- leaves
 
 def leaves(sizes):
-    cells = logic._cells(sizes)
+    cells = logic.cells_of(sizes)
     found = {
         "latch_r": logic.latch_r(sizes),
         "latch_s": logic.latch_s(sizes),
@@ -62,7 +62,7 @@ def leaves(sizes):
         "stages": logic.driver_stages(sizes),
     }
     for name in ("clock_in", "clock_out", "reset"):
-        found[name] = logic.inverter(f"csbpf_{name}", dict(zip(("n", "p"), logic._pair(cells, name))))
+        found[name] = logic.inverter(f"csbpf_{name}", dict(zip(("n", "p"), logic.pair(cells, name))))
     return found
 
 
@@ -194,6 +194,10 @@ def _slice_exits(member_rows):
     leaving = set(REACH) | {"P"}
     return lambda index: {net for net, where in seen.items()
                           if index in where and net not in mos.SUPPLY.values() and (net in leaving or len(where) > 1)}
+
+
+def _control_exits(index):
+    return set(CONTROL_REACH)
 
 
 @dataclass
@@ -351,9 +355,7 @@ def build(sizes, layout=None):
 
     # control row below the slices, its risers reaching the array levels
     control_rows = [control_members(cells)]
-    control_exits = lambda index: set(CONTROL_REACH)
-    pins = ("CK", "CKB", "RSTB")
-    probe = _route(control_rows, control_exits, 0.0, None, "probe_control", pins=pins)
+    probe = _route(control_rows, _control_exits, 0.0, None, "probe_control", pins=INPUTS)
     control_frame = mos.Frame(n_width, p_width, probe[0].track_count)
     base = control_frame.height
     levels = {name: snap(base + y) for name, y in slices.level_y().items()}
@@ -372,7 +374,7 @@ def build(sizes, layout=None):
         kind = "s" if k == PHASES - 1 else "r"
         top.insert(db.DCellInstArray(slice_cells[kind].cell_index(), db.DTrans(db.DVector(x, base))))
 
-    control = _route(control_rows, control_exits, control_zone, None, "csbpf_phases_control", pins=pins)[0]
+    control = _route(control_rows, _control_exits, control_zone, None, "csbpf_phases_control", pins=INPUTS)[0]
     if control.tracks != probe[0].tracks:
         raise LayoutError("the control row took other tracks once moved past its zone")
     control_x = {riser.net: column_x(riser.column) for riser in control_risers}
@@ -410,33 +412,29 @@ def _array_lines(cell, origins, columns, control_x, levels):
 
     for level, xs in lines:
         y = levels[level]
-        rect(cell, "Metal5", min(xs) - VIA / 2 - 0.05, y - WIRE / 2, max(xs) + VIA / 2 + 0.05, y + WIRE / 2)
+        end = VIA / 2 + VIAS["Via4"]["above"]
+        rect(cell, "Metal5", min(xs) - end, y - WIRE / 2, max(xs) + end, y + WIRE / 2)
         for x in xs:
             via_stack_4(cell, x, y, "Metal4", "Metal5")
 
 
 def _power(cell, slices, base, origins, width, control):
-    """Spine at the left edge, every rail carried to it, and the two buses over the slices."""
+    """Spine at the left edge, every rail carried to it with its ties, and the two buses over the slices."""
     spine = {"VSS": snap(-SPINE_GAP - SPINE / 2), "VDD": snap(-2 * SPINE_GAP - 1.5 * SPINE)}
-    rails = [(0.0, "VSS", 0.0)] + [(snap(base + y), net, origins[0])
-                                   for y, net in zip(slices.stack.bottoms, slices.stack.rail_nets())]
-    for y, net, start in rails:
-        rect(cell, "Metal1", spine[net] - SPINE / 2, y - rows.RAIL / 2, max(start, spine[net]), y + rows.RAIL / 2)
+    array = (origins[0], origins[-1] + width)
+    rails = [(0.0, "VSS", (0.0, control.right))]
+    for index, (y, net) in enumerate(zip(slices.stack.bottoms, slices.stack.rail_nets())):
+        span = (0.0, max(array[1], control.right)) if index == 0 else array
+        rails.append((snap(base + y), net, span))
+    for y, net, (low, high) in rails:
+        rect(cell, "Metal1", spine[net] - SPINE / 2, y - rows.RAIL / 2, low, y + rows.RAIL / 2)
         tech.via_stack(cell, spine[net], y, "Metal1", "Metal3")
-
-    # ties along every rail, under the rows that meet there
-    control_right = control.right
-    array_right = origins[-1] + width
-    for index, (y, net, start) in enumerate(rails):
-        low = 0.0 if index < 2 else origins[0]
-        high = array_right if index > 0 else control_right
-        if index == 1:
-            high = max(array_right, control_right)
         rows.tie(cell, net, low, high, y)
+
     buses = {net: snap(base + y) for net, y in slices.bus_y().items()}
     straps = slices.strap_x(width)
     for net, y in buses.items():
-        rect(cell, "Metal2", spine[net] - SPINE / 2, y - BUS / 2, origins[-1] + width, y + BUS / 2)
+        rect(cell, "Metal2", spine[net] - SPINE / 2, y - BUS / 2, array[1], y + BUS / 2)
         via_row(cell, spine[net], y, "Via2")
         for x in origins:
             via_row(cell, x + straps[net], y, "Via2")

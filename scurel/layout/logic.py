@@ -10,14 +10,14 @@ LATCH_R = ("D", "CK", "CKB", "RST", "Q", "X", "VDD", "VSS")
 LATCH_S = ("D", "CK", "CKB", "RSTN", "Q", "X", "VDD", "VSS")
 
 
-def _cells(sizes):
+def cells_of(sizes):
     try:
         return sizes["cells"]
     except (KeyError, TypeError):
         raise ValueError("phase sizes have no cells section") from None
 
 
-def _pair(cells, name):
+def pair(cells, name):
     try:
         return cells[name]["n"], cells[name]["p"]
     except (KeyError, TypeError):
@@ -34,7 +34,7 @@ def inverter(name, pair):
 
 
 def nand3(sizes):
-    n, p = _pair(_cells(sizes), "phase_gate")
+    n, p = pair(cells_of(sizes), "phase_gate")
     return Leaf("csbpf_nand3", ("A", "B", "C", "Y", "VDD", "VSS"), [
         from_size("MN1", "n", "Y", "A", "A1", n),
         from_size("MN2", "n", "A1", "B", "A2", n),
@@ -46,7 +46,7 @@ def nand3(sizes):
 
 
 def nand2(sizes):
-    n, p = _pair(_cells(sizes), "enable")
+    n, p = pair(cells_of(sizes), "enable")
     return Leaf("csbpf_nand2", ("A", "B", "Y", "VDD", "VSS"), [
         from_size("MN1", "n", "Y", "A", "A1", n),
         from_size("MN2", "n", "A1", "B", "VSS", n),
@@ -59,8 +59,8 @@ def nand2(sizes):
 
 def _clocked(cells):
     """Input stage and keeper, common to both latches."""
-    input_n, input_p = _pair(cells, "latch_input")
-    keeper_n, keeper_p = _pair(cells, "latch_keeper")
+    input_n, input_p = pair(cells, "latch_input")
+    keeper_n, keeper_p = pair(cells, "latch_keeper")
     n = [from_size("MN2", "n", "X", "CK", "A2", input_n),
          from_size("MN1", "n", "A2", "D", "VSS", input_n)]
     p = [from_size("MP2", "p", "X", "CKB", "A1", input_p),
@@ -73,9 +73,9 @@ def _clocked(cells):
 
 
 def latch_r(sizes):
-    cells = _cells(sizes)
+    cells = cells_of(sizes)
     n, p, (keeper_n, keeper_p) = _clocked(cells)
-    gate_n, gate_p = _pair(cells, "latch_gate")
+    gate_n, gate_p = pair(cells, "latch_gate")
     n += [from_size("MN3", "n", "Q", "X", "VSS", gate_n),
           from_size("MN4", "n", "Q", "RST", "VSS", gate_n)]
     p += [from_size("MP4", "p", "Q", "X", "A3", gate_p),
@@ -84,9 +84,9 @@ def latch_r(sizes):
 
 
 def latch_s(sizes):
-    cells = _cells(sizes)
+    cells = cells_of(sizes)
     n, p, (keeper_n, keeper_p) = _clocked(cells)
-    set_n, set_p = _pair(cells, "latch_set")
+    set_n, set_p = pair(cells, "latch_set")
     n += [from_size("MN3", "n", "Q", "X", "A3", set_n),
           from_size("MN4", "n", "A3", "RSTN", "VSS", set_n)]
     p += [from_size("MP3", "p", "Q", "X", "VDD", set_p),

@@ -4,7 +4,9 @@
 
 import argparse
 import os
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.db as db
@@ -35,7 +37,17 @@ def write(gds, out, top, width=1400):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
+    note(out, f"Made by scurel/layout/picture.py (make phases-picture) from cell {top} of {gds}")
     return out
+
+
+def note(path, text):
+    """Put a tEXt comment after the PNG header, so that the file says what made it."""
+    data = Path(path).read_bytes()
+    header_end = 8 + 12 + struct.unpack(">I", data[8:12])[0]
+    body = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    Path(path).write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
 def main(argv=None):
