@@ -290,6 +290,6 @@ def draw_side(cell, side, frame):
                  column.x + CONT_SIZE / 2, frame.height)
         else:
             top = frame.p_top - STRIP_METAL_LOW
-            rect(cell, "Metal1", column.x - CONT_SIZE / 2, min(top - STRIP_HEIGHT, top - column.width + 2 * STRIP_METAL_LOW),
-                 column.x + CONT_SIZE / 2, top)
+            bottom = min(top - STRIP_HEIGHT, top - column.width + 2 * STRIP_METAL_LOW)
+            rect(cell, "Metal1", column.x - CONT_SIZE / 2, bottom, column.x + CONT_SIZE / 2, top)
             p_stack(cell, column.x, p_stack_y(frame, column))

@@ -61,6 +61,11 @@ class Placed:
     name: str
     nets: dict
 
+    def __post_init__(self):
+        unknown = set(self.nets) - set(self.leaf.ports)
+        if unknown:
+            raise ValueError(f"{self.name}: {self.leaf.name} has no port {', '.join(sorted(unknown))}")
+
     def net(self, local):
         if local in ("VDD", "VSS"):
             return local
@@ -128,7 +133,8 @@ class Row:
             for item in self.placed:
                 side = item.leaf.p if kind == "p" else item.leaf.n
                 contacts = {column.x for column in side.columns if column.gate}
-                strips += [(snap(item.x + column.x), column) for column in side.strips(supply) if column.x not in contacts]
+                strips += [(snap(item.x + column.x), column) for column in side.strips(supply)
+                           if column.x not in contacts]
             if not strips:
                 raise ValueError(f"row {self.name}: a gate is held at {supply} but no strip carries it")
             x, column = min(strips, key=lambda strip: abs(strip[0] - gates[0].x))
@@ -191,7 +197,7 @@ class Row:
         """Row cell in its own coordinates; exit_x maps each exit to its column.
 
         Rows that share a rail with a row of another cell leave the ties to
-        the level above (ties False), which draws each tie once on one grid.
+        the level above (ties False), which draws each tie once along all of them.
         """
         exit_x = exit_x or {}
         cell = layout.create_cell(self.name)
