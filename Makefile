@@ -79,7 +79,13 @@ $(SPICE) $(TOP) $(GENERATOR) &: $(RECORD) $(PHASES) $(SOURCES)
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@
 
-$(PHASE_GDS): $(PHASES) $(SOURCES)
+# Sizing reads the drawn core's phase lines, which a planted layout fault may
+# break, so a forced rebuild (make -B in the planted faults) draws the
+# generator from the sizes already made, where there are any.
+FORCED   := $(findstring B,$(firstword -$(MAKEFLAGS)))
+SIZES    := $(if $(and $(FORCED),$(wildcard $(PHASES))),,$(PHASES))
+
+$(PHASE_GDS): $(SIZES) $(SOURCES)
 	$(PYTHON) -m scurel layout-phases --phases $(PHASES) --out $@
 
 # The picture is committed, so it is made on request only.
