@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------
 
 import json
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +14,7 @@ import pytest
 from scurel.__main__ import main
 from scurel.layout import generator, switches
 
+ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "phases_small.json"
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "pSD": (14, 0),
          "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
@@ -160,3 +164,23 @@ def test_even_driver_and_narrow_finger_fail_plainly(sizes):
     narrow["cells"]["latch_keeper"]["n"] = {"w_um": 0.5, "l_um": 0.13, "fingers": 2}
     with pytest.raises(generator.LayoutError, match="holds a contact"):
         generator.write_phases(narrow, "unused.gds")
+
+
+# ---------------------------------------------------------------- make
+
+@pytest.mark.parametrize("sized", [True, False])
+def test_forced_layout_keeps_the_sizes_already_made(tmp_path, sized):
+    """make -B layout, as the planted faults run it, sizes the generator only when no sizes exist."""
+    for name in ("Makefile", "pyproject.toml", "requirements.txt"):
+        shutil.copy2(ROOT / name, tmp_path / name)
+    for name in ("scurel", "templates", "signoff"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if sized:
+        (tmp_path / "build/csbpf").mkdir(parents=True)
+        (tmp_path / "build/csbpf/phases.json").write_text("{}\n")
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run = subprocess.run(["make", "--no-print-directory", "-n", "-B", "layout"], cwd=tmp_path, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "scurel layout-phases" in run.stdout
+    assert ("scurel phases " in run.stdout) is not sized
