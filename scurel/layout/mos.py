@@ -81,10 +81,10 @@ def from_size(name, kind, drain, gate, source, size):
 class Frame:
     """Heights of one row, from its VSS rail (y 0) to its VDD rail (y height).
 
-    Every row of a cell shares one frame, so that a leaf cell is drawn once
-    and placed in any row. NMOS sit on the VSS side with their bottoms
-    aligned, PMOS on the VDD side with their tops aligned, and the Metal2
-    tracks of the channel lie between the two gate bridges.
+    NMOS sit on the VSS side with their bottoms aligned, PMOS on the VDD
+    side with their tops aligned, and the Metal2 tracks of the channel lie
+    between the two gate bridges. Rows of one channel width share their
+    leaf cells.
     """
 
     n_width: float
@@ -123,7 +123,6 @@ class Column:
     net: str
     gate: bool
     width: float
-    device: str
 
 
 @dataclass
@@ -223,8 +222,8 @@ def place(kind, mosfets):
 
         for strip, (x, net) in enumerate(zip(strips, nets)):
             if not (strip == 0 and merged):
-                side.columns.append(Column(x, net, False, mos.width, mos.name))
-        side.columns.append(Column(contact, mos.gate, True, mos.width, mos.name))
+                side.columns.append(Column(x, net, False, mos.width))
+        side.columns.append(Column(contact, mos.gate, True, mos.width))
         if merged:
             side.runs[-1].gates += mos.fingers
         else:

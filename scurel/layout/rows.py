@@ -259,7 +259,7 @@ class Row:
         strip_via(cell, terminal.x, y)
 
     def _p_spur(self, cell, frame, terminal, y):
-        column = mos.Column(terminal.x, terminal.net, terminal.gate, terminal.width, "")
+        column = mos.Column(terminal.x, terminal.net, terminal.gate, terminal.width)
         top = mos.p_stack_y(frame, column)
         if not terminal.gate and terminal.net == "VDD":
             mos.p_stack(cell, terminal.x, top)
