@@ -307,7 +307,139 @@ The tt figure of the first release is held against a count by hand. The release 
 
 Each response run (two transients of 31.5 ns) took 0.72 to 1.16 core-minutes on the schematic in that ``.ci/run``, and the twelve runs of the phase and supply rows 10.9 core-minutes. The whole ``.ci/run`` took 838 s on two cores, 308 s of it in pytest. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
 
-7. Open items
+7. Layout
+=========
+
+The generator is drawn as the cell ``csbpf_phases`` by ``scurel/layout/generator.py`` from the ``cells`` and ``driver`` sections of ``build/csbpf/phases.json``. ``make layout`` draws it beside the core (``python -m scurel layout-phases``), so every width, length and finger count follows the record, and a new target redraws the cell. Figure 1 shows the cell drawn from the sizes of section 2.
+
+.. figure:: phases_layout.png
+   :width: 100%
+
+   Figure 1. ``csbpf_phases`` as made from its GDS by ``make phases-picture``. The control row is at the bottom, the eight slices are above it with P0 on the left, and the fan-in to the output trunks is at the top.
+
+Devices are drawn in rows. A row holds its NMOS on a VSS rail and its PMOS on a VDD rail, and its nets are wired on Metal2 tracks in a channel between the two. The fingers of a device share their strips, and two neighbouring devices of one finger width and length share an end strip where their nets allow. Each device has one gate contact, over one of its own supply strips or in a column beside it. Rows are mirrored in turn, so that neighbours share a rail, and every rail carries a substrate tie (VSS) or a well tie (VDD) along its whole length. Each leaf subcircuit of the schematic has its own generator in ``scurel/layout/logic.py``. A driver stage wider than the latch and the phase gate is split into parallel inverters, which LVS merges again.
+
+The parts of the cell are listed below, from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Content
+   * - Control row
+     - 66.6 x 10.96
+     - Clock buffers, the three flip-flops of the reset synchroniser, the EN gate and the three reset inverters. CK, CKB and RSTB enter on the left.
+   * - Slices
+     - 8 x 14.53 x 33.18
+     - Slice k holds latch k, phase gate k with driver stage 1, driver stage 2 and driver stage 3, one row each. Nets that leave a row rise on Metal4 in a zone of risers at the left of the slice, and a VDD and a VSS strap on Metal3 at its right join every rail.
+   * - Array lines
+     - 9 lines, 0.6 pitch
+     - Metal5 lines over the boundary of the first two slice rows. They carry L_k and X_(k+1) between neighbouring slices, CKI, CKBI, RING, RINGN and EN from the control row, and the two return lines.
+   * - Supply
+     - spine 3.6 wide, buses 1.0 wide
+     - A VSS and a VDD spine on Metal3 at the left edge, to which every rail runs, and a Metal2 bus of each net over the slices, on which the straps end.
+   * - Fan-in
+     - 14.6 high
+     - The eight phase lines from the drivers to the output trunks on the top edge.
+
+The drawn box is 124.93 by 62.81 um (7847 um2), against the budget of 10,000 um2 for the generator and its drivers. The corner to the right of the control row, about 54 by 11 um, is empty.
+
+The ports are placed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Place
+   * - CK, CKB, RSTB
+     - Metal2
+     - left edge, on tracks of the control row
+   * - P0 to P7
+     - Metal3
+     - top edge, left to right, trunks 0.5 um wide at a pitch of 0.8 um
+   * - VDD, VSS
+     - Metal3
+     - foot of the supply spine on the left edge
+
+The output trunks take their width and pitch from the switch matrix (TRUNK and TRUNK_SPACE of ``scurel/layout/switches.py``), so that they meet the trunks on the bottom edge of the core when the generator is placed below it. Each phase line leaves its driver on the output track of the last stage and rises on Metal4 in the slice's riser zone to above the buses. It then runs on Metal5 to a level of its own, across to its trunk and up, and ends on a Metal3 trunk 1.5 um long. The inner lines take the lower levels, so that no two lines cross, and every line but P0 and P7 dips below its level to make up its shorter reach. Every line has the same Metal4 riser, 61.18 um of Metal5 and the same trunk, so the eight have one length.
+
+The eight slices are one cell, ``csbpf_phases_slice``, placed seven times, and ``csbpf_phases_slice_set``, placed once for stage 7, whose latch is the set latch of the schematic. The phase gate and driver rows of the two cells are the same, and the set slice keeps the reset slice's tracks for every net that leaves its latch row. The phase gate, its inputs from the latches and the driver are therefore drawn alike in all eight, and each L_k and X_(k+1) runs between neighbouring slices on the same risers and levels. Every slice carries the risers to both return levels, whether it uses them or not.
+
+The following are not alike.
+
+* The ring's return is not alike. L7 (to latch 0 and phase gate 7) and X0 (to phase gate 7) run back across the array on two Metal5 lines of 104.1 and 102.3 um, where every other L_k and X_(k+1) line is 12.1 and 13.9 um. The slices are placed in phase order because the outputs leave in that order, and this puts stage 7 at the far end from stage 0. The two lines take the shortest path in that order and sit two empty levels from their neighbours.
+* Stage 7's latch is the set latch of the schematic, so X7 and L7 are loaded by other devices than in the other stages.
+* The fan-in lines have one length but not one capacitance. The outer lines run straight and high, while the inner ones spend much of their length in dips whose legs face each other. The trunks of P0 and P7 have one neighbour each, and P7 and P0 never run side by side, while every other pair of phases does.
+
+The extracted wiring capacitance of the repeated nets is given in the following table, from ``signoff extract signoff/csbpf.toml csbpf_phases`` at commit 42c3489, tabled by ``python -m scurel.layout.alike``. It is the capacitance of the wiring to every other net and to the substrate, without the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - P_k (fF)
+     - P_k to P_(k+1) (fF)
+     - L_k (fF)
+     - X_k (fF)
+     - PB_k (fF)
+   * - 0
+     - 14.93
+     - 1.48
+     - 19.65
+     - 26.35
+     - 5.14
+   * - 1
+     - 14.85
+     - 1.24
+     - 19.65
+     - 22.05
+     - 5.13
+   * - 2
+     - 14.18
+     - 1.02
+     - 19.65
+     - 22.14
+     - 5.13
+   * - 3
+     - 13.61
+     - 1.10
+     - 19.65
+     - 22.13
+     - 5.13
+   * - 4
+     - 13.62
+     - 1.02
+     - 19.66
+     - 22.13
+     - 5.13
+   * - 5
+     - 14.18
+     - 1.23
+     - 19.66
+     - 22.13
+     - 5.13
+   * - 6
+     - 14.85
+     - 1.48
+     - 19.59
+     - 22.13
+     - 5.13
+   * - 7
+     - 14.98
+     - 0.00
+     - 23.31
+     - 21.63
+     - 5.10
+
+The phase lines spread over 1.4 fF, which is 0.5% of the 266.2 fF line load of section 2. The return adds 3.7 fF to L7 and 4.2 fF to X0, about 19% of their wiring. Both edges of the P7 to P0 gap follow the fall of X0 (P7 falls through phase gate 7, and P0 rises through L0), so the load on X0 delays both of them, while the load on L7 delays the rise of P7. None of this has been simulated, because no bench runs the extracted generator yet.
+
+``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 42c3489 passed for ``csbpf_phases`` and ``csbpf_core``. For ``csbpf_phases``, drc found no violation of the kit's deck (density and antenna rules are not run), lvs matched 282 devices and 13 ports, and pex gave 1019 fF and 3439 resistors of wiring. ``signoff run signoff/csbpf.toml --only faults`` at commit 786b859, which draws the same GDS, caught all five planted faults. Its forced rebuild of the shorted phase lines draws the generator from the sizes already made, because the sizing reads the core's phase lines, which that fault joins. The lock, lef, spec, rebuilt and goals checks of ``signoff run`` were not run on this branch.
+
+The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver stages, and with gate lengths of 0.15 to 0.5 um and odd finger counts, and from the small record of ``tests/test_layout_phases.py``. For each, the kit's three DRC decks run by hand as signoff runs them found no violation, and ``signoff extract`` matched the layout to its schematic, sizes included. The drivers of 5 and 7 stages are large, and those cells take 24,139 and 18,438 um2.
+
+8. Open items
 =============
 
 The following items of this release stay open.
