@@ -240,7 +240,6 @@ class Slices:
     """The two slice cells (reset latch and set latch), sharing one zone of risers."""
 
     def __init__(self, cells, n_width, p_width):
-        self.cells = cells
         self.members = {kind: slice_members(cells, kind == "s") for kind in ("r", "s")}
         self.exits = {kind: _slice_exits(members) for kind, members in self.members.items()}
         reset = _route(self.members["r"], self.exits["r"], 0.0, None, "probe_r")
