@@ -437,11 +437,11 @@ The parts of the cell are listed below, from the bottom.
      - Size (um)
      - Content
    * - Control row
-     - 66.6 x 10.96
+     - 71.0 x 11.8
      - Clock buffers, the three flip-flops of the reset synchroniser, the EN gate and the three reset inverters. CK, CKB and RSTB enter on the left.
    * - Slices
-     - 8 x 14.53 x 33.18
-     - Slice k holds latch k, phase gate k with driver stage 1, driver stage 2 and driver stage 3, one row each. Nets that leave a row rise on Metal4 in a zone of risers at the left of the slice, and a VDD and a VSS strap on Metal3 at its right join every rail.
+     - 8 at a pitch of 14.53, each 53.74 high
+     - Slice k holds latch k, phase gate k with driver stage 1, and the other four driver stages, one row each. Nets that leave a row rise on Metal4 in a zone of risers at the left of the slice, and a VDD and a VSS strap on Metal3 at its right join every rail.
    * - Array lines
      - 9 lines, 0.6 pitch
      - Metal5 lines over the boundary of the first two slice rows. They carry L_k and X_(k+1) between neighbouring slices, CKI, CKBI, RING, RINGN and EN from the control row, and the two return lines.
@@ -449,10 +449,10 @@ The parts of the cell are listed below, from the bottom.
      - spine 3.6 wide, buses 1.0 wide
      - A VSS and a VDD spine on Metal3 at the left edge, to which every rail runs, and a Metal2 bus of each net over the slices, on which the straps end.
    * - Fan-in
-     - 14.6 high
+     - 14.3 high
      - The eight phase lines from the drivers to the output trunks on the top edge.
 
-The drawn box is 124.93 by 62.81 um (7847 um2), against the budget of 10,000 um2 for the generator and its drivers. The corner to the right of the control row, about 54 by 11 um, is empty.
+The drawn box is 124.93 by 79.20 um (9894 um2), against the budget of 10,000 um2 for the generator and its drivers. With the three-stage driver of effort 3.01 that the layout was first drawn for, it was 124.93 by 62.81 um (7847 um2). The corner to the right of the control row, about 54 by 11 um, is empty.
 
 The ports are placed as follows.
 
@@ -482,7 +482,7 @@ The following are not alike.
 * Stage 7's latch is the set latch of the schematic, so X7 and L7 are loaded by other devices than in the other stages.
 * The fan-in lines have one length but not one capacitance. The outer lines run straight and high, while the inner ones spend much of their length in dips whose legs face each other. The trunks of P0 and P7 have one neighbour each, and P7 and P0 never run side by side, while every other pair of phases does.
 
-The extracted wiring capacitance of the repeated nets is given in the following table, from ``signoff extract signoff/csbpf.toml csbpf_phases`` at commit 42c3489, tabled by ``python -m scurel.layout.alike``. It is the capacitance of the wiring to every other net and to the substrate, without the devices.
+The extracted wiring capacitance of the repeated nets is given in the following table, from ``signoff extract signoff/csbpf.toml csbpf_phases`` at commit 730ebbd, tabled by ``python -m scurel.layout.alike``. It is the capacitance of the wiring to every other net and to the substrate, without the devices.
 
 .. list-table::
    :header-rows: 1
@@ -494,59 +494,59 @@ The extracted wiring capacitance of the repeated nets is given in the following 
      - X_k (fF)
      - PB_k (fF)
    * - 0
-     - 14.93
+     - 24.32
      - 1.48
-     - 19.65
-     - 26.35
-     - 5.14
+     - 19.85
+     - 26.55
+     - 5.19
    * - 1
-     - 14.85
-     - 1.24
-     - 19.65
-     - 22.05
-     - 5.13
-   * - 2
-     - 14.18
-     - 1.02
-     - 19.65
-     - 22.14
-     - 5.13
-   * - 3
-     - 13.61
-     - 1.10
-     - 19.65
-     - 22.13
-     - 5.13
-   * - 4
-     - 13.62
-     - 1.02
-     - 19.66
-     - 22.13
-     - 5.13
-   * - 5
-     - 14.18
+     - 24.32
      - 1.23
-     - 19.66
-     - 22.13
-     - 5.13
+     - 19.85
+     - 22.24
+     - 5.18
+   * - 2
+     - 23.66
+     - 1.02
+     - 19.85
+     - 22.32
+     - 5.18
+   * - 3
+     - 23.08
+     - 1.10
+     - 19.86
+     - 22.31
+     - 5.18
+   * - 4
+     - 23.09
+     - 1.02
+     - 19.86
+     - 22.31
+     - 5.18
+   * - 5
+     - 23.66
+     - 1.23
+     - 19.87
+     - 22.31
+     - 5.18
    * - 6
-     - 14.85
+     - 24.32
      - 1.48
-     - 19.59
-     - 22.13
-     - 5.13
+     - 19.79
+     - 22.31
+     - 5.19
    * - 7
-     - 14.98
+     - 24.45
      - 0.00
-     - 23.31
-     - 21.63
-     - 5.10
+     - 23.49
+     - 21.81
+     - 5.15
 
-The phase lines spread over 1.4 fF, which is 0.5% of the 266.2 fF line load of section 2. The return adds 3.7 fF to L7 and 4.2 fF to X0, about 19% of their wiring. Both edges of the P7 to P0 gap follow the fall of X0 (P7 falls through phase gate 7, and P0 rises through L0), so the load on X0 delays both of them, while the load on L7 delays the rise of P7. None of this has been simulated, because no bench runs the extracted generator yet.
+The phase lines spread over 1.4 fF, which is 0.5% of the 308.6 fF line load of section 2. The return adds 3.6 fF to L7 and 4.2 fF to X0, about 19% of their wiring. Both edges of the P7 to P0 gap follow the fall of X0 (P7 falls through phase gate 7, and P0 rises through L0), so the load on X0 delays both of them, while the load on L7 delays the rise of P7. Its effect is part of the extracted runs of section 5 and of the table below.
 
 ``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 42c3489 passed for ``csbpf_phases`` and ``csbpf_core``. For ``csbpf_phases``, drc found no violation of the kit's deck (density and antenna rules are not run), lvs matched 282 devices and 13 ports, and pex gave 1019 fF and 3439 resistors of wiring. ``signoff run signoff/csbpf.toml --only faults`` at commit 786b859, which draws the same GDS, caught all five planted faults. Its forced rebuild of the shorted phase lines draws the generator from the sizes already made, because the sizing reads the core's phase lines, which that fault joins. The lock, lef, spec, rebuilt and goals checks of ``signoff run`` were not run on this branch.
 
-The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver stages, and with gate lengths of 0.15 to 0.5 um and odd finger counts, and from the small record of ``tests/test_layout_phases.py``. For each, the kit's three DRC decks run by hand as signoff runs them found no violation, and ``signoff extract`` matched the layout to its schematic, sizes included. The drivers of 5 and 7 stages are large, and those cells take 24,139 and 18,438 um2.
+The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver stages, and with gate lengths of 0.15 to 0.5 um and odd finger counts, and from the small record of ``tests/test_layout_phases.py``. For each, the kit's three DRC decks run by hand as signoff runs them found no violation, and ``signoff extract`` matched the layout to its schematic, sizes included. Those trial sizes were not the design's, and their drivers of 5 and 7 stages took 24,139 and 18,438 um2.
 
 11. Open items
 ==============
