@@ -182,11 +182,12 @@ def nets(layout, cell):
     mim = _drawn(layout, cell, "MIM")
     top_via = _drawn(layout, cell, "TopVia1")
 
-    # The substrate ties (Activ in pSD) carry no capacitance of their own.
+    # The substrate ties (Activ in pSD) carry no capacitance of their own, and
+    # a PMOS gate cuts its pSD diffusion as an NMOS gate cuts its own.
     # A TopVia1 on a MIM lands on its top plate, not on the Metal5 below.
     layers = {
         "diffusion": activ - poly - implant,
-        "tap":       activ & implant,
+        "tap":       (activ & implant) - poly,
         "poly":      poly,
         "MIM":       mim,
         "plate_via": top_via & mim,
@@ -217,9 +218,10 @@ def nets(layout, cell):
             continue
         place = pieces[drawn[0]].bbox().center().to_dtype(layout.dbu)
 
-        # An unlabelled piece is floating metal. It still couples to its
-        # neighbours, so it is kept under a name of its own.
-        name = net.name or f"floating {drawn[0]} ({place.x:.3f}, {place.y:.3f})"
+        # An unlabelled piece is floating metal, or an inner net of a cell
+        # labelled at its ports only. It still couples to its neighbours, so
+        # it is kept under a name of its own.
+        name = net.name or f"floating {drawn[0]} ({place.x:.3f}, {place.y:.3f}) net {net.cluster_id}"
         if name in names:
             raise LabelError(f"{name} labels two separate nets, one on {drawn[0]} at "
                              f"({place.x:.3f}, {place.y:.3f}) um")
