@@ -184,3 +184,18 @@ def test_forced_layout_keeps_the_sizes_already_made(tmp_path, sized):
     assert run.returncode == 0, run.stderr
     assert "scurel layout-phases" in run.stdout
     assert ("scurel phases " in run.stdout) is not sized
+
+
+# ---------------------------------------------------------------- wiring against the extraction
+
+def test_phase_line_wiring_against_its_extraction(tmp_path):
+    """The drawn estimate of every phase line within 20% of Magic's extraction of the same drawing."""
+    from scurel import parasitics
+    case = json.loads((Path(__file__).parent / "cases" / "phases_line_wiring.json").read_text())
+    path = generator.write_phases(case["phases"], tmp_path / "csbpf_phases.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    rules = parasitics.load_rules(parasitics.rule_path("ihp-sg13g2"))
+    wiring = parasitics.wiring_ff(layout, layout.cell("csbpf_phases"), rules)
+    for line, extracted in case["wiring_ff"].items():
+        assert abs(wiring[line] / extracted - 1) <= 0.20, f"{line}: {wiring[line]:.2f} fF against {extracted:.2f} fF"
