@@ -32,7 +32,7 @@ def core(record):
 def phases(record):
     sizes = record["phases"]
     cells = sizes["cells"]
-    inverters = [{"name": f"csbpf_{name}", **cells[name]} for name in ("clock_in", "clock_out", "reset")]
+    inverters = [{"name": f"csbpf_{name}", **cells[name]} for name in ("clock_in", "clock_out", "reset", "ring")]
     stages = [{"name": f"csbpf_stage{index}", **stage} for index, stage in enumerate(sizes["driver"]["stages"], 1)]
     latch = {
         "input_n":  cells["latch_input"]["n"],  "input_p":  cells["latch_input"]["p"],

@@ -21,7 +21,7 @@ The circuit has the following parts.
    * - Phase gates
      - P_k is the inverse of NAND3(L_k, X_(k+1), EN). It rises when stage k takes the token and falls when stage k+1 does. Both edges of a pair therefore come from the same CK edge, and the gap is the time that stage k+1 takes from X_(k+1) falling to L_(k+1) rising, plus the difference of the phase gate's fall and rise and of the driver's rise and fall.
    * - Reset synchroniser
-     - Three flip-flops on CKI, cleared at once by RSTB low. The ring leaves reset just after a rising CK edge, while stage 7 holds its token and stage 0 is open. EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall, and a pulse that began after RSTB fell lasted until 700 ps after it.
+     - Three flip-flops on CKI, cleared at once by RSTB low. RING, which clears stages 0 to 6, falls half a CK period before the ring leaves reset, from an inverter on the second flop's master, while stage 0 is opaque. RINGN, which sets stage 7, rises just after the next rising CK edge, while stage 7 holds its token and stage 0 is open. With RING taken from RINGN, as first drawn, RING fell 537 ps after RINGN on the extracted generator at slow_cold, after stage 0 had closed, and the ring never started (section 8). EN follows one CK period later, on a slot boundary, so that no phase gate passes a part of a slot. RSTB also clears EN directly through a NAND2, because through the flop alone EN took 300 ps at slow to fall, and a pulse that began after RSTB fell lasted until 700 ps after it.
    * - Drivers
      - An odd chain of inverters for each line, sized by the tool from the line's load (section 2). Five stages of effort 2 are used, because the edges of a chain of effort 3 took 90 ps of the narrowest pulse at slow_cold (section 3).
 

@@ -61,7 +61,7 @@ def leaves(sizes):
         "nand2": logic.nand2(sizes),
         "stages": logic.driver_stages(sizes),
     }
-    for name in ("clock_in", "clock_out", "reset"):
+    for name in ("clock_in", "clock_out", "reset", "ring"):
         found[name] = logic.inverter(f"csbpf_{name}", dict(zip(("n", "p"), logic.pair(cells, name))))
     return found
 
@@ -98,10 +98,11 @@ def control_members(cells):
         (reset, "XRI", {"A": "RSTB", "Y": "RST"}),
     ]
     members += logic.flop(flop, "XF1", {"D": "VDD", "CK": "CKI", "CKB": "CKBI", "RST": "RST", "Q": "S1"})
-    members += logic.flop(flop, "XF2", {"D": "S1", "CK": "CKI", "CKB": "CKBI", "RST": "RST", "Q": "RINGN"})
+    members += logic.flop(flop, "XF2", {"D": "S1", "CK": "CKI", "CKB": "CKBI", "RST": "RST", "Q": "RINGN",
+                                        "M": "M2"})
     members += logic.flop(flop, "XF3", {"D": "RINGN", "CK": "CKI", "CKB": "CKBI", "RST": "RST", "Q": "ENX"})
     members += [
-        (reset, "XRR", {"A": "RINGN", "Y": "RING"}),
+        (cells["ring"], "XRR", {"A": "M2", "Y": "RING"}),
         (cells["nand2"], "XE1", {"A": "ENX", "B": "RSTB", "Y": "ENB"}),
         (reset, "XE2", {"A": "ENB", "Y": "EN"}),
     ]

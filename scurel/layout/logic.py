@@ -96,10 +96,10 @@ def latch_s(sizes):
 
 def flop(latch, name, nets):
     """Master and slave latch_r of csbpf_flop, as two leaves with the flop's nets."""
-    outer = {port: nets.get(port, f"{name}.{port}") for port in ("D", "CK", "CKB", "RST", "Q")}
+    outer = {port: nets.get(port, f"{name}.{port}") for port in ("D", "CK", "CKB", "RST", "Q", "M")}
     master = {"D": outer["D"], "CK": outer["CKB"], "CKB": outer["CK"], "RST": outer["RST"],
-              "Q": f"{name}.M", "X": f"{name}.MB"}
-    slave = {"D": f"{name}.M", "CK": outer["CK"], "CKB": outer["CKB"], "RST": outer["RST"],
+              "Q": outer["M"], "X": f"{name}.MB"}
+    slave = {"D": outer["M"], "CK": outer["CK"], "CKB": outer["CKB"], "RST": outer["RST"],
              "Q": outer["Q"], "X": f"{name}.QB"}
     return [(latch, f"{name}.XM", master), (latch, f"{name}.XS", slave)]
 
