@@ -30,8 +30,8 @@ CELLS = {
     "clock_in":     (2.0, 4.0),
     "clock_out":    (8.0, 16.0),
     "reset":        (2.0, 4.0),
-    "ring":         (4.0, 8.0),
-    "enable":       (2.0, 2.0),
+    "ring":         (4.0, 8.0),     # RING and EN, each across the array
+    "enable":       (4.0, 4.0),
 }
 
 

@@ -104,7 +104,7 @@ def control_members(cells):
     members += [
         (cells["ring"], "XRR", {"A": "M2", "Y": "RING"}),
         (cells["nand2"], "XE1", {"A": "ENX", "B": "RSTB", "Y": "ENB"}),
-        (reset, "XE2", {"A": "ENB", "Y": "EN"}),
+        (cells["ring"], "XE2", {"A": "ENB", "Y": "EN"}),
     ]
     return members
 
