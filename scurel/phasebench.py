@@ -105,6 +105,12 @@ def judge(results, settle_ps, gap_target=GAP_TARGET):
         by_corner.setdefault(result["corner"], []).append(result)
     summary, misses = {}, []
     for name, group in by_corner.items():
+        failed = [result for result in group if "error" in result]
+        if failed:
+            misses.append(f"{name}: {len(failed)} of {len(group)} dies fail the pulse check, "
+                          f"seed {failed[0]['seed']}: {failed[0]['error']}")
+            summary[name] = {"samples": len(group), "failed": len(failed)}
+            continue
         gap = statistics([result["phase_gap_ps"] for result in group])
         on = statistics([result["full_on_min_ps"] for result in group])
         summary[name] = {"samples": len(group), "gap_ps": gap, "full_on_ps": on,
@@ -117,10 +123,17 @@ def judge(results, settle_ps, gap_target=GAP_TARGET):
 
 
 def run_all(record, jobs, folder, generator, corner_names, seeds, loads=None):
+    """Every run; a die whose pulses fail the check is kept as a row with its error."""
+    def one(name, seed):
+        try:
+            return run(record, name, Path(folder) / name / (f"seed{seed}" if seed else "nominal"),
+                       generator, seed, loads)
+        except measure.MeasurementError as error:
+            return {"corner": name, "seed": seed, "error": str(error)}
+
     tasks = [(name, seed) for name in corner_names for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, record, name, Path(folder) / name / (f"seed{seed}" if seed else "nominal"),
-                               generator, seed, loads) for name, seed in tasks]
+        futures = [pool.submit(one, name, seed) for name, seed in tasks]
         return [future.result() for future in futures]
 
 
@@ -170,6 +183,9 @@ def main(argv=None):
 
     print(f"{'corner':<10}{'seed':>6}{'gap ps':>9}{'overlap':>9}{'width ps':>17}{'full-on':>9}{'mA':>7}{'core-min':>10}")
     for result in results:
+        if "error" in result:
+            print(f"{result['corner']:<10}{result['seed'] or '-':>6}  fails: {result['error']}")
+            continue
         print(f"{result['corner']:<10}{result['seed'] or '-':>6}{result['phase_gap_ps']:9.2f}"
               f"{result['phase_overlap_ps']:9.2f}{result['pulse_min_ps']:9.1f}{result['pulse_max_ps']:8.1f}"
               f"{result['full_on_min_ps']:9.1f}{result['supply_ma']:7.3f}{result['core_minutes']:10.3f}")
@@ -186,6 +202,8 @@ def main(argv=None):
     print(f"generator {args.generator}, loads from {args.core or args.loads or 'the record'}")
     print(f"settling time {settle_ps:.1f} ps, gap target {GAP_TARGET:g} ps")
     for name, figures in summary.items():
+        if "failed" in figures:
+            continue
         gap, on = figures["gap_ps"], figures["full_on_ps"]
         print(f"{name}: {figures['samples']} samples, least gap per die mean {gap['mean']:.2f} sigma {gap['sigma']:.2f} "
               f"3-sigma {gap['low']:.2f} ps; full-on mean {on['mean']:.1f} sigma {on['sigma']:.2f} 3-sigma {on['low']:.1f} ps; "
@@ -335,9 +353,17 @@ def table(record, views, loads, folder, jobs, samples=TABLE_SAMPLES):
     """Phase figures of every view at every corner and at the tt samples, all with the same loads."""
     points = [(name, None) for name in corners.load()] + [("tt", seed) for seed in range(1, samples + 1)]
     tasks = [(view, name, seed) for view in views for name, seed in points]
+    def one(view, name, seed):
+        # A point whose pulses fail the check is kept as a failed row, so the
+        # other points still print.
+        try:
+            return run(record, name, Path(folder) / view / (f"{name}_seed{seed}" if seed else name),
+                       views[view], seed, loads)
+        except measure.MeasurementError as error:
+            return {"error": str(error)}
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, record, name, Path(folder) / view / (f"{name}_seed{seed}" if seed else name),
-                               views[view], seed, loads) for view, name, seed in tasks]
+        futures = [pool.submit(one, view, name, seed) for view, name, seed in tasks]
         found = [future.result() for future in futures]
     return [(view, name, seed, result) for (view, name, seed), result in zip(tasks, found)]
 
@@ -372,17 +398,25 @@ def table_main(argv=None):
         by_point.setdefault((name, seed), {})[view] = result
     print(f"{'corner':<14}{'gap ps':>16}{'overlap ps':>14}{'width ps':>16}{'full-on ps':>16}{'supply mA':>16}")
     print(f"{'':<14}" + f"{'sch':>8}{'ext':>8}" + f"{'sch':>7}{'ext':>7}" + f"{'sch':>8}{'ext':>8}" * 3)
+    failed = []
     for (name, seed), views in by_point.items():
-        schematic, extracted = views["schematic"], views["extracted"]
         label = f"{name} s{seed}" if seed else name
+        for view, result in views.items():
+            if "error" in result:
+                failed.append(f"{label}, {view}: {result['error']}")
+        if any("error" in result for result in views.values()):
+            continue
+        schematic, extracted = views["schematic"], views["extracted"]
         print(f"{label:<14}{schematic['phase_gap_ps']:8.2f}{extracted['phase_gap_ps']:8.2f}"
               f"{schematic['phase_overlap_ps']:7.1f}{extracted['phase_overlap_ps']:7.1f}"
               f"{schematic['pulse_min_ps']:8.1f}{extracted['pulse_min_ps']:8.1f}"
               f"{schematic['full_on_min_ps']:8.1f}{extracted['full_on_min_ps']:8.1f}"
               f"{schematic['supply_ma']:8.3f}{extracted['supply_ma']:8.3f}")
-    minutes = sum(result["core_minutes"] for *_, result in rows)
+    minutes = sum(result.get("core_minutes", 0.0) for *_, result in rows)
     print(f"core_minutes = {minutes:.2f}")
     Path(args.folder).mkdir(parents=True, exist_ok=True)
     (Path(args.folder) / "table.json").write_text(json.dumps(
         [{"view": view, "corner": name, "seed": seed, **result} for view, name, seed, result in rows], indent=1) + "\n")
-    return 0
+    for line in failed:
+        print(f"fails: {line}")
+    return 1 if failed else 0

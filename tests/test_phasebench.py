@@ -200,3 +200,14 @@ def test_tap_gap_needs_every_tap():
     taps = {("H0", "R0"): (0, ["a"]), ("H1", "R0"): (1, ["b"])}
     with pytest.raises(Exception, match="b"):
         phasebench.tap_gap(time, vectors, taps, [("R0", ("H0", "R0"), ("H1", "R0"))], 1.2)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_die_that_fails_the_pulse_check_misses_its_corner(swap):
+    found = results("slow_cold", spread(60.0, 2.0), spread(470.0, 3.0))
+    found[4] = {"corner": "slow_cold", "seed": 5, "error": "P3 pulse at 10.000 ns is 400.0 ps wide"}
+    found += results("fast", spread(30.0, 1.0), spread(520.0, 3.0))
+    summary, misses = phasebench.judge(found[::-1] if swap else found, SETTLE_PS)
+    assert misses == ["slow_cold: 1 of 30 dies fail the pulse check, seed 5: P3 pulse at 10.000 ns is 400.0 ps wide"]
+    assert summary["slow_cold"] == {"samples": 30, "failed": 1}
+    assert summary["fast"]["gap_ps"]["mean"] == pytest.approx(30.0)
