@@ -163,7 +163,7 @@ A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9,
      - medium
      - The least width is derived from the rotation switch's settling, and a dead, stalled or doubled ring still fails.
      - Measurement tests on both sides of the new bound.
-     - open (``pulse_bound``)
+     - fixed in the measurement and met on the schematic; the least width at VDD/2 is 5.3 rotation-switch time constants (439.7 ps) plus the pulse's own edges to 0.9 VDD, the dead, stalled and doubled ring cases are kept, and the switch is sized for the 440 ps the generator delivers at slow_cold; on the extracted generator the pulses fall short at every corner but fast, by 84 ps at slow_cold (phase generator report, section 10.1), so open (``pulse_bound``)
    * - 16
      - The step model reproduces the schematic's centre spread, which comes from the MIM corner, and the bench sits 1.2% under the model at tt.
      - medium
@@ -181,4 +181,4 @@ A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9,
      - low
      - The far end of every phase line stays a named node in the reduced view, and the gap is read there.
      - The phase bench on the extracted generator.
-     - open (``far_gate_gap``)
+     - built as a probe; the tap bench drives the extracted core's lines from the generator and reads every gate tap, 0.9 to 1.2 ps under the labelled ends at tt, fast and slow_cold (phase generator report, section 6); open until the top cell is read at its far taps (``far_gate_gap``)

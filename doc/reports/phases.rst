@@ -411,6 +411,34 @@ Every release at every corner started exactly one token, and no phase rose while
 
 The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4. That delay is not counted by hand here; it is taken from the probe run of section 4 (331.5 ps from the CKB crossing to the fall of P0 at tt, 0.27 CK periods), which gives 6.77 against the 6.76 of the start-up bench. The count of whole and half periods is the part checked by hand, and the first full set starting at P3 after a 494.5 ps pulse of P2 was read from the start-up run's waveforms.
 
+The same bench was run on the extracted generator (``scurel startup --schematic build/extracted/csbpf_phases.spice --corners tt,slow_cold``, at commit d1e77f6, 5.8 and 6.1 core-minutes). It takes the generator's own wiring, but every line carries the record's largest line load as a lumped capacitor. The results are given below, in CK periods to the first full set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release at +10 ps
+     - +120 ps
+     - 0.3 period
+     - 0.6 period
+     - Reset
+   * - tt
+     - 6.92
+     - 6.83
+     - 7.63
+     - 7.33
+     - every phase low from one step after RSTB falls
+   * - slow_cold
+     - 6.67
+     - 6.58
+     - 7.37
+     - 7.07
+     - fails, P1 high until 21.242 ns, 92 ps past one step after RSTB falls
+
+At tt every release started exactly one token. At slow_cold every release started exactly one token too, but the bench stopped at its first reset, so the slow_cold figures were read from its waveforms with the width bound left out, because the extracted pulses there are too narrow for it (section 10). The pulse of P1 that begins as RSTB falls is cut short by EN, which falls about 370 ps after RSTB on the extracted generator. The EN path was widened twice. A NAND2 of 4.0 / 4.0 um and an inverter of 4.0 / 8.0 um (the design) moved the end of that pulse from 21.31 to 21.242 ns, and a NAND2 of 6.0 / 6.0 um with an inverter of 8.0 / 16.0 um, tried once, to 21.195 ns, still 45 ps past the limit of 21.150 ns. The five-stage driver alone takes about 300 ps at slow_cold to end a pulse, so EN would have to fall within about 325 ps of RSTB.
+
+With RING taken from RINGN, as the generator was first drawn, the ring did not start at all on the extracted generator at slow_cold. RINGN rose 361 ps after the CK edge, and the inverter that made RING from it took another 537 ps across the drawn array, so RING fell after stage 0 had closed, and the token in stage 7 was lost at the next CKB edge. RING now comes from the second flop's master and falls half a CK period earlier (section 1), and the schematic start-up figures at slow_cold and fast moved by under 0.05 CK periods (``scurel startup --corners slow_cold,fast`` at commit 28c9275).
+
 9. Run times
 ============
 
@@ -547,6 +575,98 @@ The phase lines spread over 1.4 fF, which is 0.5% of the 308.6 fF line load of s
 ``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 42c3489 passed for ``csbpf_phases`` and ``csbpf_core``. For ``csbpf_phases``, drc found no violation of the kit's deck (density and antenna rules are not run), lvs matched 282 devices and 13 ports, and pex gave 1019 fF and 3439 resistors of wiring. ``signoff run signoff/csbpf.toml --only faults`` at commit 786b859, which draws the same GDS, caught all five planted faults. Its forced rebuild of the shorted phase lines draws the generator from the sizes already made, because the sizing reads the core's phase lines, which that fault joins. The lock, lef, spec, rebuilt and goals checks of ``signoff run`` were not run on this branch.
 
 The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver stages, and with gate lengths of 0.15 to 0.5 um and odd finger counts, and from the small record of ``tests/test_layout_phases.py``. For each, the kit's three DRC decks run by hand as signoff runs them found no violation, and ``signoff extract`` matched the layout to its schematic, sizes included. Those trial sizes were not the design's, and their drivers of 5 and 7 stages took 24,139 and 18,438 um2.
+
+
+10.1 Schematic against extracted
+--------------------------------
+
+The phase bench of section 5 was run on the schematic and on the extracted generator (``signoff extract signoff/csbpf.toml csbpf_phases``), both with the extracted core's line loads (the record's gate capacitance, the wiring of each line in the core's RC extraction and the 40 fF route allowance, 268.9 to 299.9 fF), at the six corners and the six tt samples of the specification. The runs were made by ``make phase-table`` at commit d1e77f6, six at a time. The table below gives each figure as schematic / extracted. The full-on time is the least time a pulse spends above 0.9 VDD, which must be at least the 439.7 ps of settling (section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or sample
+     - Gap (ps)
+     - Overlap (ps)
+     - Narrowest pulse (ps)
+     - Full-on time (ps)
+     - Supply (mA)
+   * - tt
+     - 35.72 / 74.73
+     - 0 / 0
+     - 562.3 / 518.4
+     - 519.0 / 429.3
+     - 1.827 / 2.139
+   * - slow
+     - 54.30 / 114.13
+     - 0 / 0
+     - 542.2 / 475.6
+     - 475.3 / 363.3
+     - 1.600 / 1.921
+   * - slow_cold
+     - 61.24 / 128.47
+     - 0 / 0
+     - 535.4 / 462.4
+     - 474.6 / 355.3
+     - 1.609 / 1.927
+   * - fast
+     - 24.18 / 50.00
+     - 0 / 0
+     - 574.4 / 544.3
+     - 544.8 / 469.0
+     - 2.075 / 2.381
+   * - sf
+     - 32.81 / 68.96
+     - 0 / 0
+     - 564.8 / 523.3
+     - 523.1 / 436.0
+     - 1.832 / 2.140
+   * - fs
+     - 38.30 / 79.96
+     - 0 / 0
+     - 560.0 / 513.9
+     - 514.8 / 423.0
+     - 1.822 / 2.137
+   * - tt, sample 1
+     - 34.12 / 71.27
+     - 0 / 0
+     - 559.8 / 516.5
+     - 515.6 / 426.3
+     - 1.830 / 2.139
+   * - tt, sample 2
+     - 31.40 / 71.65
+     - 0 / 0
+     - 553.8 / 517.2
+     - 510.5 / 426.6
+     - 1.826 / 2.138
+   * - tt, sample 3
+     - 31.70 / 72.81
+     - 0 / 0
+     - 559.3 / 511.9
+     - 517.0 / 419.4
+     - 1.828 / 2.140
+   * - tt, sample 4
+     - 33.09 / 68.67
+     - 0 / 0
+     - 559.3 / 511.2
+     - 514.2 / 421.7
+     - 1.825 / 2.138
+   * - tt, sample 5
+     - 31.46 / 72.90
+     - 0 / 0
+     - 564.1 / 515.6
+     - 520.0 / 423.7
+     - 1.828 / 2.138
+   * - tt, sample 6
+     - 29.59 / 73.60
+     - 0 / 0
+     - 561.1 / 515.0
+     - 516.1 / 427.5
+     - 1.828 / 2.138
+
+The extracted generator has about twice the schematic's gap, and its pulses hold the switches on for less than the settling time at every corner but fast, by 10 ps at tt and by 84 ps at slow_cold. A probe at tt (one run of each view with the internal nodes written, at commit 28c9275) put the extra 42 ps of gap mainly in the NOR of the latch, whose rise to L_(k+1) took 103.2 ps against 58.8 ps on the schematic under the 20 fF of drawn wiring on L, and in the five driver stages, which lost 54 ps on the rising path against 48 ps on the falling one. The sizes of section 2 were balanced on the schematic, which has no wiring. Two NOR PMOS widths were tried on the extracted generator with the set NAND's PMOS matched, each one run per corner on a copy of commit 28c9275. With 6.5 / 3.25 um the extracted gap fell to 49.0 ps at tt and 32.9 ps at fast, and the full-on time at slow_cold rose to 396 ps, but the schematic's gap at fast fell to 12.1 ps and the drawn box grew to 10,428 um2. With 8.0 / 4.0 um the extracted gap was 33.7 ps at tt and 22.6 ps at fast, the full-on time at slow_cold 414 ps, the schematic's gap at fast 5.4 ps, and the box 11,104 um2. Neither meets the settling time at slow_cold, and both trade the schematic, which signoff judges until the top cell is drawn, and the area budget for it. The sizes were therefore left as balanced on the schematic, and the miss is listed (``pulse_bound``). Sizing the latch and the drivers with the generator's own drawn wiring in the loop, as the core's switches are sized, and shorter L and X lines in the slices, are the next steps.
+
+Each extracted run cost 7.3 to 8.3 core-minutes against 0.57 to 0.66 on the schematic, because the extraction holds 3439 resistors.
 
 11. Open items
 ==============
