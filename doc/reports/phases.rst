@@ -664,17 +664,20 @@ The phase bench of section 5 was run on the schematic and on the extracted gener
      - 516.1 / 427.5
      - 1.828 / 2.138
 
-The extracted generator has about twice the schematic's gap, and its pulses hold the switches on for less than the settling time at every corner but fast, by 10 ps at tt and by 84 ps at slow_cold. A probe at tt (one run of each view with the internal nodes written, at commit 28c9275) put the extra 42 ps of gap mainly in the NOR of the latch, whose rise to L_(k+1) took 103.2 ps against 58.8 ps on the schematic under the 20 fF of drawn wiring on L, and in the five driver stages, which lost 54 ps on the rising path against 48 ps on the falling one. The sizes of section 2 were balanced on the schematic, which has no wiring. Two NOR PMOS widths were tried on the extracted generator with the set NAND's PMOS matched, each one run per corner on a copy of commit 28c9275. With 6.5 / 3.25 um the extracted gap fell to 49.0 ps at tt and 32.9 ps at fast, and the full-on time at slow_cold rose to 396 ps, but the schematic's gap at fast fell to 12.1 ps and the drawn box grew to 10,428 um2. With 8.0 / 4.0 um the extracted gap was 33.7 ps at tt and 22.6 ps at fast, the full-on time at slow_cold 414 ps, the schematic's gap at fast 5.4 ps, and the box 11,104 um2. Neither meets the settling time at slow_cold, and both trade the schematic, which signoff judges until the top cell is drawn, and the area budget for it. The sizes were therefore left as balanced on the schematic, and the miss is listed (``pulse_bound``). Sizing the latch and the drivers with the generator's own drawn wiring in the loop, as the core's switches are sized, and shorter L and X lines in the slices, are the next steps.
+The extracted generator has about twice the schematic's gap, and its pulses hold the switches on for less than the settling time at every corner but fast, by 10 ps at tt and by 84 ps at slow_cold. A probe at tt (one run of each view with the internal nodes written, at commit 28c9275) put the extra 42 ps of gap mainly in the NOR of the latch, whose rise to L_(k+1) took 103.2 ps against 58.8 ps on the schematic under the 20 fF of drawn wiring on L, and in the five driver stages, which lost 54 ps on the rising path against 48 ps on the falling one. The edges grow too. At slow_cold the narrowest extracted pulse spends 107 ps between VDD/2 and 0.9 VDD on its two edges, against 61 ps on the schematic. A probe there (one run with every piece of P1 written, at commit 9cf0534) found the rise from VDD/2 to 0.9 VDD already 62 ps long at the drains of the last driver stage, and the output pin 20 ps behind those drains at VDD/2 through the equal-length fan-in. Why the last stage rises so slowly at its own drains was not traced. The sizes of section 2 were balanced on the schematic, which has no wiring. Two NOR PMOS widths were tried on the extracted generator with the set NAND's PMOS matched, each one run per corner on a copy of commit 28c9275. With 6.5 / 3.25 um the extracted gap fell to 49.0 ps at tt and 32.9 ps at fast, and the full-on time at slow_cold rose to 396 ps, but the schematic's gap at fast fell to 12.1 ps and the drawn box grew to 10,428 um2. With 8.0 / 4.0 um the extracted gap was 33.7 ps at tt and 22.6 ps at fast, the full-on time at slow_cold 414 ps, the schematic's gap at fast 5.4 ps, and the box 11,104 um2. Neither meets the settling time at slow_cold, and both trade the schematic, which signoff judges until the top cell is drawn, and the area budget for it. The sizes were therefore left as balanced on the schematic, and the miss is listed (``pulse_bound``). Sizing the latch and the drivers with the generator's own drawn wiring in the loop, as the core's switches are sized, and shorter L and X lines in the slices, are the next steps.
 
 Each extracted run cost 7.3 to 8.3 core-minutes against 0.57 to 0.66 on the schematic, because the extraction holds 3439 resistors.
 
 11. Open items
 ==============
 
-The following items of this release stay open.
+The following items stay open.
 
-* The gap hand calculation misses its 20% (section 4), listed as ``scurel:review:gap_hand_calc``.
+* On the extracted generator the pulses hold the rotation switches on for less than the settling time at every corner but fast (section 10.1, ``scurel:review:pulse_bound``).
+* On the extracted generator at slow_cold a pulse that begins as RSTB falls outlives one step after the fall by 92 ps (section 8, ``scurel:review:startup_extracted``).
+* The 30-seed run at slow_cold on the extracted generator was not made, because its pulses miss the settling time already without mismatch (``scurel:review:gap_mismatch``).
+* The gap is read at the labelled ends of the phase lines in the response bench, 0.9 to 1.2 ps over the far gate taps (section 6, ``scurel:review:far_gate_gap``).
+* The rotating-node parasitic is 24.4% of C_R with the switch sized for 440 ps (section 3, ``scurel:review:rotation_parasitic``).
+* The gap hand calculation misses its 20% (section 7, ``scurel:review:gap_hand_calc``).
 * The phase, overlap and supply rows are met on the schematic only, because ``csbpf`` has no layout yet. The routes from the generator to the core are an allowance of 40 fF per line.
-* The supply current holds no gm-cell or bias yet.
-* The response bench runs Sparse, not KLU, for the reasons in the deck, so the KLU against Sparse comparison stays open.
 * The gm/ID tables stop at 1.2 V, so the hand calculation at fast (1.32 V) continues the table's last step by up to 0.12 V.

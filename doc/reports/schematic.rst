@@ -171,7 +171,7 @@ In the response bench the output common mode is compared, one LO period at a tim
 5. Response bench
 =================
 
-``benches/response.sp`` runs ``csbpf`` from reset with 50 fF on every output. Four tones of 10 mV differential amplitude each are applied at the pins. The wanted tones at 200, 180 and 160 MHz land at 0, +20 and +40 MHz of V_C, and the image tone at 220 MHz at exactly -20 MHz. The window holds 80 steps (50 ns), so every tone sits on its 20 MHz grid. RSTB rises at 2 ns, the ring runs from about 6 ns, and the window opens at 62.5 ns. CK runs at 52% duty for its first 21 periods and at 48% from there on. The phase gap and overlap are read both over three LO periods at 52% (10.5 to 25.5 ns) and over the window at 48%, so the phase rows cover both ends of the duty tolerance, and the filter figures are read at 48%. The deck uses Sparse, a 20 ps step ceiling and a reltol of 2e-3. ``benches/response_post.py`` calls ``python -m scurel measure response`` and prints the rows' figures, the fitted centre, the end of the common-mode settling of section 4 and ngspice's own analysis time.
+``benches/response.sp`` runs ``csbpf`` from reset with 50 fF on every output. Four tones of 10 mV differential amplitude each are applied at the pins. The wanted tones at 200, 180 and 160 MHz land at 0, +20 and +40 MHz of V_C, and the image tone at 220 MHz at exactly -20 MHz. The window holds 80 steps (50 ns), so every tone sits on its 20 MHz grid. RSTB rises at 2 ns, the ring runs from about 6 ns, and the window opens at 62.5 ns. CK runs at 52% duty for its first 21 periods and at 48% from there on. The phase gap and overlap are read both over three LO periods at 52% (10.5 to 25.5 ns) and over the window at 48%, so the phase rows cover both ends of the duty tolerance, and the filter figures are read at 48%. The deck uses Sparse, a 10 ps step ceiling and a reltol of 1e-3 (section 10). The runs of sections 5 to 9 used 20 ps and 2e-3. ``benches/response_post.py`` calls ``python -m scurel measure response`` and prints the rows' figures, the fitted centre, the end of the common-mode settling of section 4 and ngspice's own analysis time.
 
 The measurement differs from that of the earlier bench in three ways, each described in section 7.
 
@@ -181,7 +181,7 @@ The measurement differs from that of the earlier bench in three ways, each descr
 
 The history and rotating nodes start 3 mV under VDD/4 and the mixer nodes are held at VDD/4 in the operating point (section 7.3).
 
-The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit 34e498c, held to two cores. The mismatch samples are the six fixed-seed tt samples of the specification, on which the rows with samples are judged. The phase gap is the least over both duty windows.
+The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit 34e498c, held to two cores, with the 9.54 um rotation switch and the three-stage phase drivers of that design (section 10 gives the present design). The mismatch samples are the six fixed-seed tt samples of the specification, on which the rows with samples are judged. The phase gap is the least over both duty windows.
 
 .. list-table::
    :header-rows: 1
@@ -533,3 +533,111 @@ The extracted block will cost more per run than the schematic. The projection be
      - 1243
      - 1270
 
+
+10. Switch and phase drivers sized for the drawn pulse
+======================================================
+
+The phase generator's pulse check now holds every pulse to 5.3 rotation-switch time constants above 0.9 VDD, and the sizing allows the switch the 440 ps that the generator delivers at slow_cold (phase generator report, section 3). The rotation switch grew from 9.54 to 12.14 um, the rotating-node parasitic from 84 to 101 fF, and the phase drivers went from three stages of effort 3 to five of effort 2. The trim moved the unit side from 6.01 to 5.85 um and C_H from 62 to 65 units. Two changes to the bench came with it. At a reltol of 2e-3 the pole residue at fast reached 0.83e-3 of the tones' scale, and 1.15e-3 with the C_R-third fault, which was then refused and not caught, so the reltol is now 1e-3, at about the same cost. At the 20 ps ceiling the faster edges read fc at fast 0.24% over the 5 ps reference, 0.16% at 10 ps, so the ceiling is now 10 ps. The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit d3c143b, held to two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fc error (%)
+     - Image rejection (dB)
+     - Gain (dB)
+     - Supply (mA)
+     - Phase gap (ps)
+     - CM settled (ns)
+   * - Limit
+     - at most 5
+     - at least 10
+     - at least 6
+     - at most 8
+     - at least 10
+     -
+   * - tt
+     - 3.36
+     - 13.72
+     - 12.20
+     - 2.00
+     - 33.72
+     - 32.5
+   * - slow
+     - 4.69
+     - 13.90
+     - 8.99
+     - 1.76
+     - 52.10
+     - 12.5
+   * - slow_cold
+     - 4.53
+     - 13.74
+     - 11.67
+     - 1.76
+     - 59.38
+     - 52.5
+   * - fast
+     - 1.40
+     - 13.37
+     - 14.62
+     - 2.28
+     - 22.47
+     - 32.5
+   * - sf
+     - 3.25
+     - 13.73
+     - 12.13
+     - 2.00
+     - 32.37
+     - 32.5
+   * - fs
+     - 3.38
+     - 13.72
+     - 12.26
+     - 2.00
+     - 35.34
+     - 32.5
+   * - tt, samples 1 to 6
+     - 3.14 to 3.84
+     - 13.68 to 13.73
+     - 12.12 to 12.26
+     - 2.00 to 2.02
+     - 24.71 to 30.96
+     - 12.5 to 47.5
+
+The overlap was 0 ps in every run. The centre now reads 3.36% low at tt and 4.69% low at slow, against 1.47% and 4.14% before, because the schematic has neither the drawn wiring nor the drawn junctions that the trim counts on the larger switch. It is judged on the extracted block. The fault put the centre at 14.52 to 15.28 MHz (23.6 to 27.4%) and was caught. Each response run cost 1.62 to 2.45 core-minutes by ngspice's count, in a CI run that shared the machine with six other ngspice runs, and the CI took 1539 s (spec 743 s, faults 754 s, pytest 1098 s beside them).
+
+The 5 ps reference of section 7.4 was run again on this design at tt, slow_cold and fast (``signoff sim signoff/csbpf.toml response --corner C --samples 0 --schematic --at window=342.5n --at tmax=5p --at rtol=1e-3``, netlist of commit 82e0ca1, 10.8 to 11.9 core-minutes a run). That netlist had the reset synchroniser's earlier RING source and smaller EN and RING inverters, which take part in the supply current only. The bench of the CI run above lies inside every band of section 7.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fc bench / reference (MHz)
+     - fc difference (%)
+     - Image rejection difference (dB)
+     - Gain difference (dB)
+     - Gap bench / reference (ps)
+     - Supply difference (%)
+   * - tt
+     - 19.327 / 19.338
+     - -0.06
+     - -0.004
+     - -0.002
+     - 33.72 / 33.48
+     - +0.12
+   * - slow_cold
+     - 19.094 / 19.098
+     - -0.02
+     - -0.004
+     - -0.009
+     - 59.38 / 59.33
+     - -0.02
+   * - fast
+     - 19.721 / 19.689
+     - +0.16
+     - +0.000
+     - -0.011
+     - 22.47 / 22.40
+     - +0.23

@@ -38,8 +38,8 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make phases` | `build/csbpf/phases.json`, the phase generator's cell sizes and the driver chain, sized for the largest phase line load (switch gates from the record, wiring of the drawn core and an allowance for the routes to the core) |
 | `make netlist` | `build/spice/csbpf_core.spice`, `build/spice/csbpf_phases.spice` (the phase generator alone, for its sign-off as a cell), and `build/spice/csbpf.spice` with the core, the gm-cell, the phase generator and the top cell |
 | `make startup` | the start-up bench at the six corners: four RSTB releases across a CK period, each of which must give exactly one token and a first full set of eight phases within 10 CK periods |
-| `make phase-mismatch` | the phase bench on the extracted phase generator with the extracted core's line wiring, 30 fixed seeds at fast and at slow_cold, judged at the mean less three sigma of each die's least gap (at least 15 ps) and least time above 0.9 VDD (at least 5.3 rotation-switch time constants); it exits non-zero on a miss (`JOBS` runs at a time, about 40 core-minutes) |
-| `make phase-table` | the phase bench on the schematic and on the extracted phase generator, both with the extracted core's line wiring, at the six corners and six tt mismatch samples, side by side (about 20 core-minutes) |
+| `make phase-mismatch` | the phase bench on the extracted phase generator with the extracted core's line wiring, 30 fixed seeds at fast and at slow_cold, judged at the mean less three sigma of each die's least gap (at least 15 ps) and least time above 0.9 VDD (at least 5.3 rotation-switch time constants); it exits non-zero on a miss (`JOBS` runs at a time, about 7.5 core-minutes a run, some 450 core-minutes in all) |
+| `make phase-table` | the phase bench on the schematic and on the extracted phase generator, both with the extracted core's line wiring, at the six corners and six tt mismatch samples, side by side, and exits non-zero when a point misses the pulse check (about 100 core-minutes, nearly all of it on the extracted view) |
 | `make cm-loop` | the loop gain of the gm-cell's CM loop at the six corners (DC gain, unity-gain frequency, phase margin and CM operating point), which exits non-zero when the least phase margin is under 45 degrees, and a closed-loop CM step at tt compared with the step that the loop gain predicts (`doc/reports/cmloop.rst`) |
 | `make gm-op` | the gm-cell alone at the six corners: node conductance and added capacitance at each mixer node, device conductances and operating point, which exits non-zero when a node conductance reaches 150 uS or any conductance is negative |
 | `make layout` | `build/gds/csbpf_core.gds` and `build/gds/csbpf_phases.gds`, the phase generator drawn from `build/csbpf/phases.json` |
@@ -50,7 +50,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make profile` | the run time of the response bench at tt by part: the whole block, the gm-cell and core with ideal phases, the core with ideal phases and transconductor, the gm-cell alone and the phase generator with lumped loads, from ngspice's own counts |
 | `make core-report` | extraction of the core, its node capacitance against the tool's estimate with the error and band of each node, and a timed 200 ns transient (about 9 minutes) |
 
-The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run takes about 0.8 core-minutes. Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
+The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run took 1.6 to 2.5 core-minutes in the CI run at commit d3c143b (10 ps step ceiling, reltol 1e-3). Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N --settle S`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on a pulse too narrow to hold a rotation switch above 0.9 VDD for S seconds (the post script takes 5.3 time constants from the design record), on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
 
 The phase generator benches use two more commands. Both take `--settle S`, the least time in seconds that a pulse must spend above 0.9 VDD (5.3 rotation-switch time constants, from the record). `python -m scurel measure phases DATA [DATA ...] --start T0 --stop T1 --settle S` takes one run per CK duty and prints the least gap, the greatest overlap, the greatest supply current, the pulse width range, the least time above 0.9 VDD and the least gap of each pair over a window of whole LO periods. `python -m scurel measure startup DATA --max-cycles N --settle S` finds the first full set of eight phases after every RSTB release, checks that exactly one token follows it and that every phase stays low while RSTB is low, and prints the longest start-up in CK periods and the number of releases. Both exit non-zero, printing no figure, when any run or release fails.
 
