@@ -117,7 +117,7 @@ The estimate reads 11 to 17% high, so the driver is sized on the safe side. The 
      - 2.0 / 4.0, 3.99 / 7.98, 7.96 / 15.92, 15.89 / 31.77, 31.7 / 63.4
      - stage effort 2.00 into 308.6 fF
 
-The first design used cells of half these widths. It met every corner at nominal, but six mismatch samples at tt spread the gap from 14.1 to 26.5 ps against 28.7 ps nominal. At the widths above, the spread is under 2 ps at tt (section 4).
+The first design used cells of half these widths. It met every corner at nominal, but six mismatch samples at tt spread the gap from 14.1 to 26.5 ps against 28.7 ps nominal. With the three-stage driver of that time the six samples spread under 2 ps. With the five-stage driver above they give 24.71 to 30.96 ps against 33.72 ps nominal at tt (section 4).
 
 3. Pulse width
 ==============
@@ -159,80 +159,37 @@ A first batch on the 13.35 um record (328.3 fF lines) compared the chains: three
 4. Phase and supply figures
 ===========================
 
-The response bench (``benches/response.sp``, post script ``benches/response_post.py``) runs ``csbpf`` from reset. RSTB rises at 2 ns, and the figures are read over three LO periods from 15.5 to 30.5 ns, at the far end of each phase line (the core's gate pins in the schematic). The deck runs the transient twice, with CK at 48% and at 52% duty and CKB its complement, and prints the least gap, the greatest overlap, the greatest supply current and the pulse width range over both runs. The pulse check of ``scurel/measure.py`` runs first, so a dead, stalled or doubled ring prints no figure. Until the gm-cell is drawn, a bench transconductor of 3 mS per side with 10 kohm to 0.3 V drives IN_P and IN_N with the wanted tones at 170, 180 and 190 MHz and the image tone at 230 MHz, and no filter figure is printed. The supply current is the mean current from VDD, which feeds only the phase generator in this release.
-
-The figures below are those of the signoff run in ``.ci/run`` on a clean clone at commit 924fb1e, held to two cores, on the schematic of ``csbpf``. A ``make signoff`` at commit a5a0c69 printed the same figures.
+The response bench of the csbpf schematic report (section 5 there) reads the phase rows on the schematic of ``csbpf``, over three LO periods at 52% CK duty and over the 50 ns window at 48%, at the far end of each phase line (the core's gate pins in the schematic). The pulse check of section 3 runs first, so a dead, stalled or doubled ring, or a pulse too narrow to settle a rotation switch, prints no figure. The supply current is the mean current from VDD over the window, gm-cell and bias included. The figures below are those of the ``signoff run`` inside ``.ci/run`` on a clean clone at commit d3c143b, held to two cores. The overlap was 0 ps in every run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner or sample
      - Gap (ps)
-     - Overlap (ps)
-     - Pulse width (ps)
      - Supply (mA)
    * - tt
-     - 32.3
-     - 0
-     - 564.2 to 617.8
-     - 0.955
+     - 33.72
+     - 2.00
    * - slow
-     - 52.0
-     - 0
-     - 544.5 to 598.1
-     - 0.818
+     - 52.10
+     - 1.76
    * - slow_cold
-     - 60.6
-     - 0
-     - 536.5 to 590.9
-     - 0.820
+     - 59.38
+     - 1.76
    * - fast
-     - 22.4
-     - 0
-     - 576.0 to 627.6
-     - 1.110
+     - 22.47
+     - 2.28
    * - sf
-     - 30.1
-     - 0
-     - 565.3 to 620.2
-     - 0.954
+     - 32.37
+     - 2.00
    * - fs
-     - 34.3
-     - 0
-     - 562.9 to 615.5
-     - 0.957
-   * - tt, sample 1
-     - 28.9
-     - 0
-     - 558.7 to 622.5
-     - 0.954
-   * - tt, sample 2
-     - 28.5
-     - 0
-     - 561.8 to 619.5
-     - 0.956
-   * - tt, sample 3
-     - 30.1
-     - 0
-     - 557.7 to 625.1
-     - 0.956
-   * - tt, sample 4
-     - 29.3
-     - 0
-     - 561.1 to 617.9
-     - 0.954
-   * - tt, sample 5
-     - 28.5
-     - 0
-     - 559.1 to 623.3
-     - 0.955
-   * - tt, sample 6
-     - 28.4
-     - 0
-     - 558.7 to 624.1
-     - 0.955
+     - 35.34
+     - 2.00
+   * - tt, samples 1 to 6
+     - 28.43, 30.96, 24.71, 29.51, 30.45, 29.43
+     - 2.00 to 2.02
 
-The specification's limits are a gap of at least 10 ps, an overlap of at most 0 ps and a supply current of at most 8 mA, and every pulse must be 525 to 725 ps wide. The gap is least at fast, where the gate delays are shortest, and the pulse is narrowest at slow_cold with CK at 48%, where the gap is longest and the CK-high slot is 600 ps. The two margins (12.4 ps of gap at fast and 11.5 ps of width at slow_cold) were balanced with the width of the NOR's PMOS.
+The specification's limits are a gap of at least 10 ps, an overlap of at most 0 ps and a supply current of at most 8 mA. The gap is least at fast, where the gate delays are shortest, and the pulse is narrowest at slow_cold with CK at 48%.
 
 5. Mismatch at fast and slow_cold
 =================================
@@ -332,7 +289,7 @@ The gap is held against a hand calculation in ``scurel/gap.py``. Each of the fiv
 
 The simulated delays come from one tt run of the phase generator alone with the record's largest line load on every line (50% crossings of the P0 to P1 pair), and the simulated gaps from the deck of ``tests/test_gap.py`` at tt and at fast.
 
-Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 158 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap itself is judged by ``signoff`` on the simulation.
+With the five-stage driver of section 2 the hand calculation gives 65.4, 62.4, 64.4, 183.6 and 195.5 ps for the five delays and a gap of 51.5 ps at tt (36.1 ps at fast), against 36.1 ps from the deck of ``tests/test_gap.py`` at tt. A phase bench run at tt with the internal nodes written (the record's line loads, commit 28c9275) gave 58.8, 49.1, 65.1, 174.6 and 180.3 ps, and a gap of 37.2 ps. Each delay lands within 27% of the simulation, but the gap is a difference of five delays of 49 to 196 ps, so those errors add up. The largest error is the fall through the three NMOS in series of the phase gate. The gap itself is judged by ``signoff`` on the simulation.
 
 The response bench steps at most 20 ps. The figures below come from two tt runs by hand of the deck that ``signoff`` writes for the bench, with ``.options sparse`` as in the bench and the schematic built at commit a5a0c69, one at the bench's 20 ps ceiling and one at 5 ps.
 
@@ -352,7 +309,7 @@ The response bench steps at most 20 ps. The figures below come from two tt runs 
      - 565.2 to 617.0
      - 0.952
 
-The 20 ps ceiling reads the gap 0.74 ps (2.2%) low and the current 0.3% high, and takes less than half the time.
+The 20 ps ceiling reads the gap 0.74 ps (2.2%) low and the current 0.3% high, and takes less than half the time. The bench now steps at most 10 ps, and its gap lies within 0.25 ps of the 5 ps reference at tt, slow_cold and fast (csbpf schematic report, section 10).
 
 8. Start-up
 ===========
@@ -409,7 +366,7 @@ The start-up times are in CK periods from the release to the fall of the eighth 
 
 Every release at every corner started exactly one token, and no phase rose while RSTB was low.
 
-The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 4. That delay is not counted by hand here; it is taken from the probe run of section 4 (331.5 ps from the CKB crossing to the fall of P0 at tt, 0.27 CK periods), which gives 6.77 against the 6.76 of the start-up bench. The count of whole and half periods is the part checked by hand, and the first full set starting at P3 after a 494.5 ps pulse of P2 was read from the start-up run's waveforms.
+The tt figure of the first release is held against a count by hand. The release at 10 ps after CK edge 0 is taken by the first flip-flop at that edge, the second flip-flop releases the ring at edge 1, where stage 0 takes the token, and EN rises just after edge 2. The pulse of P2 that begins at edge 2 is cut short by EN, so the first full set runs from P3 to P2 and ends when P2 falls, 6.5 CK periods after edge 0. The fall follows its CK edge by the clock buffer, the latch input and the phase gate and driver fall of section 7. That delay is not counted by hand here; it is taken from the probe run of section 7 (331.5 ps from the CKB crossing to the fall of P0 at tt, 0.27 CK periods), which gives 6.77 against the 6.76 of the start-up bench. The count of whole and half periods is the part checked by hand, and the first full set starting at P3 after a 494.5 ps pulse of P2 was read from the start-up run's waveforms.
 
 The same bench was run on the extracted generator (``scurel startup --schematic build/extracted/csbpf_phases.spice --corners tt,slow_cold``, at commit d1e77f6, 5.8 and 6.1 core-minutes). It takes the generator's own wiring, but every line carries the record's largest line load as a lumped capacitor. The results are given below, in CK periods to the first full set.
 
@@ -442,7 +399,7 @@ With RING taken from RINGN, as the generator was first drawn, the ring did not s
 9. Run times
 ============
 
-Each response run (two transients of 31.5 ns) took 0.72 to 1.16 core-minutes on the schematic in that ``.ci/run``, and the twelve runs of the phase and supply rows 10.9 core-minutes. The whole ``.ci/run`` took 838 s on two cores, 308 s of it in pytest. The start-up bench takes about 1 core-minute per corner, 6 core-minutes in all. The hand-gap test runs one phase generator transient at tt in under half a minute.
+In the ``.ci/run`` of section 4 each response run took 1.62 to 2.45 core-minutes, on a machine shared with six other ngspice runs. The phase bench of section 5 takes 0.57 to 0.86 core-minutes a run on the schematic and 7.3 to 8.3 on the extracted generator, the tap bench of section 6 1.8 to 2.0, and the start-up bench about 0.6 core-minutes a corner on the schematic and 6 on the extracted generator. None of these phase generator benches runs in CI, apart from the start-up bench at the six corners in pytest.
 
 10. Layout
 ==========
