@@ -157,7 +157,7 @@ A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9,
      - high
      - A 30-seed mismatch run at fast and slow_cold in the phase generator's own benches, judged at 3 sigma, and a redesign for at least 15 ps on the extracted generator.
      - That run in the phase generator report.
-     - open (``gap_mismatch``)
+     - built (``make phase-mismatch``) and met at fast; the least gap per die is 17.82 ps at 3 sigma on the schematic and 44.35 ps on the extracted generator with the extracted core's line loads (phase generator report, section 5); the extracted run at slow_cold was not made, because the pulses there miss the settling time without mismatch, so open (``gap_mismatch``)
    * - 15
      - The pulse bound of Ts +/- 100 ps leaves 11.5 ps of width margin at slow_cold with CK at 48%, so gap gained at fast is lost there.
      - medium

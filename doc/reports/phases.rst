@@ -223,6 +223,8 @@ signoff draws mismatch at tt only, but the gap is thinnest at fast and the pulse
 
 The gap at fast holds 2.8 ps over the 15 ps kept, and the full-on time at slow_cold 10.4 ps over the 439.7 ps of settling. In the same run the gap of one pair at fast had a sigma of 2.2 to 3.1 ps over the seeds, and the least of the eight pairs per die a sigma of 1.0 ps, with its mean 3.3 ps under the nominal gap of 24.15 ps. The review's estimate of 11.5 ps lay 3.6 sigmas of one pair under its nominal of 22.6 ps. The kit's mismatch holds a length sigma of 2 nm that does not shrink with width, so the wide devices of the drivers do not average it out.
 
+The same judgement on the extracted generator, with the extracted core's line loads, was run at fast (``scurel phase-mismatch --generator build/extracted/csbpf_phases.spice --core build/extracted/csbpf_core.spice --corners fast --seeds 30``, the command of ``make phase-mismatch`` at one corner, at commit d1e77f6, six runs at a time, 37.5 minutes). It gave a least gap per die of 48.02 ps in the mean with a sigma of 1.22 ps, 44.35 ps at 3 sigma and 45.28 ps for the least die, and a full-on time of 465.5 ps in the mean, 459.0 ps at 3 sigma, in 220 core-minutes. The drawn wiring doubles the gap (section 10.1), so the 15 ps kept holds with room at fast. The run at slow_cold was not made, because the extracted generator's pulses there miss the settling time already without mismatch (355.3 ps against 439.7 ps, section 10.1), so every die would miss.
+
 6. Gap at the gate taps
 =======================
 
