@@ -531,7 +531,7 @@ The extracted wiring capacitance of the repeated nets is given in the following 
 
 The phase lines spread over 1.4 fF, which is 0.5% of the 308.6 fF line load of section 2. The return adds 3.6 fF to L7 and 4.2 fF to X0, about 19% of their wiring. Both edges of the P7 to P0 gap follow the fall of X0 (P7 falls through phase gate 7, and P0 rises through L0), so the load on X0 delays both of them, while the load on L7 delays the rise of P7. Its effect is part of the extracted runs of section 5 and of the table below.
 
-``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 42c3489 passed for ``csbpf_phases`` and ``csbpf_core``. For ``csbpf_phases``, drc found no violation of the kit's deck (density and antenna rules are not run), lvs matched 282 devices and 13 ports, and pex gave 1019 fF and 3439 resistors of wiring. ``signoff run signoff/csbpf.toml --only faults`` at commit 786b859, which draws the same GDS, caught all five planted faults. Its forced rebuild of the shorted phase lines draws the generator from the sizes already made, because the sizing reads the core's phase lines, which that fault joins. The lock, lef, spec, rebuilt and goals checks of ``signoff run`` were not run on this branch.
+In the ``signoff run`` inside ``.ci/run`` on a clean clone at commit d3c143b, drc, lvs and pex passed for ``csbpf_phases`` and ``csbpf_core``. For ``csbpf_phases`` drc found no violation of the kit's deck (density and antenna rules are not run), lvs matched 314 devices and 13 ports, sizes included, and pex gave 1282 fF and 4962 resistors of wiring, and the same run caught all five planted faults. Under ``make -B layout``, the forced rebuild of the planted faults, the generator is drawn from the sizes already made, because the sizing reads the core's phase lines, which the shorted-lines fault joins. The three-stage generator first drawn passed the same checks at commit 42c3489 (282 devices, 1019 fF and 3439 resistors of wiring).
 
 The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver stages, and with gate lengths of 0.15 to 0.5 um and odd finger counts, and from the small record of ``tests/test_layout_phases.py``. For each, the kit's three DRC decks run by hand as signoff runs them found no violation, and ``signoff extract`` matched the layout to its schematic, sizes included. Those trial sizes were not the design's, and their drivers of 5 and 7 stages took 24,139 and 18,438 um2.
 
@@ -539,7 +539,7 @@ The cell was also drawn from four other sets of sizes, with 1, 5 and 7 driver st
 10.1 Schematic against extracted
 --------------------------------
 
-The phase bench of section 5 was run on the schematic and on the extracted generator (``signoff extract signoff/csbpf.toml csbpf_phases``), both with the extracted core's line loads (the record's gate capacitance, the wiring of each line in the core's RC extraction and the 40 fF route allowance, 268.9 to 299.9 fF), at the six corners and the six tt samples of the specification. The runs were made by ``make phase-table`` at commit d1e77f6, six at a time. The table below gives each figure as schematic / extracted. The full-on time is the least time a pulse spends above 0.9 VDD, which must be at least the 439.7 ps of settling (section 3).
+The phase bench of section 5 was run on the schematic and on the extracted generator (``signoff extract signoff/csbpf.toml csbpf_phases``), both with the extracted core's line loads (the record's gate capacitance, the wiring of each line in the core's RC extraction and the 40 fF route allowance, 268.9 to 299.9 fF), at the six corners and the six tt samples of the specification. The runs were made by ``python -m scurel phase-table --jobs 6`` at commit d1e77f6. That version of the command stopped at the first point whose pulses failed the check and printed no table, so the figures below were read from its runs' waveforms with ``scurel.measure.phase_figures`` by a script outside the repository, with the settling bound left out. The command now keeps such a point as a failed row (commit d3c143b). The table below gives each figure as schematic / extracted. The full-on time is the least time a pulse spends above 0.9 VDD, which must be at least the 439.7 ps of settling (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -625,7 +625,7 @@ The phase bench of section 5 was run on the schematic and on the extracted gener
 
 The extracted generator has about twice the schematic's gap, and its pulses hold the switches on for less than the settling time at every corner but fast, by 10 ps at tt and by 84 ps at slow_cold. A probe at tt (one run of each view with the internal nodes written, at commit 28c9275) put the extra 42 ps of gap mainly in the NOR of the latch, whose rise to L_(k+1) took 103.2 ps against 58.8 ps on the schematic under the 20 fF of drawn wiring on L, and in the five driver stages, which lost 54 ps on the rising path against 48 ps on the falling one. The edges grow too. At slow_cold the narrowest extracted pulse spends 107 ps between VDD/2 and 0.9 VDD on its two edges, against 61 ps on the schematic. A probe there (one run with every piece of P1 written, at commit 9cf0534) found the rise from VDD/2 to 0.9 VDD already 62 ps long at the drains of the last driver stage, and the output pin 20 ps behind those drains at VDD/2 through the equal-length fan-in. Why the last stage rises so slowly at its own drains was not traced. The sizes of section 2 were balanced on the schematic, which has no wiring. Two NOR PMOS widths were tried on the extracted generator with the set NAND's PMOS matched, each one run per corner on a copy of commit 28c9275. With 6.5 / 3.25 um the extracted gap fell to 49.0 ps at tt and 32.9 ps at fast, and the full-on time at slow_cold rose to 396 ps, but the schematic's gap at fast fell to 12.1 ps and the drawn box grew to 10,428 um2. With 8.0 / 4.0 um the extracted gap was 33.7 ps at tt and 22.6 ps at fast, the full-on time at slow_cold 414 ps, the schematic's gap at fast 5.4 ps, and the box 11,104 um2. Neither meets the settling time at slow_cold, and both trade the schematic, which signoff judges until the top cell is drawn, and the area budget for it. The sizes were therefore left as balanced on the schematic, and the miss is listed (``pulse_bound``). Sizing the latch and the drivers with the generator's own drawn wiring in the loop, as the core's switches are sized, and shorter L and X lines in the slices, are the next steps.
 
-Each extracted run cost 7.3 to 8.3 core-minutes against 0.57 to 0.66 on the schematic, because the extraction holds 3439 resistors.
+Each extracted run cost 7.3 to 8.3 core-minutes against 0.57 to 0.66 on the schematic, because the extraction holds 4962 resistors.
 
 11. Open items
 ==============
