@@ -211,3 +211,37 @@ def test_a_die_that_fails_the_pulse_check_misses_its_corner(swap):
     assert misses == ["slow_cold: 1 of 30 dies fail the pulse check, seed 5: P3 pulse at 10.000 ns is 400.0 ps wide"]
     assert summary["slow_cold"] == {"samples": 30, "failed": 1}
     assert summary["fast"]["gap_ps"]["mean"] == pytest.approx(30.0)
+
+
+# ---------------------------------------------------------------- schematic against extracted
+
+def test_table_prints_every_point_and_fails_on_a_missed_one(tmp_path, monkeypatch, capsys):
+    from scurel import measure
+    figures = {"phase_gap_ps": 30.0, "phase_overlap_ps": 0.0, "pulse_min_ps": 560.0, "full_on_min_ps": 500.0,
+               "supply_ma": 2.0, "core_minutes": 0.5}
+
+    def fake_run(record, name, folder, generator, seed, loads):
+        if "extracted" in str(folder) and name == "slow_cold":
+            raise measure.MeasurementError("P1 pulse at 10.000 ns is 462.4 ps wide")
+        return dict(figures)
+
+    monkeypatch.setattr(phasebench, "run", fake_run)
+    monkeypatch.setattr(phasebench, "extracted_loads", lambda record, core: {f"P{k}": 280.0 for k in range(8)})
+    monkeypatch.setattr(phasebench.sizing, "read_record", lambda path: {})
+    monkeypatch.setattr(phasebench.phases, "read", lambda path: {})
+    for name in ("schematic.spice", "extracted.spice", "core.spice"):
+        (tmp_path / name).write_text("* netlist\n")
+    code = phasebench.table_main(["--schematic", str(tmp_path / "schematic.spice"),
+                                  "--extracted", str(tmp_path / "extracted.spice"), "--core", str(tmp_path / "core.spice"),
+                                  "--folder", str(tmp_path / "runs"), "--jobs", "1"])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "fails: slow_cold, extracted: P1 pulse" in out
+    assert "\ntt " in out and "\nfast " in out and "\ntt s6 " in out
+    assert "\nslow_cold " not in out
+
+
+def test_table_needs_every_netlist(tmp_path, capsys):
+    code = phasebench.table_main(["--schematic", str(tmp_path / "none.spice"), "--folder", str(tmp_path)])
+    assert code == 2
+    assert capsys.readouterr().err.startswith("phase-table: ")
