@@ -56,6 +56,15 @@ def line_loads(record, loads=None):
     return values
 
 
+def core_minutes(folder):
+    """ngspice's analysis time of the one run in `folder`, in minutes; it runs on one thread."""
+    log = (Path(folder) / "ngspice.out").read_text(errors="replace")
+    analysis = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if len(analysis) != 1:
+        raise BenchError(f"{len(analysis)} analysis times in {Path(folder) / 'ngspice.out'}, 1 expected")
+    return float(analysis[0]) / 60
+
+
 def run(record, corner_name, folder, generator, seed=None, loads=None):
     """Phase figures of one run at one corner, both CK duties."""
     corner = corners.get(corner_name)
@@ -67,11 +76,7 @@ def run(record, corner_name, folder, generator, seed=None, loads=None):
     shutil.copy(generator, folder / "generator.inc")
 
     spice.run(DECK, folder, figures_expected=False)
-    log = (folder / "ngspice.out").read_text(errors="replace")
-    analysis = [float(value) for value in
-                re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)]
-    if len(analysis) != 1:
-        raise BenchError(f"{len(analysis)} analysis times in {folder / 'ngspice.out'}, 1 expected")
+    minutes = core_minutes(folder)
     data_time, vectors = measure.read_waveforms(folder / "phases.txt")
     runs = [(data_time, vectors, *window) for window in WINDOWS]
     try:
@@ -79,8 +84,7 @@ def run(record, corner_name, folder, generator, seed=None, loads=None):
                                         names=["52% duty", "48% duty"])
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{corner_name} seed {seed}: {error}") from None
-    # ngspice runs on one thread, so its analysis time is its core time
-    return figures | {"corner": corner_name, "seed": seed, "core_minutes": analysis[0] / 60}
+    return figures | {"corner": corner_name, "seed": seed, "core_minutes": minutes}
 
 
 # ---------------------------------------------------------------- mismatch
@@ -215,15 +219,12 @@ def main(argv=None):
     return 1 if misses else 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ---------------------------------------------------------------- gate taps
 
 TAP_DECK    = ROOT / "benches" / "phase_taps.sp"
-# One LO period at each CK duty. Each stop is 0.1 fs late, because 26.5 ns
-# less 21.5 ns falls short of 5 ns in floating point.
+# One LO period at each CK duty. Each stop is moved 1e-22 s late, because
+# 26.5 ns less 21.5 ns falls short of 5 ns in floating point.
 TAP_WINDOWS = ((10.5e-9, 15.5e-9 + 1e-22), (21.5e-9, 26.5e-9 + 1e-22))
 SWITCH      = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b", re.I)
 
@@ -320,17 +321,14 @@ def run_taps(record, corner_name, folder, generator, core, seed=None):
                                         f"wrdata phase_taps.txt {written}\n.endc\n")
 
     spice.run(TAP_DECK, folder, figures_expected=False)
-    log = (folder / "ngspice.out").read_text(errors="replace")
-    analysis = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    if len(analysis) != 1:
-        raise BenchError(f"{len(analysis)} analysis times in {folder / 'ngspice.out'}, 1 expected")
+    minutes = core_minutes(folder)
     data_time, vectors = measure.read_waveforms(folder / "phase_taps.txt")
     runs = [(data_time, vectors, *window) for window in TAP_WINDOWS]
     pins = measure.phase_figures(runs, corner.vdd, FS, None, None, settle=sizing.settle_s(record),
                                  names=["52% duty", "48% duty"])
     gap, where = tap_gap(data_time, vectors, taps, pairs, corner.vdd)
     return {"corner": corner_name, "seed": seed, "pin_gap_ps": pins["phase_gap_ps"], "tap_gap_ps": gap * 1e12,
-            "tap_pair": where, "core_minutes": float(analysis[0]) / 60}
+            "tap_pair": where, "core_minutes": minutes}
 
 
 # ---------------------------------------------------------------- schematic against extracted
@@ -353,6 +351,7 @@ def table(record, views, loads, folder, jobs, samples=TABLE_SAMPLES):
     """Phase figures of every view at every corner and at the tt samples, all with the same loads."""
     points = [(name, None) for name in corners.load()] + [("tt", seed) for seed in range(1, samples + 1)]
     tasks = [(view, name, seed) for view in views for name, seed in points]
+
     def one(view, name, seed):
         # A point whose pulses fail the check is kept as a failed row, so the
         # other points still print.
@@ -420,3 +419,7 @@ def table_main(argv=None):
     for line in failed:
         print(f"fails: {line}")
     return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

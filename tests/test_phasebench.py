@@ -245,3 +245,17 @@ def test_table_needs_every_netlist(tmp_path, capsys):
     code = phasebench.table_main(["--schematic", str(tmp_path / "none.spice"), "--folder", str(tmp_path)])
     assert code == 2
     assert capsys.readouterr().err.startswith("phase-table: ")
+
+
+@pytest.mark.parametrize("log, minutes", [
+    ("Total analysis time (seconds) = 90.0\n", 1.5),
+    ("", None),
+    ("Total analysis time (seconds) = 90.0\nTotal analysis time (seconds) = 30.0\n", None),
+])
+def test_core_minutes_need_one_analysis_time(tmp_path, log, minutes):
+    (tmp_path / "ngspice.out").write_text(log)
+    if minutes is None:
+        with pytest.raises(phasebench.BenchError, match="analysis times"):
+            phasebench.core_minutes(tmp_path)
+    else:
+        assert phasebench.core_minutes(tmp_path) == pytest.approx(minutes)
