@@ -228,7 +228,7 @@ def test_fixed_point_converges(record):
     (15.0, sizing.FixedPointError, "does not settle"),
     # With the switch sized for 440 ps, a pass 40 fF down on every rotating
     # node is refused by the gm-cell's sizing before the fixed point is judged.
-    (40.0, csfilter.TargetError, "does not settle|no gm-cell length"),
+    (40.0, csfilter.TargetError, "no gm-cell length keeps g_o"),
 ])
 def test_fixed_point_that_cannot_settle_fails(devices, size, error, says):
     passes = iter(range(100))
