@@ -103,7 +103,6 @@ def slow_edged(pulses, k, cycle, edge):
     rise, fall = pulses[k][cycle]
     shape = [0.0, rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2, time[-1]]
     values = [0.0, 0.0, VDD, VDD, 0.0, 0.0]
-    near = (time > rise - TS / 4) & (time < fall + TS / 4)
     knots = np.unique(np.concatenate([time, shape]))
     phases = [np.interp(knots, time, values_k) for values_k in phases]
     phases[k] = np.where((knots > rise - TS / 4) & (knots < fall + TS / 4), np.interp(knots, shape, values), phases[k])
