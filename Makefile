@@ -19,6 +19,7 @@ GMID     := build/gmid/manifest.json
 SPICE    := build/spice/csbpf_core.spice
 TOP      := build/spice/csbpf.spice
 GENERATOR := build/spice/csbpf_phases.spice
+GM_CELL  := build/spice/csbpf_gm.spice
 GDS      := build/gds/csbpf_core.gds
 PHASE_GDS := build/gds/csbpf_phases.gds
 PICTURE  := doc/reports/phases_layout.png
@@ -48,7 +49,7 @@ $(TOOL): requirements.txt pyproject.toml
 gmid: $(GMID)
 design: $(RECORD)
 phases: $(PHASES)
-netlist: $(SPICE) $(TOP) $(GENERATOR)
+netlist: $(SPICE) $(TOP) $(GENERATOR) $(GM_CELL)
 layout: $(GDS) $(PHASE_GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
@@ -73,8 +74,9 @@ $(RECORD): $(SOURCES) $(TOOL) $(GMID) $(WANTED)
 $(PHASES): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel phases --record $(RECORD) --out $@
 
-$(SPICE) $(TOP) $(GENERATOR) &: $(RECORD) $(PHASES) $(SOURCES)
-	$(PYTHON) -m scurel netlist --record $(RECORD) --phases $(PHASES) --out $(SPICE) --top $(TOP) --generator $(GENERATOR)
+$(SPICE) $(TOP) $(GENERATOR) $(GM_CELL) &: $(RECORD) $(PHASES) $(SOURCES)
+	$(PYTHON) -m scurel netlist --record $(RECORD) --phases $(PHASES) --out $(SPICE) --top $(TOP) \
+		--generator $(GENERATOR) --gm $(GM_CELL)
 
 $(GDS): $(RECORD) $(SOURCES)
 	$(PYTHON) -m scurel layout --record $(RECORD) --out $@

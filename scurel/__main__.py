@@ -90,6 +90,8 @@ def write_netlist(args):
         netlist.write_top(record | {"phases": phases.read(args.phases)}, args.top)
     if args.generator:
         netlist.write_phases(record | {"phases": phases.read(args.phases)}, args.generator)
+    if args.gm:
+        netlist.write_gm_cell(record, args.gm)
     return 0
 
 
@@ -174,6 +176,7 @@ def main(argv=None):
     command.add_argument("--top", help="also write the top cell csbpf here")
     command.add_argument("--phases", default=PHASES, help="phase generator sizes, for the top cell")
     command.add_argument("--generator", help="also write the phase generator csbpf_phases here")
+    command.add_argument("--gm", help="also write the gm-cell csbpf_gm here")
     command.set_defaults(run=write_netlist)
 
     command = commands.add_parser("layout", help="GDS of the core")

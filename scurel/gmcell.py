@@ -41,6 +41,16 @@ def _sized(table, gm_id, current_ua, length_um, vds):
         raise BiasError(f"no device at gm/ID {gm_id:g}, {current_ua:g} uA, L {length_um:g} um: {error}") from None
 
 
+def paired(device, finger_um):
+    """The device in an even number of fingers near the tables' width.
+
+    The two sides' devices are interdigitated in pairs of fingers that
+    share their drain, so each takes an even count.
+    """
+    fingers = 2 * max(1, round(device["w_um"] / finger_um / 2))
+    return device | {"fingers": fingers}
+
+
 def _copy(device, current_ua):
     """A device at the current density of `device`, in fingers as wide as its own."""
     width = round(device["w_um"] * current_ua / device["id_ua"], 2)
@@ -71,7 +81,7 @@ def size_bias(devices, cell, vdd=1.2):
     replica_p = _replica(pmos, cell["pmos"], vdd - v_cm)
     sink = _sized(nmos, MIRROR_GM_ID, replica_p["id_ua"], MIRROR_LENGTH_UM, 0.3)
 
-    sense = _sized(pmos, SENSE_GM_ID, TAIL_UA / 2, SENSE_LENGTH_UM, 0.4)
+    sense = paired(_sized(pmos, SENSE_GM_ID, TAIL_UA / 2, SENSE_LENGTH_UM, 0.4), pmos.finger_um)
     diode_x = _sized(nmos, MIRROR_GM_ID, TAIL_UA, MIRROR_LENGTH_UM, 0.4)
     mirrored = _copy(diode_x, TAIL_UA * MIRRORED_SHARE)
     diode_y = _copy(cell["cm"], TAIL_UA * (1 - MIRRORED_SHARE))
@@ -83,7 +93,7 @@ def size_bias(devices, cell, vdd=1.2):
         "reference": reference,
         "to_replica_n": mirror_out(replica_n["id_ua"]),
         "to_sink": mirror_out(replica_p["id_ua"]),
-        "tail": mirror_out(TAIL_UA),
+        "tail": paired(mirror_out(TAIL_UA), pmos.finger_um),
         "replica_n": replica_n,
         "replica_p": replica_p,
         "sink": sink,

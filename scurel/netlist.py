@@ -72,6 +72,12 @@ def write_phases(record, path):
     path.write_text(phases(record))
 
 
+def write_gm_cell(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(gm_cell(record))
+
+
 def write_top(record, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

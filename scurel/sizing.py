@@ -203,6 +203,8 @@ def gm_cell(devices, lengths, current_ua, v_cm=0.3, vdd=1.2):
         "pmos": primitives.device_at(pmos, GM_ID_P, current_ua, lengths[1], vdd - v_cm),
         "cm":   primitives.device_at(nmos, GM_ID_CM, current_ua * CM_SHARE, CM_LENGTH_UM, v_cm),
     }
+    for part, table in (("nmos", nmos), ("pmos", pmos), ("cm", nmos)):
+        cell[part] = gmcell.paired(cell[part], table.finger_um)
     for part in ("nmos", "pmos"):
         cell[part]["coupling_ff"] = COUPLING * cell[part]["cgg_ff"]
     return cell

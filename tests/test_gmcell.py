@@ -34,6 +34,16 @@ def block(record):
 
 # ---------------------------------------------------------------- sizes
 
+@pytest.mark.parametrize("width, fingers", [(2.0, 2), (7.4, 2), (7.6, 4), (53.61, 22), (129.04, 52)])
+def test_paired_devices_take_the_even_count_nearest_the_table_finger(width, fingers):
+    assert gmcell.paired({"w_um": width, "fingers": 1}, 2.5)["fingers"] == fingers
+
+
+def test_interdigitated_devices_of_the_record_have_even_fingers(record):
+    cell, bias = record["gm_cell"], record["bias"]
+    for device in (cell["nmos"], cell["pmos"], cell["cm"], bias["sense"], bias["tail"]):
+        assert device["fingers"] % 2 == 0
+
 def test_replicas_copy_the_inverter_density(record):
     cell, bias = record["gm_cell"], record["bias"]
     for part, replica in (("nmos", bias["replica_n"]), ("pmos", bias["replica_p"])):
