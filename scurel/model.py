@@ -19,7 +19,11 @@ STATES = 2 * PHASES + 2
 
 @dataclass
 class Core:
-    """Capacitances in F, conductance in S, settling as the fraction left per share."""
+    """Capacitances in F, conductance in S, settling as the fraction left per share.
+
+    float_s is the part of each step in which a mixer node is not held to
+    its history node, so that g_o drains the charge C_M carries alone.
+    """
     fs: float
     c_h: object
     c_r: object
@@ -28,6 +32,7 @@ class Core:
     settle: float = 0.0
     gm: float = 1.0
     integrating: bool = True
+    float_s: float = 0.0
 
     def capacitance(self):
         c = np.empty(STATES)
@@ -38,6 +43,8 @@ class Core:
             raise ValueError("every history and rotating capacitance must be positive")
         if not 0 <= self.settle < 1:
             raise ValueError(f"settling fraction {self.settle} is outside [0, 1)")
+        if not 0 <= self.float_s < 1 / self.fs:
+            raise ValueError(f"mixer float time {self.float_s} s is outside one step")
         return c
 
 
@@ -58,7 +65,8 @@ def groups(step):
 def step_matrices(core):
     """Per-step state update x' = A_k x + b_k q, q the differential input charge."""
     c = core.capacitance()
-    ts = 1.0 / core.fs
+    joined_s = 1.0 / core.fs - core.float_s
+    droop = math.exp(-core.g_o * core.float_s / core.c_m) if core.c_m > 0 else 1.0
     matrices = []
     for k in range(PHASES):
         a = np.eye(STATES)
@@ -68,7 +76,7 @@ def step_matrices(core):
             share = c[members] / total
             decay = 1.0
             if M_P in members or M_N in members:
-                decay = math.exp(-core.g_o * ts / total)
+                decay = math.exp(-core.g_o * joined_s / total)
             for i in members:
                 a[i, :] = 0.0
                 a[i, i] = core.settle
@@ -79,6 +87,11 @@ def step_matrices(core):
                     b[i] = 0.5 * decay / total
                 elif M_N in members:
                     b[i] = -0.5 * decay / total
+
+        # the mixer nodes float towards their bias before the next share
+        for node in (M_P, M_N):
+            a[node, :] *= droop
+            b[node] *= droop
         matrices.append((a, b))
     return matrices
 

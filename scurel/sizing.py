@@ -145,6 +145,17 @@ def on_time_s(fs, worst=True):
     return slot - PHASE_GAP_S - PHASE_EDGES_S
 
 
+def mixer_float_s(fs):
+    """Part of a step in which a mixer node is not held to a history node.
+
+    It is the step less the on-time the phases are sized for (gap, both
+    edges and the CK duty allowance). In the response bench at tt the
+    gm-cell's output conductance drains the charge that C_M carries over
+    about this time (doc/reports/schematic.rst, section 6).
+    """
+    return 1.0 / fs - on_time_s(fs)
+
+
 def size_switches(devices, fs, ch_eff_ff, cr_eff_ff, length_um):
     """Rotation switch for 5.3 tau at the worse ss corner, mixer switch for 1 kohm."""
     series = ch_eff_ff * cr_eff_ff / (ch_eff_ff + cr_eff_ff) * 1e-15
@@ -306,6 +317,7 @@ def model_core(record, corner="tt", **changes):
         "g_o":    figures["g_o_us"] * 1e-6,
         "settle": figures["settle"],
         "gm":     figures["gm_ms"] * 1e-3,
+        "float_s": mixer_float_s(record["target"]["fs_hz"]),
     }
     return model.Core(**(values | changes))
 
@@ -518,7 +530,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
     output = 0.0
     for _ in range(2):
         core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=(c_m + output) * 1e-15,
-                          settle=settle_tt)
+                          settle=settle_tt, float_s=mixer_float_s(fs))
         try:
             cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow, lengths and [lengths],
                                                      table["fast"])

@@ -76,6 +76,23 @@ def test_gm_node_capacitance_moves_the_centre():
     assert 100 * (moved / base - 1) == pytest.approx(1.0, abs=0.15)
 
 
+def test_floating_mixer_node_carries_its_drooped_charge():
+    # C_M floats 185 ps on 122.5 uS: it keeps exp(-0.181) = 0.834 of its
+    # charge, as a plain C_M of 0.834 times its value would carry
+    droop = math.exp(-122.5e-6 * 185e-12 / 125e-15)
+    assert droop == pytest.approx(0.8342, abs=1e-4)
+    floating = model.centre_hz(design_core(c_m=125e-15, g_o=122.5e-6, float_s=185e-12), 20e6)
+    plain = model.centre_hz(design_core(c_m=125e-15 * droop, g_o=122.5e-6), 20e6)
+    held = model.centre_hz(design_core(c_m=125e-15, g_o=122.5e-6), 20e6)
+    assert floating == pytest.approx(plain, rel=1e-4)
+    assert 100 * (floating / held - 1) == pytest.approx(-1.0, abs=0.15)
+
+
+def test_float_time_without_conductance_changes_nothing():
+    floating = model.centre_hz(design_core(c_m=125e-15, float_s=185e-12), 20e6)
+    assert floating == pytest.approx(model.centre_hz(design_core(c_m=125e-15), 20e6), rel=1e-12)
+
+
 def test_incomplete_settling_lowers_the_centre():
     # the same e^-4.6 residue in an ngspice run with 318 ohm ideal switches
     # gave 19.908 MHz (test_proof holds that run)
@@ -117,7 +134,7 @@ def test_steady_state_matches_time_domain():
 # ---------------------------------------------------------------- refused inputs
 
 @pytest.mark.parametrize("changes", [{"c_r": 0.0}, {"c_h": -1e-12}, {"c_m": -1e-15}, {"settle": 1.0},
-                                     {"settle": -0.1}])
+                                     {"settle": -0.1}, {"float_s": -1e-12}, {"float_s": TS}])
 def test_bad_core_is_refused(changes):
     core = dataclasses.replace(design_core(), **changes)
     with pytest.raises(ValueError):

@@ -263,6 +263,12 @@ def test_drawn_core_prediction_carries_the_losses(record):
     assert predicted["image_rejection_db"] < model.image_rejection_db(ideal, 20e6)
 
 
+def test_mixer_nodes_float_for_the_step_less_the_on_time(record):
+    # 625 ps step, 440 ps on-time
+    assert sizing.mixer_float_s(1.6e9) == pytest.approx(185e-12, abs=1e-15)
+    assert sizing.model_core(record).float_s == pytest.approx(185e-12, abs=1e-15)
+
+
 def test_unit_side_inverts_unit_cap():
     side = primitives.unit_side_um(60.0)
     assert primitives.unit_cap_ff(side) == pytest.approx(60.0, abs=0.15)
