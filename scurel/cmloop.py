@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import corners, measure, netlist, sizing, spice
+from . import corners, extracted, measure, netlist, sizing, spice
 
 # ---------------------------------------------------------------- bench
 
@@ -60,7 +60,7 @@ def load_ff(record):
     return 4 * (caps["ch_total_ff"] + caps["cr_total_ff"])
 
 
-def render(mode, record=None, vdd=1.2, circuit=None, cell=CELL, figures=OPERATING):
+def render(mode, record=None, vdd=1.2, circuit=None, cell=CELL, figures=OPERATING, control=f"{CELL}.cmc"):
     """The loop-gain deck (mode "ac") or the closed-loop step deck (mode "step").
 
     circuit replaces the gm-cell bench with other lines that hold a VLOOP
@@ -74,6 +74,7 @@ def render(mode, record=None, vdd=1.2, circuit=None, cell=CELL, figures=OPERATIN
         "cell":    cell,
         "circuit": circuit,
         "figures": list(figures),
+        "control": control,
         "data":    LOOP_DATA if mode == "ac" else STEP_DATA,
         "sweep":   {"points": POINTS, "start": f"{F_START:g}", "stop": f"{F_STOP:g}"},
         "step":    {"at": f"{STEP_AT:g}", "at_end": f"{STEP_AT + STEP_RISE:g}", "current": f"{STEP_A:g}",
@@ -92,15 +93,42 @@ def render(mode, record=None, vdd=1.2, circuit=None, cell=CELL, figures=OPERATIN
     return netlist.render("cm_loop.spice.j2", **values)
 
 
-def write_bench(record, corner, folder, mode):
-    """Deck, corner.inc and the broken-loop gm-cell in `folder`; returns the deck's path."""
+def broken_cell(record, cell):
+    """An extracted csbpf_gm with its CM device gates on CMG, and its V_CM and CMC nodes.
+
+    The gates of every finger of the two CM devices leave the CMC wiring
+    for one node, so the wire between those gates is not in the loop.
+    """
+    lines = extracted.subckt(cell, "csbpf_gm")
+    schematic = extracted.mosfets(extracted.subckt(netlist.gm_cell(record), "csbpf_gm"))
+    found = extracted.fingers_of(extracted.mosfets(lines), schematic, ["XMCP", "XMCN"])
+    broken = extracted.break_gates(lines, found["XMCP"] + found["XMCN"], "CMC", "CMG")
+    return "\n".join(broken) + "\n", extracted.node_of(lines, "VCM").lower(), extracted.node_of(lines, "CMC").lower()
+
+
+def operating(vcm="vcm", cmc="cmc"):
+    return (("mp_v", "v(m_p)"), ("vcm_v", f"v({CELL}.{vcm})"), ("cmc_v", f"v({CELL}.{cmc})"))
+
+
+def write_bench(record, corner, folder, mode, cell=None):
+    """Deck, corner.inc and the broken-loop gm-cell in `folder`; returns the deck's path and its CMC probe.
+
+    cell is the text of an extracted csbpf_gm to run in place of the schematic.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(corner.lib_lines())
-    (folder / "csbpf_gm.spice").write_text(netlist.gm_cell(record, loop_break=True))
+    if cell is None:
+        text, vcm, cmc = netlist.gm_cell(record, loop_break=True), "vcm", "cmc"
+    else:
+        try:
+            text, vcm, cmc = broken_cell(record, cell)
+        except extracted.ExtractedError as error:
+            raise LoopError(f"extracted gm-cell: {error}") from None
+    (folder / "csbpf_gm.spice").write_text(text)
     deck = folder / (LOOP_DECK if mode == "ac" else STEP_DECK)
-    deck.write_text(render(mode, record, corner.vdd))
-    return deck
+    deck.write_text(render(mode, record, corner.vdd, figures=operating(vcm, cmc), control=f"{CELL}.{cmc}"))
+    return deck, f"v({CELL}.{cmc})"
 
 
 # ---------------------------------------------------------------- loop data
@@ -373,48 +401,48 @@ def compare_step(times, values, start, frequency, loop, pm_deg):
 
 # ---------------------------------------------------------------- runs
 
-def run(record, corner_name, folder):
+def run(record, corner_name, folder, cell=None):
     """Loop gain of the CM loop at one corner."""
     corner = corners.get(corner_name)
-    deck = write_bench(record, corner, folder, "ac")
+    deck, _ = write_bench(record, corner, folder, "ac", cell)
 
     began = time.perf_counter()
-    operating = spice.run(deck, folder)
+    printed = spice.run(deck, folder)
     # ngspice runs on one thread, so its wall time stands for its core time
     minutes = (time.perf_counter() - began) / 60
-    missing = [name for name, _ in OPERATING if name not in operating]
+    missing = [name for name, _ in OPERATING if name not in printed]
     if missing:
         raise LoopError(f"{corner_name}: no {', '.join(missing)} in the ngspice output")
     try:
-        check_injections(operating)
+        check_injections(printed)
         frequency, *vectors = read_loop(Path(folder) / LOOP_DATA)
         loop = loop_gain(*vectors)
         figures = loop_figures(frequency, loop)
     except LoopError as error:
         raise LoopError(f"{corner_name}: {error}") from None
     return {"corner": corner_name, "dc_db": figures.dc_db, "unity_hz": figures.unity_hz, "pm_deg": figures.pm_deg,
-            **{name: operating[name] for name, _ in OPERATING}, "core_minutes": minutes,
+            **{name: printed[name] for name, _ in OPERATING}, "core_minutes": minutes,
             "frequency": frequency, "loop": loop}
 
 
-def run_corners(record, names, folder, jobs=2):
+def run_corners(record, names, folder, jobs=2, cell=None):
     if not 1 <= jobs <= 2:
         raise ValueError("the CM loop runs on one or two workers")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, record, name, Path(folder) / name) for name in names]
+        futures = [pool.submit(run, record, name, Path(folder) / name, cell) for name in names]
         return [future.result() for future in futures]
 
 
-def run_step(record, result, folder):
+def run_step(record, result, folder, cell=None):
     """Closed-loop CM step at the corner of `result`, against the step its T(f) predicts."""
     corner = corners.get(result["corner"])
-    deck = write_bench(record, corner, folder, "step")
+    deck, probe = write_bench(record, corner, folder, "step", cell)
 
     began = time.perf_counter()
     spice.run(deck, folder, figures_expected=False)
     minutes = (time.perf_counter() - began) / 60
     data_time, vectors = measure.read_waveforms(Path(folder) / STEP_DATA)
-    control = measure.vector(vectors, f"v({CELL}.cmc)")
+    control = measure.vector(vectors, probe)
     # the prediction is for an ideal step, placed at the middle of the ramp
     comparison = compare_step(data_time, control, STEP_AT + STEP_RISE / 2, result["frequency"], result["loop"],
                               result["pm_deg"])
@@ -422,6 +450,27 @@ def run_step(record, result, folder):
 
 
 # ---------------------------------------------------------------- command
+
+def print_loop(results):
+    print(f"{'corner':<10}{'DC gain dB':>11}{'unity MHz':>11}{'PM deg':>8}"
+          f"{'v(M_P)':>8}{'v(VCM)':>8}{'v(CMC)':>8}{'core-min':>10}")
+    for result in results:
+        print(f"{result['corner']:<10}{result['dc_db']:>11.2f}{result['unity_hz'] / 1e6:>11.2f}"
+              f"{result['pm_deg']:>8.1f}{result['mp_v']:>8.3f}{result['vcm_v']:>8.3f}{result['cmc_v']:>8.3f}"
+              f"{result['core_minutes']:>10.3f}")
+
+
+def print_step(comparison, minutes):
+    simulated, predicted = comparison.simulated, comparison.predicted
+    print(f"step at {STEP_CORNER}, {STEP_A * 1e6:g} uA into each mixer node, v(CMC), {minutes:.3f} core-min")
+    print(f"{'':<22}{'simulated':>10}{'predicted':>10}")
+    print(f"{'overshoot %':<22}{simulated.overshoot * 100:>10.2f}{predicted.overshoot * 100:>10.2f}"
+          f"   second-order model {comparison.model_overshoot * 100:.2f}")
+    print(f"{'1% settling ns':<22}{simulated.settle_s * 1e9:>10.1f}{predicted.settle_s * 1e9:>10.1f}")
+    print(f"{'largest difference':<22}{comparison.deviation * 100:>9.2f}% of the step")
+    for failure in comparison.failures:
+        print(f"step: {failure}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel cm-loop")
@@ -431,12 +480,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--step", action="store_true",
                         help=f"also run the closed-loop CM step at {STEP_CORNER} against the step T(f) predicts")
+    parser.add_argument("--extracted", help="also run this extracted csbpf_gm netlist")
     args = parser.parse_args(argv)
 
     try:
         record = sizing.read_record(args.record)
-        results = run_corners(record, args.corners.split(","), args.folder, args.jobs)
-        least = worst(results)
+        views = {"schematic": None}
+        if args.extracted:
+            views["extracted"] = Path(args.extracted).read_text()
+        results = {view: run_corners(record, args.corners.split(","), Path(args.folder) / view, args.jobs, cell)
+                   for view, cell in views.items()}
+        least = {view: worst(found) for view, found in results.items()}
     except (LoopError, spice.SimulationError, corners.CornerError, FileNotFoundError, ValueError) as error:
         print(f"cm-loop: {error}", file=sys.stderr)
         return 2
@@ -444,39 +498,32 @@ def main(argv=None):
         print(f"cm-loop: the design record {args.record} has no {error}", file=sys.stderr)
         return 2
 
-    # loop table
-    print(f"{'corner':<10}{'DC gain dB':>11}{'unity MHz':>11}{'PM deg':>8}"
-          f"{'v(M_P)':>8}{'v(VCM)':>8}{'v(CMC)':>8}{'core-min':>10}")
-    for result in results:
-        print(f"{result['corner']:<10}{result['dc_db']:>11.2f}{result['unity_hz'] / 1e6:>11.2f}"
-              f"{result['pm_deg']:>8.1f}{result['mp_v']:>8.3f}{result['vcm_v']:>8.3f}{result['cmc_v']:>8.3f}"
-              f"{result['core_minutes']:>10.3f}")
-    print(f"worst corner {least['corner']}, phase margin {least['pm_deg']:.1f} deg (limit {MIN_PM_DEG:g})")
-    print(f"pm_min = {least['pm_deg']:.4g}")
-    status = 0 if passes(least) else 1
-
-    # step against the prediction
-    if args.step:
-        by_corner = {result["corner"]: result for result in results}
-        if STEP_CORNER not in by_corner:
-            print(f"cm-loop: the step runs at {STEP_CORNER}, which was not run", file=sys.stderr)
-            return 2
-        try:
-            comparison, minutes = run_step(record, by_corner[STEP_CORNER], Path(args.folder) / f"{STEP_CORNER}_step")
-        except (LoopError, measure.MeasurementError, spice.SimulationError) as error:
-            print(f"cm-loop: step: {error}", file=sys.stderr)
-            return 2
-        simulated, predicted = comparison.simulated, comparison.predicted
-        print(f"step at {STEP_CORNER}, {STEP_A * 1e6:g} uA into each mixer node, v(CMC), {minutes:.3f} core-min")
-        print(f"{'':<22}{'simulated':>10}{'predicted':>10}")
-        print(f"{'overshoot %':<22}{simulated.overshoot * 100:>10.2f}{predicted.overshoot * 100:>10.2f}"
-              f"   second-order model {comparison.model_overshoot * 100:.2f}")
-        print(f"{'1% settling ns':<22}{simulated.settle_s * 1e9:>10.1f}{predicted.settle_s * 1e9:>10.1f}")
-        print(f"{'largest difference':<22}{comparison.deviation * 100:>9.2f}% of the step")
-        for failure in comparison.failures:
-            print(f"step: {failure}")
-        if comparison.failures:
+    status = 0
+    for view, found in results.items():
+        print(f"==== {view}")
+        print_loop(found)
+        print(f"worst corner {least[view]['corner']}, phase margin {least[view]['pm_deg']:.1f} deg "
+              f"(limit {MIN_PM_DEG:g})")
+        print(f"pm_min = {least[view]['pm_deg']:.4g}")
+        if not passes(least[view]):
             status = 1
+
+        # step against the prediction
+        if args.step:
+            by_corner = {result["corner"]: result for result in found}
+            if STEP_CORNER not in by_corner:
+                print(f"cm-loop: the step runs at {STEP_CORNER}, which was not run", file=sys.stderr)
+                return 2
+            try:
+                comparison, minutes = run_step(record, by_corner[STEP_CORNER],
+                                               Path(args.folder) / view / f"{STEP_CORNER}_step", views[view])
+            except (LoopError, measure.MeasurementError, spice.SimulationError) as error:
+                print(f"cm-loop: {view} step: {error}", file=sys.stderr)
+                return 2
+            print_step(comparison, minutes)
+            if comparison.failures:
+                status = 1
+        print()
     return status
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import corners, gmcell, netlist, sizing, spice
+from . import corners, extracted, gmcell, netlist, sizing, spice
 
 LOSS_LIMIT_US = 150.0      # real admittance per mixer node at the LO
 LO_HZ         = 200e6
@@ -20,6 +20,7 @@ LOAD_PF       = 16.0       # per mixer node, keeps the CM loop stable in the AC 
 INPUT_V       = 0.6
 JOBS          = 2
 EQUAL_SLACK   = 1e-6       # uS or fF, deck summary against its parts
+ESTIMATE_BAND = 0.10       # added capacitance, estimate against the extracted cell
 
 # drain-connected devices on M_P and on M_N
 DRAINS = (
@@ -44,23 +45,43 @@ class LoadError(RuntimeError):
 
 # ---------------------------------------------------------------- deck
 
-def deck(corner):
-    return netlist.render("gm_op.spice.j2", corner=corner, devices=DEVICES, input_v=INPUT_V,
+def deck(corner, devices=None, vcm="vcm"):
+    devices = devices or [device | {"instances": [device["name"]]} for device in DEVICES]
+    return netlist.render("gm_op.spice.j2", corner=corner, devices=devices, vcm=vcm, input_v=INPUT_V,
                           bias_ua=gmcell.REFERENCE_UA, load_pf=LOAD_PF, lo_hz=LO_HZ, low_hz=LOW_HZ)
 
 
-def run(record, corner_name, folder):
-    """Operating point and mixer-node load of csbpf_gm at one corner."""
+def extracted_devices(record, cell):
+    """Drain devices of the mixer nodes as fingers of the extracted cell, and its V_CM node."""
+    lines = extracted.subckt(cell, "csbpf_gm")
+    schematic = extracted.mosfets(extracted.subckt(netlist.gm_cell(record), "csbpf_gm"))
+    found = extracted.fingers_of(extracted.mosfets(lines), schematic, [device["name"].upper() for device in DEVICES])
+    devices = [device | {"instances": [finger.lower() for finger in found[device["name"].upper()]]}
+               for device in DEVICES]
+    return devices, extracted.node_of(lines, "VCM").lower()
+
+
+def run(record, corner_name, folder, cell=None):
+    """Operating point and mixer-node load of csbpf_gm at one corner.
+
+    cell is the text of an extracted csbpf_gm to run in place of the schematic.
+    """
     corner = corners.get(corner_name)
     folder = Path(folder)
     try:
-        cell = netlist.gm_cell(record)
+        schematic = netlist.gm_cell(record)
     except (KeyError, jinja2.UndefinedError) as error:
         raise LoadError(f"the design record has no gm-cell entry {error}") from None
+    devices, vcm = None, "vcm"
+    if cell is not None:
+        try:
+            devices, vcm = extracted_devices(record, cell)
+        except extracted.ExtractedError as error:
+            raise LoadError(f"extracted gm-cell: {error}") from None
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "csbpf_gm.spice").write_text(cell)
+    (folder / "csbpf_gm.spice").write_text(schematic if cell is None else cell)
     path = folder / "gm_op.sp"
-    path.write_text(deck(corner))
+    path.write_text(deck(corner, devices, vcm))
 
     began = time.perf_counter()
     printed = spice.run(path, folder)
@@ -70,9 +91,9 @@ def run(record, corner_name, folder):
             **read(printed, path)}
 
 
-def run_corners(record, names, folder):
+def run_corners(record, names, folder, cell=None):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(run, record, name, Path(folder) / name) for name in names]
+        futures = [pool.submit(run, record, name, Path(folder) / name, cell) for name in names]
         return [future.result() for future in futures]
 
 
@@ -165,36 +186,75 @@ def print_summary(results):
               f"{result['supply_ua']:>11.1f}{result['core_minutes']:>10.3f}")
 
 
+def print_views(views):
+    """Schematic and extracted side by side at every corner."""
+    names = list(views)
+    print(f"{'corner':<10}" + "".join(f"{label:>{9 * len(names)}}" for label in
+                                      ("loss uS", "min G uS", "C fF", "I N uA", "I P uA", "I CM uA", "supply uA")))
+    print(f"{'':<10}" + "".join(f"{name[:8]:>9}" for name in names) * 7)
+    for index, result in enumerate(views[names[0]]):
+        row = [views[name][index] for name in names]
+        cells = []
+        for key, form in (("loss_us", ".2f"), ("min_conductance_us", ".2f"), ("output_ff", ".1f"),
+                          ("id_xmnp_ua", ".1f"), ("id_xmpp_ua", ".1f"), ("id_xmcp_ua", ".1f"), ("supply_ua", ".1f")):
+            cells += [f"{item[key]:>9{form}}" for item in row]
+        print(f"{result['corner']:<10}" + "".join(cells))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scurel gm-op")
     parser.add_argument("--record", default="build/csbpf/design.json")
     parser.add_argument("--folder", default="build/gmop")
     parser.add_argument("--corners", default=None, help="comma-separated, all of the specification by default")
+    parser.add_argument("--extracted", help="also run this extracted csbpf_gm netlist")
     args = parser.parse_args(argv)
 
     try:
         record = sizing.read_record(args.record)
         names = args.corners.split(",") if args.corners else list(corners.load())
-        results = run_corners(record, names, args.folder)
+        views = {"schematic": run_corners(record, names, Path(args.folder) / "schematic")}
+        if args.extracted:
+            cell = Path(args.extracted).read_text()
+            views["extracted"] = run_corners(record, names, Path(args.folder) / "extracted", cell)
     except (FileNotFoundError, ValueError, LoadError, spice.SimulationError) as error:
         print(f"gm-op: {error}", file=sys.stderr)
         return 2
 
-    for result in results:
-        print_corner(result)
+    lines = []
+    for view, results in views.items():
+        print(f"==== {view}")
+        for result in results:
+            print_corner(result)
+            print()
+        print_summary(results)
+        heaviest = worst(results)
+        print(f"worst corner {heaviest['corner']}: loss_us = {heaviest['loss_us']:.2f} "
+              f"(limit below {LOSS_LIMIT_US:g})")
+        print(f"core-minutes {sum(result['core_minutes'] for result in results):.3f} on {JOBS} threads")
         print()
-    print_summary(results)
-    heaviest = worst(results)
-    print(f"worst corner {heaviest['corner']}: loss_us = {heaviest['loss_us']:.2f} "
-          f"(limit below {LOSS_LIMIT_US:g})")
-    print(f"core-minutes {sum(result['core_minutes'] for result in results):.3f} on {JOBS} threads")
-    typical = next((result for result in results if result["corner"] == "tt"), None)
-    if typical:
-        estimate = gmcell.output_ff(record["gm_cell"], record["bias"])
-        print(f"output_ff at tt: bench {typical['output_ff']:.1f} fF, gmcell.output_ff {estimate:.1f} fF "
-              f"({100 * output_error(estimate, typical['output_ff']):+.1f}%)")
+        lines += [f"{view} {line}" for line in misses(results)]
+    if len(views) > 1:
+        print_views(views)
+        print()
 
-    lines = misses(results)
+    typical = {view: next((result for result in results if result["corner"] == "tt"), None)
+               for view, results in views.items()}
+    if typical["schematic"]:
+        estimate = gmcell.output_ff(record["gm_cell"], record["bias"])
+        print(f"output_ff at tt: schematic {typical['schematic']['output_ff']:.1f} fF, gmcell.output_ff "
+              f"{estimate:.1f} fF ({100 * output_error(estimate, typical['schematic']['output_ff']):+.1f}%)")
+    if typical.get("extracted"):
+        wiring = record["gm_cell"].get("wiring_ff")
+        if wiring is None:
+            lines.append("the design record holds no drawn wiring of the gm-cell (gm_cell.wiring_ff)")
+        else:
+            estimate = gmcell.output_ff(record["gm_cell"], record["bias"]) + wiring
+            error = output_error(estimate, typical["extracted"]["output_ff"])
+            print(f"output_ff at tt: extracted {typical['extracted']['output_ff']:.1f} fF, estimate with the "
+                  f"drawn wiring {estimate:.1f} fF ({100 * error:+.1f}%, band {100 * ESTIMATE_BAND:g}%)")
+            if abs(error) > ESTIMATE_BAND:
+                lines.append(f"the estimate of the added capacitance is {100 * error:+.1f}% off the extracted cell")
+
     for line in lines:
         print(f"gm-op: {line}", file=sys.stderr)
     return 1 if lines else 0

@@ -408,3 +408,22 @@ def test_bench_step_tells_a_wrong_loop_gain(step, scale):
     start = cmloop.STEP_AT + cmloop.STEP_RISE / 2
     wrong = cmloop.compare_step(data_time, control, start, tt["frequency"], scale * tt["loop"], tt["pm_deg"])
     assert wrong.failures
+
+
+# ---------------------------------------------------------------- extracted view
+
+def test_extracted_cell_is_broken_at_the_cm_gates(record):
+    schematic = cmloop.netlist.gm_cell(record)
+    text, vcm, cmc = cmloop.broken_cell(record, schematic)
+    assert (vcm, cmc) == ("vcm", "cmc")
+    lines = text.splitlines()
+    assert lines[-2] == "VLOOP CMG CMC 0"
+    for name in ("XMCP", "XMCN"):
+        words = next(line for line in lines if line.startswith(name)).split()
+        assert words[2] == "CMG"
+
+
+def test_extracted_cell_without_cm_devices_fails(record, tmp_path):
+    schematic = "\n".join(line for line in cmloop.netlist.gm_cell(record).splitlines() if not line.startswith("XMCN"))
+    with pytest.raises(cmloop.LoopError, match="no extracted finger of XMCN"):
+        cmloop.write_bench(record, cmloop.corners.get("tt"), tmp_path, "ac", schematic)

@@ -217,3 +217,33 @@ def test_output_estimate_against_the_bench(record, bench):
     typical = next(entry for entry in bench if entry["corner"] == "tt")
     estimate = gmcell.output_ff(record["gm_cell"], record["bias"])
     assert abs(gmop.output_error(estimate, typical["output_ff"])) <= OUTPUT_BAND
+
+
+# ---------------------------------------------------------------- extracted view
+
+def fingered(record):
+    """The schematic written as an extracted cell: each inverter device in two fingers, V_CM in pieces."""
+    lines = []
+    for line in gmop.netlist.gm_cell(record).splitlines():
+        words = line.split()
+        if words[:1] in (["XMNP"], ["XMPP"]):
+            lines += [" ".join([f"X{words[0][2:]}{index}", *words[1:]]) for index in (1, 2)]
+        else:
+            lines.append(line.replace("VCM", "VCM__4"))
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_figures_are_summed_over_fingers(record):
+    devices, vcm = gmop.extracted_devices(record, fingered(record))
+    instances = {device["name"]: device["instances"] for device in devices}
+    assert instances["xmnp"] == ["xnp1", "xnp2"] and instances["xmpp"] == ["xpp1", "xpp2"]
+    assert instances["xmcn"] == ["xmcn"] and vcm == "vcm__4"
+    deck = gmop.deck(corners.get("tt"), devices, vcm)
+    assert "(@n.xdut.xnp1.nsg13_lv_nmos[gds] + @n.xdut.xnp2.nsg13_lv_nmos[gds])" in deck
+    assert "let v_cm = v(xdut.vcm__4)" in deck
+
+
+def test_extracted_cell_without_a_device_fails(record, tmp_path):
+    cell = "\n".join(line for line in fingered(record).splitlines() if not line.startswith("XMCP"))
+    with pytest.raises(gmop.LoadError, match="no extracted finger of XMCP"):
+        gmop.run(record, "tt", tmp_path, cell)

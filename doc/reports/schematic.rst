@@ -267,37 +267,59 @@ One response run took 0.69 to 0.90 core-minutes by ngspice's own count in that C
 6. Bench against the step model
 ===============================
 
-The step model of ``scurel/model.py`` was fed with the record's sizes at tt, with two sets of node parasitics. The record's set is the drawn core's, wiring included. The schematic's set is the switch drains alone, read from the same drawing (``parasitics.drain_ff``), because the schematic holds no wiring. The model's centre is fitted to the bench's own wanted tones. The figures came from a one-off evaluation of the record of commit 34e498c, against the tt run of section 5.
+The step model of ``scurel/model.py`` was fed with the record's sizes, and with the switch drains alone as node parasitics (``parasitics.drain_ff`` on the drawn core), because the schematic holds no wiring. The model's centre is fitted to the bench's own wanted tones. Until commit 4537040 the model put the centre 1.2% over the bench at tt (scurel:review:model_fc).
+
+The cause was found by replacing ``csbpf_gm`` in the response bench at tt with its small-signal equivalent from the operating point. Each side became a transconductance of 1.8446 mS per volt of differential input (the short-circuit figure at 160 to 240 MHz, coupling divider included), a conductance of 122.53 uS to a 0.3044 V source and 110.82 fF to ground, the node conductance and capacitance that ``make gm-op`` gives at 200 MHz. The runs below used the record and netlist of commit 633bb76 (``signoff sim signoff/csbpf.toml response --corner tt --samples 0 --schematic`` on an edited copy of the netlist, 2.7 to 3.0 core-minutes a run). The model columns are the model before and after the change described below, both with the same capacitances and conductance.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Model, drawn parasitics
-     - Model, drains only
-     - Bench, tt
-     - Bench against model (drains only)
-     - Asked
-   * - fc
-     - 19.994 MHz
-     - 19.645 MHz
-     - 19.417 MHz
-     - -1.2%
-     - within 1%
-   * - Image rejection
-     - 13.92 dB
-     - 13.89 dB
-     - 13.72 dB
-     - -0.17 dB
-     - within 1 dB
-   * - Gain
-     - 11.98 dB
-     - 12.51 dB
-     - 12.15 dB
-     - -0.36 dB
-     - within 1 dB
+   * - gm-cell in the bench
+     - Bench fc (MHz)
+     - Model fc, before (MHz)
+     - Model fc, after (MHz)
+   * - transistors
+     - 19.323
+     - 19.564 (tables' 97.7 uS)
+     - 19.385 (tables' 97.7 uS)
+   * - small-signal equivalent, 122.53 uS
+     - 19.350
+     - 19.567
+     - 19.344
+   * - small-signal equivalent, 1 uS
+     - 19.579
+     - 19.581
+     - 19.579
 
-Image rejection and gain agree within their bounds. The centre is still about 1.2% under the model, outside the 1% asked, and stays listed as scurel:review:model_fc. An earlier diagnostic run with an ideal transconductor in place of ``csbpf_gm`` (netlist of commit 14b8d14, deck of commit 17c1716) put fc within 0.28% of the model, so the difference comes with the gm-cell, whose 108 fF on each mixer node does not act as the plain capacitance that the model takes. The cause has not been found.
+The small-signal equivalent reproduces the transistor gm-cell within 0.14%, so the cell acts as a linear load. With its conductance at 1 uS the bench and the model agree within 0.01%, so the 110.82 fF acts as the plain capacitance that the model takes. The conductance moves the bench's centre by 1.15% and the earlier model's by only 0.07%. The earlier model drained each joined group through g_o over the whole step, which hardly touches the 4 pF group. Between its shares, however, a mixer node is not held to a history node, and g_o drains the charge that C_M carries to the next node over C_M/g_o, about 1 ns. A smaller carried charge lowers the effective C_R and the centre. A run with C_M at zero could not be compared, because its output common mode had not settled before the window.
+
+The model now lets each mixer node float for a time t_f in every step, in which it keeps exp(-g_o t_f / C_M) of its charge. The tool takes t_f as the step less the on-time that the phases are sized for (the gap, both edges and the CK duty allowance), 185 ps. This puts the model within 0.03% of the small-signal bench. The gap at the mixer switch's threshold (0.75 V, 41.6 ps in the transistor run) plus the switch's R_on C_M at tt (62 ps) gives 104 ps, which leaves the model 0.6% over the bench, so the edges, on which the switch is only partly on, take part too. The conductance from the tables (97.7 uS at tt) is about 20% under the bench's node conductance, which also holds the gate-drain feedback of section 3.
+
+With the change, the trim moved the unit side from 5.85 to 5.68 um at 65 C_H units. The bench and the model on the new record of commit 4537040 are compared below (bench runs as above, 3.3 to 3.6 core-minutes a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench fc error (%)
+     - Model fc error, drains only (%)
+     - Bench against model (%)
+     - Bench gain (dB)
+     - Model gain (dB)
+   * - tt
+     - -2.61
+     - -2.28
+     - -0.33
+     - 12.07
+     - 12.58
+   * - slow
+     - -4.01
+     - -4.09
+     - +0.08
+     - 8.87
+     - 9.87
+
+The model now lies within 0.33% of the bench at tt, inside the 1% asked, and scurel:review:model_fc is closed. The image rejection agrees within 0.2 dB. At fast the bench reads -0.55%. The gain of the model is 0.5 dB over the bench at tt and 1.0 dB at slow, where the tables' gm falls with the tt currents held.
 
 7. Bench cost and accuracy
 ==========================
