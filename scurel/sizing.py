@@ -22,7 +22,7 @@ WIRING_FF = {"R": 15.0, "H": 30.0, "M": 10.0}
 # Array allowance of the area budget, MIM pitch boxes only
 ARRAY_AREA_UM2       = 60000.0
 
-GAIN_PASSES          = 12
+GAIN_PASSES          = 24
 GAIN_TOLERANCE_DB    = 0.01
 
 # ---------------------------------------------------------------- timing and levels

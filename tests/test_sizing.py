@@ -73,20 +73,23 @@ def test_heavy_gm_cell_refuses_the_target(tmp_path, capsys):
     assert not record.exists()
 
 
-# The gain at 20 MHz and 1.6 GHz: 14.4 dB is the highest accepted on a 0.1 dB
-# step (14.5 dB and up are refused on g_o). 28.94 dB was the highest that the
-# gm-cell's current loop refused ("does not settle"); from 28.95 dB it drove
-# the current past the gain's peak into a zero output and a math domain error.
+# The gain at 20 MHz and 1.6 GHz: 15.1 dB is the highest accepted on a 0.1 dB
+# step (15.2 dB and up are refused on g_o). Before the gm-cell's current loop
+# searched for the gain's peak, 28.95 dB drove the current past it into a
+# zero output and a math domain error. Since the mixer nodes float in the
+# model, g_o drains at most C_M's own charge there, so the gain still rises
+# slowly at 20 mS, and 12 passes of the current loop ended on "does not
+# settle" from 28 dB.
 def test_highest_accepted_gain(devices):
-    record = sizing.design(devices, gain_db=14.4)
-    assert record["predicted"]["tt"]["gain_db"] == pytest.approx(14.4, abs=0.1)
+    record = sizing.design(devices, gain_db=15.1)
+    assert record["predicted"]["tt"]["gain_db"] == pytest.approx(15.1, abs=0.1)
 
 
 @pytest.mark.parametrize("gain_db, says", [
-    ("14.5", "no gm-cell length keeps g_o"),
-    ("28.94", "that the gm-cell reaches at tt"),
-    ("28.95", "that the gm-cell reaches at tt"),
+    ("15.2", "no gm-cell length keeps g_o"),
+    ("28.94", "no gm-cell length keeps g_o"),
     ("30", "that the gm-cell reaches at tt"),
+    ("35", "that the gm-cell reaches at tt"),
 ])
 def test_gain_past_the_gm_cell_is_refused(tmp_path, capsys, gain_db, says):
     from scurel.__main__ import main
