@@ -22,13 +22,15 @@ GENERATOR := build/spice/csbpf_phases.spice
 GM_CELL  := build/spice/csbpf_gm.spice
 GDS      := build/gds/csbpf_core.gds
 PHASE_GDS := build/gds/csbpf_phases.gds
+GM_GDS   := build/gds/csbpf_gm.gds
 PICTURE  := doc/reports/phases_layout.png
+GM_PICTURE := doc/reports/gm_layout.png
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
 SOURCES  := $(wildcard scurel/*.py scurel/layout/*.py templates/*.j2)
 TOOL     := $(VENV)/installed
 
-.PHONY: all design gmid phases netlist layout phases-picture startup phase-mismatch phase-table cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
+.PHONY: all design gmid phases netlist layout phases-picture gm-picture startup phase-mismatch phase-table cm-loop gm-op check-layout test paper signoff check pending clean core-report profile FORCE
 
 all: design netlist layout
 
@@ -50,7 +52,7 @@ gmid: $(GMID)
 design: $(RECORD)
 phases: $(PHASES)
 netlist: $(SPICE) $(TOP) $(GENERATOR) $(GM_CELL)
-layout: $(GDS) $(PHASE_GDS)
+layout: $(GDS) $(PHASE_GDS) $(GM_GDS)
 
 $(GMID): scurel/gmid.py scurel/spice.py scurel/corners.py templates/gmid_sweep.spice.j2 \
          signoff/csbpf.limits.toml $(TOOL)
@@ -90,9 +92,15 @@ SIZES    := $(if $(and $(FORCED),$(wildcard $(PHASES))),,$(PHASES))
 $(PHASE_GDS): $(SIZES) $(SOURCES)
 	$(PYTHON) -m scurel layout-phases --phases $(PHASES) --out $@
 
-# The picture is committed, so it is made on request only.
+$(GM_GDS): $(RECORD) $(SOURCES)
+	$(PYTHON) -m scurel layout-gm --record $(RECORD) --out $@
+
+# The pictures are committed, so they are made on request only.
 phases-picture: $(PHASE_GDS)
 	$(PYTHON) -m scurel.layout.picture $(PHASE_GDS) --top csbpf_phases --out $(PICTURE)
+
+gm-picture: $(GM_GDS)
+	$(PYTHON) -m scurel.layout.picture $(GM_GDS) --top csbpf_gm --out $(GM_PICTURE) --make gm-picture
 
 # ---------------------------------------------------------------- checks
 

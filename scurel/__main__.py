@@ -114,6 +114,19 @@ def layout_phases(args):
     return 0
 
 
+def layout_gm(args):
+    from .layout import gm
+    try:
+        path = gm.write_gm(sizing.read_record(args.record), args.out)
+    except (FileNotFoundError, gm.LayoutError) as error:
+        print(f"scurel: {error}", file=sys.stderr)
+        return 2
+    box = gm.drawn_box(path)
+    print(f"{'drawn box':<22} {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    print(f"{'layout':<22} {path}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
@@ -188,6 +201,11 @@ def main(argv=None):
     command.add_argument("--phases", default=PHASES, help="phase generator sizes")
     command.add_argument("--out", default="build/gds/csbpf_phases.gds")
     command.set_defaults(run=layout_phases)
+
+    command = commands.add_parser("layout-gm", help="GDS of the gm-cell")
+    command.add_argument("--record", default=RECORD)
+    command.add_argument("--out", default="build/gds/csbpf_gm.gds")
+    command.set_defaults(run=layout_gm)
 
     command = commands.add_parser("paper", help="filter equations and the ideal-switch proof")
     command.add_argument("--folder", default="build/runs/proof")

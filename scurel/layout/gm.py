@@ -820,7 +820,9 @@ def build(record, layout=None):
     _risers(cell, by_name, risers, local)
     _pins(cell, by_name, straps, risers, top)
     _labels(cell, by_name)
-    return layout, cell
+    matched = {row.name: (snap(row.y - devices.TIE_ACTIV), snap(row.y + row.contact + PAD_ABOVE + devices.METAL1_END))
+               for row in rows if row.name not in ("divider", "bias_n", "bias_p")}
+    return layout, cell, {"matched": matched, "cap_rows": by_name["cap_rows"], "straps": straps}
 
 
 def _power(cell, rows, straps):
@@ -1017,7 +1019,7 @@ def drawn_box(path, name=NAME):
 
 def write_gm(record, path):
     try:
-        layout, _ = build(record)
+        layout, _, _ = build(record)
     except ValueError as error:
         raise LayoutError(str(error)) from None
     path = Path(path)

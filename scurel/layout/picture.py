@@ -16,7 +16,7 @@ LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 MARGIN = 0.02
 
 
-def write(gds, out, top, width=1400):
+def write(gds, out, top, width=1400, target="phases-picture"):
     """Every level of `top`, framed by its bounding box, `width` pixels wide."""
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
     if not properties.exists():
@@ -37,7 +37,7 @@ def write(gds, out, top, width=1400):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
-    note(out, f"Made by scurel/layout/picture.py (make phases-picture) from cell {top} of {gds}")
+    note(out, f"Made by scurel/layout/picture.py (make {target}) from cell {top} of {gds}")
     return out
 
 
@@ -56,9 +56,10 @@ def main(argv=None):
     parser.add_argument("--top", default="csbpf_phases")
     parser.add_argument("--out", default="doc/reports/phases_layout.png")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels")
+    parser.add_argument("--make", default="phases-picture", help="make target named in the picture's note")
     args = parser.parse_args(argv)
     try:
-        write(args.gds, args.out, args.top, args.width)
+        write(args.gds, args.out, args.top, args.width, args.make)
     except (OSError, ValueError) as error:
         print(f"picture: {error}", file=sys.stderr)
         return 2
