@@ -989,7 +989,7 @@ def _pins(cell, rows, straps, risers, top):
         x = plate.left if sign > 0 else plate.right - 2.0
         tech.pin(cell, "Metal5", f"IN_{suffix}", x, 0.0, x + 2.0, PIN_LENGTH)
     x = risers["IBIAS"][0]
-    tech.pin(cell, "Metal3", "IBIAS", x - RISER / 2, 0.0, x + RISER / 2, PIN_LENGTH)
+    tech.pin(cell, "Metal3", "IBIAS", x - BUS / 2, 0.0, x + BUS / 2, PIN_LENGTH)
     for net in ("VSS", "VDD"):
         x = -straps[net]
         tech.pin(cell, "Metal3", net, x - STRAP / 2, 0.0, x + STRAP / 2, PIN_LENGTH)

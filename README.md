@@ -42,8 +42,9 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make phase-table` | the phase bench on the schematic and on the extracted phase generator, both with the extracted core's line wiring, at the six corners and six tt mismatch samples, side by side, and exits non-zero when a point misses the pulse check (about 100 core-minutes, nearly all of it on the extracted view) |
 | `make cm-loop` | the loop gain of the gm-cell's CM loop at the six corners (DC gain, unity-gain frequency, phase margin and CM operating point), which exits non-zero when the least phase margin is under 45 degrees, and a closed-loop CM step at tt compared with the step that the loop gain predicts (`doc/reports/cmloop.rst`) |
 | `make gm-op` | the gm-cell alone at the six corners: node conductance and added capacitance at each mixer node, device conductances and operating point, which exits non-zero when a node conductance reaches 150 uS or any conductance is negative |
-| `make layout` | `build/gds/csbpf_core.gds` and `build/gds/csbpf_phases.gds`, the phase generator drawn from `build/csbpf/phases.json` |
+| `make layout` | `build/gds/csbpf_core.gds`, `build/gds/csbpf_phases.gds` (the phase generator drawn from `build/csbpf/phases.json`) and `build/gds/csbpf_gm.gds` (the gm-cell drawn from the design record) |
 | `make phases-picture` | `doc/reports/phases_layout.png`, the picture of the phase generator made from its GDS (committed, so made on request only) |
+| `make gm-picture` | `doc/reports/gm_layout.png`, the picture of the gm-cell made from its GDS (committed, so made on request only) |
 | `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
 | `make test` | pytest, including the ideal-switch ngspice proof and the start-up bench at every corner |
 | `make paper` | the filter table of the code and the ideal-switch runs against it (`python -m scurel paper`) |
@@ -65,4 +66,4 @@ The repository is laid out as follows.
 | `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `benches/` | ngspice decks |
-| `doc/` | design review and reports (core, Release 1, Release 1 sizing, phase generator, gm-cell CM loop, csbpf schematic) |
+| `doc/` | design review and reports (core, Release 1, Release 1 sizing, phase generator, gm-cell CM loop, gm-cell layout, csbpf schematic) |
