@@ -62,6 +62,7 @@ RISER_PITCH   = 0.80
 STRAP         = 1.00
 STRAP_GAP     = 0.50
 COLUMN        = 0.50
+COLUMN_GAP    = 0.90
 BLOCK_MARGIN  = 1.00
 CAP_GAP       = 0.80
 PIN_LENGTH    = 1.00
@@ -512,7 +513,7 @@ def sense_row(sizes, risers):
     return row
 
 
-def bias_rows(sizes, straps, risers):
+def bias_rows(sizes, risers):
     n = [
         device_island("n", sizes["diode_y"], "CMC", "CMC", "VSS", "VSS"),
         device_island("n", sizes["mirrored"], "CMC", "CMX", "VSS", "VSS"),
@@ -725,7 +726,7 @@ def slots(groups, rows, columns):
     return places
 
 
-def coupling_array(cell, sign, inner, groups, bottom, side, rows):
+def coupling_array(cell, sign, inner, groups, side, rows):
     """One side's coupling caps on one Metal5 plate; returns each top net's exit height."""
     pitch = snap(side + MIM_SPACE)
     total = sum(count for _, count in groups)
@@ -787,18 +788,18 @@ def build(record, layout=None):
                   *inverter_rows("p", "p", sizes["pmos"], "VDD", (("GP_N", "M_N"), ("GP_P", "M_P")), 0.0, 2),
                   cm_row(sizes, 0.0, probe, {**risers, "IBIAS": [0.0]}),
                   tail_row(sizes, 0.0, probe, {**risers, "IBIAS": [0.0]}),
-                  *bias_rows(sizes, probe, {**risers, "IBIAS": [0.0]})]
+                  *bias_rows(sizes, {**risers, "IBIAS": [0.0]})]
     widest = max(max(abs(island.left), abs(island.right)) for row in probe_rows for island in row.islands)
     xcv_half = snap((filter_units * side + (filter_units - 1) * MIM_SPACE) / 2 + MIM_IN_METAL5)
-    risers["IBIAS"] = [-snap(max(xcv_half + IBIAS_CLEAR, 0.0))]
-    vss = snap(max(widest + NWELL_OVER_PACTIV, risers["IBIAS"][0] * -1) + BLOCK_MARGIN + STRAP / 2)
+    risers["IBIAS"] = [-snap(xcv_half + IBIAS_CLEAR)]
+    vss = snap(max(widest + NWELL_OVER_PACTIV, xcv_half + IBIAS_CLEAR) + BLOCK_MARGIN + STRAP / 2)
     straps = {"VSS": vss, "VDD": snap(vss + STRAP + STRAP_GAP)}
-    columns = {"GN": snap(straps["VDD"] + STRAP / 2 + 0.9), "GP": snap(straps["VDD"] + STRAP / 2 + 0.9 + 0.9)}
+    columns = {"GN": snap(straps["VDD"] + STRAP / 2 + COLUMN_GAP), "GP": snap(straps["VDD"] + STRAP / 2 + 2 * COLUMN_GAP)}
     cap_inner = snap(columns["GP"] + COLUMN / 2 + CAP_GAP)
 
     # rows, bottom to top
     divider, local = divider_row(sizes, straps, risers)
-    mirrors, sources = bias_rows(sizes, straps, risers)
+    mirrors, sources = bias_rows(sizes, risers)
     rows = [divider, mirrors, sources, tail_row(sizes, columns["GP"], straps, risers), sense_row(sizes, risers),
             cm_row(sizes, columns["GN"], straps, risers),
             *inverter_rows("inverter_n", "n", sizes["nmos"], "VSS", (("GN_N", "M_N"), ("GN_P", "M_P")),
@@ -932,7 +933,7 @@ def _caps(cell, rows, coupling, side, inner, columns, risers, straps, filter_uni
 
     for sign, suffix in ((-1, "N"), (1, "P")):
         plate, exits = coupling_array(cell, sign, inner, [(f"GP_{suffix}", coupling["pmos"]),
-                                                           (f"GN_{suffix}", coupling["nmos"])], f"IN_{suffix}", side, count)
+                                                           (f"GN_{suffix}", coupling["nmos"])], side, count)
         rows[f"plate_{suffix}"] = plate
         for net, column in ((f"GP_{suffix}", "GP"), (f"GN_{suffix}", "GN")):
             x = sign * columns[column]
