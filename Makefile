@@ -22,6 +22,7 @@ GENERATOR := build/spice/csbpf_phases.spice
 GM_CELL  := build/spice/csbpf_gm.spice
 GDS      := build/gds/csbpf_core.gds
 PHASE_GDS := build/gds/csbpf_phases.gds
+GM_GDS   := build/gds/csbpf_gm.gds
 PICTURE  := doc/reports/phases_layout.png
 ARRAYS   := csbpf_ch_array,csbpf_cr_array
 
@@ -96,8 +97,9 @@ phases-picture: $(PHASE_GDS)
 
 # ---------------------------------------------------------------- checks
 
-check-layout: $(GDS) $(TOOL)
+check-layout: $(GDS) $(GM_GDS) $(GM_CELL) $(TOOL)
 	$(PYTHON) -m scurel check-layout $(GDS) --top csbpf_core --expect $(ARRAYS)
+	$(PYTHON) -m scurel check-layout $(GM_GDS) --top csbpf_gm --matched $(GM_CELL)
 
 test: $(TOOL) $(GMID)
 	$(PYTHON) -m pytest -q tests

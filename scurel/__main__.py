@@ -193,7 +193,7 @@ def main(argv=None):
     command.add_argument("--folder", default="build/runs/proof")
     command.set_defaults(run=paper)
 
-    commands.add_parser("check-layout", help="dummy ring and common centroid")
+    commands.add_parser("check-layout", help="dummy ring, common centroid and matched rows")
     commands.add_parser("node-report", help="extracted node capacitance against the estimate")
     commands.add_parser("measure", help="response figures from a bench's waveforms")
     commands.add_parser("gmid", help="gm/ID tables of the lv devices at the corners")

@@ -190,14 +190,26 @@ def check(path, top=None, expect=()):
 
 def main(argv=None):
     import argparse
+
+    # matching imports this module, so it is loaded here and not at the top
+    from . import matching
     parser = argparse.ArgumentParser(prog="scurel check-layout")
     parser.add_argument("gds")
     parser.add_argument("--top")
     parser.add_argument("--expect", default="", help="comma-separated array cells that must be present")
+    parser.add_argument("--matched", metavar="SPICE",
+                        help="check the matched transistor rows against this schematic instead of the arrays")
+    parser.add_argument("--axis", type=float, help="mirror axis x in um, by default the centre of the drawn box")
     args = parser.parse_args(argv)
+    expect = [name for name in args.expect.split(",") if name]
     try:
-        findings, report = check(args.gds, args.top, [name for name in args.expect.split(",") if name])
-    except LayoutError as error:
+        findings, report = [], []
+        if args.matched:
+            findings, report = matching.check(args.gds, args.top, args.matched, args.axis)
+        if expect or not args.matched:
+            found, lines = check(args.gds, args.top, expect)
+            findings, report = findings + found, report + lines
+    except (LayoutError, matching.SchematicError) as error:
         print(f"check-layout: error: {error}")
         return 2
     for line in report:
