@@ -6,7 +6,7 @@ import pytest
 
 from cases import rows
 from scurel import netlist
-from scurel.layout import check, matching
+from scurel.layout import check, matching, tech
 
 D = rows.DUMMY
 INVERTER = rows.ACROSS["inverter_n"][1]
@@ -20,7 +20,7 @@ def schematic(tmp_path):
 
 def findings_of(tmp_path, schematic, axis=None, **drawing):
     path = rows.write(tmp_path / "gm.gds", **drawing)
-    findings, _ = matching.check(path, "csbpf_gm", schematic, axis)
+    findings, _ = check.check_matched(path, "csbpf_gm", schematic, axis)
     return findings
 
 
@@ -118,6 +118,16 @@ def test_finger_matching_two_devices_fails(tmp_path, schematic):
     schematic.write_text(text)
     findings = findings_of(tmp_path, schematic)
     assert findings and all("matches XMREF and XMREF2" in line for line in findings)
+
+
+def test_gate_in_nwell_without_psd_fails(tmp_path, schematic):
+    path = rows.write(tmp_path / "gm.gds")
+    layout = tech.new_layout()
+    layout.read(str(path))
+    tech.rect(layout.top_cell(), "NWell", 1.0, -0.5, 2.0, 2.5)
+    layout.write(str(path))
+    findings, _ = check.check_matched(path, "csbpf_gm", schematic)
+    assert "unidentified: gate at (1.500, 1.000) is neither NMOS nor PMOS" in findings
 
 
 # ---------------------------------------------------------------- inputs that cannot be judged

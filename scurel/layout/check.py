@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# check.py   Dummy-ring and common-centroid checks of capacitor arrays
+# check.py   Capacitor-array and matched-row checks of the layouts
 # ----------------------------------------------------------------------
 
 import math
@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import matching
 from .tech import LAYERS
 
 ARRAY_SUFFIX = "_array"
@@ -188,11 +189,14 @@ def check(path, top=None, expect=()):
     return findings, report
 
 
+def check_matched(path, top, schematic, axis=None):
+    """Findings and report lines of the matched transistor rows of a layout."""
+    layout, cell = load(path, top)
+    return matching.check(layout, cell, schematic, axis)
+
+
 def main(argv=None):
     import argparse
-
-    # matching imports this module, so it is loaded here and not at the top
-    from . import matching
     parser = argparse.ArgumentParser(prog="scurel check-layout")
     parser.add_argument("gds")
     parser.add_argument("--top")
@@ -205,11 +209,11 @@ def main(argv=None):
     try:
         findings, report = [], []
         if args.matched:
-            findings, report = matching.check(args.gds, args.top, args.matched, args.axis)
+            findings, report = check_matched(args.gds, args.top, args.matched, args.axis)
         if expect or not args.matched:
             found, lines = check(args.gds, args.top, expect)
             findings, report = findings + found, report + lines
-    except (LayoutError, matching.SchematicError) as error:
+    except (LayoutError, matching.InputError) as error:
         print(f"check-layout: error: {error}")
         return 2
     for line in report:

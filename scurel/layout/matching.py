@@ -8,7 +8,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .check import LayoutError, load
 from .tech import LAYERS
 
 # ---------------------------------------------------------------- matched devices
@@ -32,8 +31,8 @@ GROUPS = [
     ("XMBA", "XMBB"),
 ]
 
-SUPPLY = {"n": "VSS", "p": "VDD"}
-DUMMY = "dummy"
+SUPPLY      = {"n": "VSS", "p": "VDD"}
+DUMMY       = "dummy"
 
 # An end dummy further than this many gate pitches from its row does not
 # shield the row's last finger, so it is not counted.
@@ -41,14 +40,14 @@ DUMMY_REACH = 3.0
 
 # ---------------------------------------------------------------- layers
 
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-TEXT = (63, 0)
+STACK        = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+LABELLED     = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+TEXT         = (63, 0)
 TEXT_PURPOSE = 25
 
 
-class SchematicError(Exception):
-    """The schematic cannot be read."""
+class InputError(Exception):
+    """The layout or the schematic cannot be judged."""
 
 
 @dataclass(frozen=True)
@@ -79,14 +78,14 @@ class Finger:
 
 # ---------------------------------------------------------------- schematic
 
-def _logical_lines(text):
+def _logical_lines(text, path):
     """Lines with their continuations joined, each with the number of its first line."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if stripped.startswith("+"):
             if not lines:
-                raise SchematicError(f"line {number} continues nothing")
+                raise InputError(f"{path}:{number}: a continuation with no line before it")
             lines[-1] = (lines[-1][0], f"{lines[-1][1]} {stripped[1:]}")
         else:
             lines.append((number, stripped))
@@ -97,23 +96,25 @@ def read_schematic(path, subckt):
     """Transistors of one subcircuit: name -> Device."""
     path = Path(path)
     if not path.is_file():
-        raise SchematicError(f"no schematic at {path}")
+        raise InputError(f"no schematic at {path}")
     try:
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
-        raise SchematicError(f"{path} cannot be read: {error}") from None
+        raise InputError(f"{path} cannot be read: {error}") from None
 
     devices = {}
     inside = closed = False
-    for number, line in _logical_lines(text):
+    for number, line in _logical_lines(text, path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
+            if inside:
+                raise InputError(f"{path}:{number}: a subcircuit inside {subckt}")
             if len(words) > 1 and words[1].lower() == subckt.lower():
-                if inside or closed:
-                    raise SchematicError(f"{path}:{number}: subcircuit {subckt} defined twice")
+                if closed:
+                    raise InputError(f"{path}:{number}: subcircuit {subckt} defined twice")
                 inside = True
             continue
         if head == ".ends":
@@ -127,17 +128,17 @@ def read_schematic(path, subckt):
             if device is None:
                 continue
             if device.name in devices:
-                raise SchematicError(f"{path}:{number}: {device.name} appears twice")
+                raise InputError(f"{path}:{number}: {device.name} appears twice")
             devices[device.name] = device
         elif head[0] not in "cdilrv":
-            raise SchematicError(f"{path}:{number}: cannot read '{line}'")
+            raise InputError(f"{path}:{number}: cannot read '{line}'")
 
     if inside:
-        raise SchematicError(f"{path}: subcircuit {subckt} has no .ends")
+        raise InputError(f"{path}: subcircuit {subckt} has no .ends")
     if not closed:
-        raise SchematicError(f"{path} has no subcircuit {subckt}")
+        raise InputError(f"{path} has no subcircuit {subckt}")
     if not devices:
-        raise SchematicError(f"{path}: subcircuit {subckt} holds no transistor")
+        raise InputError(f"{path}: subcircuit {subckt} holds no transistor")
     return devices
 
 
@@ -149,15 +150,15 @@ def _instance(words, where):
             break
         nodes.append(word)
     if not nodes:
-        raise SchematicError(f"{where}: {words[0]} has no model")
+        raise InputError(f"{where}: {words[0]} has no model")
     model = nodes[-1].lower()
     kind = "n" if "nmos" in model else "p" if "pmos" in model else None
     if kind is None:
         if words[0][0].lower() == "m":
-            raise SchematicError(f"{where}: {words[0]} has the unknown model {nodes[-1]}")
+            raise InputError(f"{where}: {words[0]} has the unknown model {nodes[-1]}")
         return None
     if len(nodes) != 5:
-        raise SchematicError(f"{where}: {words[0]} needs drain, gate, source, bulk and model")
+        raise InputError(f"{where}: {words[0]} needs drain, gate, source, bulk and model")
     drain, gate, source = (net.upper() for net in nodes[:3])
     return Device(words[0].upper(), kind, drain, gate, source)
 
@@ -171,7 +172,7 @@ def _drawn_box(layout, cell):
         if index is not None:
             box += cell.bbox(index)
     if box.empty():
-        raise LayoutError(f"{cell.name} has no drawn shapes")
+        raise InputError(f"{cell.name} has no drawn shapes")
     return box
 
 
@@ -239,7 +240,7 @@ def extract(layout, cell):
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
-        raise LayoutError(f"{cell.name}: extraction left no circuit")
+        raise InputError(f"{cell.name}: extraction left no circuit")
 
     boxes = _gate_boxes(layout, cell, layout.layer(*LAYERS["Activ"]), layout.layer(*LAYERS["GatPoly"]))
     dbu = layout.dbu
@@ -250,7 +251,7 @@ def extract(layout, cell):
         found = boxes.get((point.x, point.y)) or next(
             (entry for entry in boxes.values() if entry[0].contains(point)), None)
         if found is None:
-            raise LayoutError(f"{cell.name}: a device at ({centre.x:.3f}, {centre.y:.3f}) matches no gate")
+            raise InputError(f"{cell.name}: a device at ({centre.x:.3f}, {centre.y:.3f}) matches no gate")
         box, rectangle = found
         names = [_net_name(device.net_for_terminal(terminal)) for terminal in ("G", "S", "D")]
         finger = Finger("n" if device.device_class().name == "NMOS" else "p",
@@ -308,11 +309,12 @@ def rows(fingers):
     """Fingers of one kind whose gates overlap in y, each row sorted by x."""
     found = []
     for kind in ("n", "p"):
-        band = []
+        band, top = [], None
         for finger in sorted((finger for finger in fingers if finger.kind == kind), key=lambda f: f.bottom):
-            if band and finger.bottom >= max(other.top for other in band):
+            if band and finger.bottom >= top:
                 found.append(sorted(band, key=lambda f: f.x))
                 band = []
+            top = max(top, finger.top) if band else finger.top
             band.append(finger)
         if band:
             found.append(sorted(band, key=lambda f: f.x))
@@ -423,9 +425,8 @@ def presence(fingers, devices, pairs, groups):
 
 # ---------------------------------------------------------------- whole cell
 
-def check(path, top, schematic, axis=None, pairs=PAIRS, groups=GROUPS):
-    """Findings and report lines of the matched rows; no findings is a pass."""
-    layout, cell = load(path, top)
+def check(layout, cell, schematic, axis=None, pairs=PAIRS, groups=GROUPS):
+    """Findings and report lines of the matched rows of a loaded cell; no findings is a pass."""
     devices = read_schematic(schematic, cell.name)
     box = _drawn_box(layout, cell)
     dbu = layout.dbu

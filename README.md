@@ -44,13 +44,26 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make gm-op` | the gm-cell alone at the six corners: node conductance and added capacitance at each mixer node, device conductances and operating point, which exits non-zero when a node conductance reaches 150 uS or any conductance is negative |
 | `make layout` | `build/gds/csbpf_core.gds` and `build/gds/csbpf_phases.gds`, the phase generator drawn from `build/csbpf/phases.json` |
 | `make phases-picture` | `doc/reports/phases_layout.png`, the picture of the phase generator made from its GDS (committed, so made on request only) |
-| `make check-layout` | dummy-ring and common-centroid check of the arrays, which exits non-zero on any finding |
+| `make check-layout` | dummy-ring and common-centroid check of the arrays, then the matched-row check of the gm-cell `build/gds/csbpf_gm.gds` against `build/spice/csbpf_gm.spice`, each of which exits non-zero on any finding |
 | `make test` | pytest, including the ideal-switch ngspice proof and the start-up bench at every corner |
 | `make paper` | the filter table of the code and the ideal-switch runs against it (`python -m scurel paper`) |
 | `make profile` | the run time of the response bench at tt by part: the whole block, the gm-cell and core with ideal phases, the core with ideal phases and transconductor, the gm-cell alone and the phase generator with lumped loads, from ngspice's own counts |
 | `make core-report` | extraction of the core, its node capacitance against the tool's estimate with the error and band of each node, and a timed 200 ns transient (about 9 minutes) |
 
 The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run took 1.6 to 2.5 core-minutes in the CI run at commit d3c143b (10 ps step ceiling, reltol 1e-3). Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N --settle S`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on a pulse too narrow to hold a rotation switch above 0.9 VDD for S seconds (the post script takes 5.3 time constants from the design record), on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
+
+The gm-cell check, `python -m scurel check-layout GDS --top csbpf_gm --matched SPICE [--axis X]`, extracts every transistor finger of the flattened top cell with KLayout, one device per gate, and names its nets by the labels (text on N/25 of Metal1 to Metal5 and TopMetal1, or on TEXT 63/0 over Metal1). A finger is named after the schematic device of the same kind, gate net and pair of diffusion nets. A finger whose gate and diffusions are all on its own supply (VSS for NMOS, VDD for PMOS) is a dummy. The matched pairs are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS3, XMS2/XMS4 and XMBA/XMBB, the P-side device first, and the interdigitated groups are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS2, XMS3/XMS4 and XMBA/XMBB. Each finding is printed as `FAIL` followed by its rule, as listed below.
+
+| rule | finding |
+|---|---|
+| `finger order` | a run of a group's fingers in one row is not made of units of two fingers of one device around a shared drain strip, two neighbouring units belong to the same device, or the run lacks a device of its group |
+| `dummy` | a run of matched fingers has no dummy finger next to it, within 3 gate pitches, at either end |
+| `mirror` | a finger of a matched pair has no finger of its partner at 2 x axis - x and the same y, within 1 nm, with the same W and L (the axis is the centre of the drawn box unless `--axis` is given) |
+| `missing` | a matched device is not in the schematic or has no finger in the layout |
+| `unlabelled` | a finger has a terminal on a net without a label |
+| `unidentified` | a finger matches no schematic device or more than one, or a gate lies in NWell or pSD but not both |
+
+The command exits with 1 on any finding and with 2 when the layout, its top cell or the schematic's subcircuit cannot be read, including a schematic line it does not understand.
 
 The phase generator benches use two more commands. Both take `--settle S`, the least time in seconds that a pulse must spend above 0.9 VDD (5.3 rotation-switch time constants, from the record). `python -m scurel measure phases DATA [DATA ...] --start T0 --stop T1 --settle S` takes one run per CK duty and prints the least gap, the greatest overlap, the greatest supply current, the pulse width range, the least time above 0.9 VDD and the least gap of each pair over a window of whole LO periods. `python -m scurel measure startup DATA --max-cycles N --settle S` finds the first full set of eight phases after every RSTB release, checks that exactly one token follows it and that every phase stays low while RSTB is low, and prints the longest start-up in CK periods and the number of releases. Both exit non-zero, printing no figure, when any run or release fails.
 
