@@ -104,8 +104,9 @@ gm-picture: $(GM_GDS)
 
 # ---------------------------------------------------------------- checks
 
-check-layout: $(GDS) $(TOOL)
+check-layout: $(GDS) $(GM_GDS) $(GM_CELL) $(TOOL)
 	$(PYTHON) -m scurel check-layout $(GDS) --top csbpf_core --expect $(ARRAYS)
+	$(PYTHON) -m scurel check-layout $(GM_GDS) --top csbpf_gm --matched $(GM_CELL)
 
 test: $(TOOL) $(GMID)
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# check.py   Dummy-ring and common-centroid checks of capacitor arrays
+# check.py   Capacitor-array and matched-row checks of the layouts
 # ----------------------------------------------------------------------
 
 import math
@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import matching
 from .tech import LAYERS
 
 ARRAY_SUFFIX = "_array"
@@ -188,16 +189,31 @@ def check(path, top=None, expect=()):
     return findings, report
 
 
+def check_matched(path, top, schematic, axis=None):
+    """Findings and report lines of the matched transistor rows of a layout."""
+    layout, cell = load(path, top)
+    return matching.check(layout, cell, schematic, axis)
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="scurel check-layout")
     parser.add_argument("gds")
     parser.add_argument("--top")
     parser.add_argument("--expect", default="", help="comma-separated array cells that must be present")
+    parser.add_argument("--matched", metavar="SPICE",
+                        help="check the matched transistor rows against this schematic instead of the arrays")
+    parser.add_argument("--axis", type=float, help="mirror axis x in um, by default the centre of the drawn box")
     args = parser.parse_args(argv)
+    expect = [name for name in args.expect.split(",") if name]
     try:
-        findings, report = check(args.gds, args.top, [name for name in args.expect.split(",") if name])
-    except LayoutError as error:
+        findings, report = [], []
+        if args.matched:
+            findings, report = check_matched(args.gds, args.top, args.matched, args.axis)
+        if expect or not args.matched:
+            found, lines = check(args.gds, args.top, expect)
+            findings, report = findings + found, report + lines
+    except (LayoutError, matching.InputError) as error:
         print(f"check-layout: error: {error}")
         return 2
     for line in report:
