@@ -170,5 +170,10 @@ def test_gm_cell_schematic_tells_every_finger_apart(tmp_path, record):
 
     signatures = [(device.kind, device.gate, frozenset((device.drain, device.source))) for device in devices.values()]
     assert len(set(signatures)) == len(signatures)
-    assert not any({device.gate, device.drain, device.source} == {matching.SUPPLY[device.kind]}
-                   for device in devices.values())
+    assert not any(len({device.gate, device.drain, device.source}) == 1 for device in devices.values())
+
+
+def test_dummy_on_two_nets_is_no_dummy(tmp_path, schematic):
+    # gate on VDD, diffusions on the pair's source: a device, and one that matches nothing
+    findings = findings_of(tmp_path, schematic, sense_dummy_gate="VDD")
+    assert "unidentified" in rules(findings) and "dummy" in rules(findings)

@@ -31,7 +31,6 @@ GROUPS = [
     ("XMBA", "XMBB"),
 ]
 
-SUPPLY      = {"n": "VSS", "p": "VDD"}
 DUMMY       = "dummy"
 
 # An end dummy further than this many gate pitches from its row does not
@@ -288,7 +287,8 @@ def identify(fingers, devices):
                             f"on no labelled net (gate {finger.gate or '?'}, diffusions "
                             f"{finger.diffusions[0] or '?'}, {finger.diffusions[1] or '?'})")
             continue
-        if set(nets) == {SUPPLY[finger.kind]}:
+        # shorted on one net, as LVS drops it: the supply, or a pair's source
+        if len(set(nets)) == 1:
             finger.device = DUMMY
             continue
         found = [device.name for device in devices.values()

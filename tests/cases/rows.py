@@ -58,14 +58,18 @@ def schematic(path, subckt="csbpf_gm"):
     return path
 
 
-def terminals(kind, names):
+def terminals(kind, names, dummy_gate=None):
     """(left, gate, right) nets of each finger; fingers of a device pair up from the left, drain inside."""
     nets = []
     index = 0
     while index < len(names):
         name = names[index]
         if name == DUMMY:
-            nets.append((SUPPLY[kind],) * 3)
+            # a sense pair's dummy is tied to its source, as in the drawn cell
+            beside = [names[at] for at in (index - 1, index + 1) if 0 <= at < len(names) and names[at] != DUMMY]
+            sense = [other for other in beside if other.startswith("XMS")]
+            net = DEVICES[sense[0]][3] if sense else SUPPLY[kind]
+            nets.append((net, dummy_gate if sense and dummy_gate else net, net))
             index += 1
             continue
         _, drain, gate, source = DEVICES[name]
@@ -92,12 +96,12 @@ def _label(cell, net, box, text_layer):
         cell.shapes(tech.layer(cell.layout(), "Metal1", "text")).insert(db.DText(net, box.center().x, box.center().y))
 
 
-def row(cell, kind, names, x, y, bare=(), text_layer=False):
+def row(cell, kind, names, x, y, bare=(), text_layer=False, dummy_gate=None):
     """Fingers at x, x + PITCH, ... with the Activ split where neighbouring strips differ.
 
     `bare` holds strip indices (0 left of the first finger) drawn without a label.
     """
-    nets = terminals(kind, names)
+    nets = terminals(kind, names, dummy_gate)
     centres = [x + index * PITCH for index in range(len(nets))]
     for index, (centre, (left, gate, right)) in enumerate(zip(centres, nets)):
         split_left = index > 0 and nets[index - 1][2] != left
@@ -125,7 +129,8 @@ def row(cell, kind, names, x, y, bare=(), text_layer=False):
     return centres
 
 
-def write(path, shift_n=0.0, shift_p=0.0, bare=(), text_layer=False, top="csbpf_gm", **changes):
+def write(path, shift_n=0.0, shift_p=0.0, bare=(), text_layer=False, top="csbpf_gm", sense_dummy_gate=None,
+          **changes):
     """The rows of ACROSS centred on the inverter row, then the sense rows, in one top cell.
 
     `changes` replace rows of ACROSS by name, and None leaves one out.
@@ -142,8 +147,9 @@ def write(path, shift_n=0.0, shift_p=0.0, bare=(), text_layer=False, top="csbpf_
             row(cell, kind, names, start, y, bare if name == "inverter_n" else (), text_layer)
         y += ROW_PITCH
     left = axis - (len(ACROSS["inverter_n"][1]) - 1) * PITCH / 2 + SENSE_INSET
-    row(cell, "p", SENSE_N, left + shift_n, y, text_layer=text_layer)
+    row(cell, "p", SENSE_N, left + shift_n, y, text_layer=text_layer, dummy_gate=sense_dummy_gate)
     row(cell, "p", REFERENCE, axis - (len(REFERENCE) - 1) * PITCH / 2, y, text_layer=text_layer)
-    row(cell, "p", SENSE_P, 2 * axis - left - (len(SENSE_P) - 1) * PITCH + shift_p, y, text_layer=text_layer)
+    row(cell, "p", SENSE_P, 2 * axis - left - (len(SENSE_P) - 1) * PITCH + shift_p, y, text_layer=text_layer,
+        dummy_gate=sense_dummy_gate)
     layout.write(str(path))
     return path

@@ -53,7 +53,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 
 The response bench, `benches/response.sp`, runs `csbpf` from reset with wanted tones at 200, 180 and 160 MHz and an image tone at 220 MHz, 10 mV differential each. They land at 0, +20 and +40 MHz of V_C and at exactly -20 MHz, on the 20 MHz grid of a coherent 50 ns window (80 steps) that opens at 62.5 ns. CK runs at 52% duty for its first 21 periods, where the phase gap and overlap are also read, and at 48% from there on. The history and rotating nodes start 3 mV under VDD/4, near where the slow corners' common mode settles. The window opens before the filter's turn-on transient has gone, so the measurement takes the pole from the outputs' difference one window apart over the 16 steps before the window and removes the transient along it. `benches/response_post.py` prints the centre frequency error, image rejection, gain, supply current, phase gap and overlap, the fitted centre, the end of the output common-mode settling and the run time. One run took 1.6 to 2.5 core-minutes in the CI run at commit d3c143b (10 ps step ceiling, reltol 1e-3). Bench post scripts read their waveforms with `python -m scurel measure response DATA --amplitude A --start T0 --lead N --settle S`, which prints the response figures as `name = number` and exits non-zero, printing no figure, on a dead or stalled ring, on a pulse too narrow to hold a rotation switch above 0.9 VDD for S seconds (the post script takes 5.3 time constants from the design record), on unreadable data, on an output common mode still moving by more than 1 mV (against the same LO period one window later) just before the window opens, or on a transient that one pole does not explain to 0.1% of the largest tone. The image figure is read at -IF, with the leak of an output's gain error between the +IF and -IF bins taken from the empty mirror of the +40 MHz tone, and each output pair's gain is read at +IF as the wanted tone's share of what the pair carries there.
 
-The gm-cell check, `python -m scurel check-layout GDS --top csbpf_gm --matched SPICE [--axis X]`, extracts every transistor finger of the flattened top cell with KLayout, one device per gate, and names its nets by the labels (text on N/25 of Metal1 to Metal5 and TopMetal1, or on TEXT 63/0 over Metal1). A finger is named after the schematic device of the same kind, gate net and pair of diffusion nets. A finger whose gate and diffusions are all on its own supply (VSS for NMOS, VDD for PMOS) is a dummy. The matched pairs are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS3, XMS2/XMS4 and XMBA/XMBB, the P-side device first, and the interdigitated groups are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS2, XMS3/XMS4 and XMBA/XMBB. Each finding is printed as `FAIL` followed by its rule, as listed below.
+The gm-cell check, `python -m scurel check-layout GDS --top csbpf_gm --matched SPICE [--axis X]`, extracts every transistor finger of the flattened top cell with KLayout, one device per gate, and names its nets by the labels (text on N/25 of Metal1 to Metal5 and TopMetal1, or on TEXT 63/0 over Metal1). A finger is named after the schematic device of the same kind, gate net and pair of diffusion nets. A finger whose gate and diffusions are all on one net is a dummy, as LVS drops it (the supply, or the source of a sense pair). The matched pairs are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS3, XMS2/XMS4 and XMBA/XMBB, the P-side device first, and the interdigitated groups are XMNP/XMNN, XMPP/XMPN, XMCP/XMCN, XMS1/XMS2, XMS3/XMS4 and XMBA/XMBB. Each finding is printed as `FAIL` followed by its rule, as listed below.
 
 | rule | finding |
 |---|---|
