@@ -23,7 +23,8 @@ class Finger:
     source: str
 
     def nets(self):
-        return base_net(self.drain), base_net(self.gate), base_net(self.source)
+        # Magic writes the labels of inner nets in lower case
+        return tuple(base_net(node).upper() for node in (self.drain, self.gate, self.source))
 
 
 # ---------------------------------------------------------------- reading
@@ -120,7 +121,7 @@ def node_of(lines, net):
     names = nodes(lines)
     if net in names:
         return net
-    pieces = sorted(name for name in names if base_net(name) == net)
+    pieces = sorted(name for name in names if base_net(name).upper() == net.upper())
     if not pieces:
         raise ExtractedError(f"no node of net {net}")
     return pieces[0]
@@ -137,7 +138,7 @@ def break_gates(lines, fingers, net, loose):
     for line in lines:
         words = line.split()
         if words and words[0] in chosen:
-            if base_net(words[2]) != net:
+            if base_net(words[2]).upper() != net.upper():
                 raise ExtractedError(f"{words[0]} has its gate on {words[2]}, not on {net}")
             closing = closing or words[2]
             words[2] = loose

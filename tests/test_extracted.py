@@ -121,3 +121,12 @@ def test_loop_break_refuses_a_missing_finger(lines):
 def test_loop_break_refuses_a_node_in_use(lines):
     with pytest.raises(extracted.ExtractedError, match="GN_P is already"):
         extracted.break_gates(lines, ["X2"], "CMC", "GN_P")
+
+
+def test_inner_nets_in_lower_case_are_matched(schematic):
+    text = CASE.read_text().replace("GN_P", "gn_p").replace("CMC__", "cmc__").replace("VCM__3", "vcm__3")
+    lines = extracted.subckt(text, "csbpf_gm")
+    found = extracted.fingers_of(extracted.mosfets(lines), schematic, ["XMNP", "XMCP"])
+    assert found == {"XMNP": ["X0", "X1"], "XMCP": ["X2"]}
+    assert extracted.node_of(lines, "VCM") == "vcm__3"
+    assert extracted.break_gates(lines, ["X2"], "CMC", "CMG")[-2] == "VLOOP CMG cmc__1 0"
