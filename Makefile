@@ -114,11 +114,17 @@ test: $(TOOL) $(GMID)
 startup: $(TOP) $(PHASES)
 	$(PYTHON) -m scurel startup --jobs $(JOBS)
 
-cm-loop: $(RECORD)
-	$(PYTHON) -m scurel cm-loop --record $(RECORD) --step
+# The gm-cell benches run the schematic and the extracted cell side by side.
+GM_EXTRACTED := build/extracted/csbpf_gm.spice
 
-gm-op: $(RECORD)
-	$(PYTHON) -m scurel gm-op --record $(RECORD)
+$(GM_EXTRACTED): $(GM_GDS) $(GM_CELL)
+	signoff extract signoff/csbpf.toml csbpf_gm
+
+cm-loop: $(RECORD) $(GM_EXTRACTED)
+	$(PYTHON) -m scurel cm-loop --record $(RECORD) --step --extracted $(GM_EXTRACTED)
+
+gm-op: $(RECORD) $(GM_EXTRACTED)
+	$(PYTHON) -m scurel gm-op --record $(RECORD) --extracted $(GM_EXTRACTED)
 
 # 30 fixed seeds at fast (gap) and slow_cold (pulse), judged at 3 sigma on
 # the extracted generator with the extracted core's phase line wiring
@@ -152,6 +158,8 @@ stamp = @echo "==== $(1) ($$(( $$(date +%s) - $${CI_STARTED:-$$(date +%s)} )) s 
 check: all
 	$(call stamp,check-layout)
 	$(MAKE) check-layout
+	$(call stamp,gm-cell benches)
+	$(MAKE) gm-op cm-loop
 	$(call stamp,signoff with pytest beside it)
 	@signoff run signoff/csbpf.toml > build/signoff.out 2>&1 & signoff=$$!; \
 	nice -n 19 $(MAKE) --no-print-directory test; tests=$$?; \

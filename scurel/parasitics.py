@@ -11,7 +11,7 @@ import klayout.db as db
 import numpy as np
 
 from . import primitives
-from .layout import tech, top
+from .layout import gm, tech, top
 
 KIT = "ihp-sg13g2"
 VARIANT = "()"
@@ -496,6 +496,23 @@ def phase_wiring_ff(record, rules=None):
     if missing:
         raise LabelError(f"the drawn core has no net {', '.join(missing)}")
     return {line: wiring[line] for line in lines}
+
+
+def gm_wiring_ff(record, rules=None):
+    """Wiring that the drawn gm-cell adds to each mixer node, in fF.
+
+    The two outputs swing against each other, so their coupling counts twice.
+    """
+    rules = rules or load_rules(rule_path(record.get("target", {}).get("kit", KIT)))
+    layout, cell, _ = gm.build(record)
+    found = couplings(layout, cell, rules, nets(layout, cell))
+    totals = {}
+    for node, other in (("M_P", "M_N"), ("M_N", "M_P")):
+        own = [value for (net, _), value in found.items() if net == node]
+        if not own:
+            raise LabelError(f"the drawn gm-cell has no net {node}")
+        totals[node] = sum(own) + found.get((node, other), 0.0)
+    return totals
 
 
 def require(wiring):

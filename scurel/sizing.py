@@ -313,7 +313,8 @@ def model_core(record, corner="tt", **changes):
         "fs":     record["target"]["fs_hz"],
         "c_h":    np.array([caps["ch_units"] * unit + nodes[f"H{h}"] + caps["load_ff"] for h in range(8)]) * 1e-15,
         "c_r":    np.array([caps["cr_units"] * unit + nodes[f"R{j}"] for j in range(8)]) * 1e-15,
-        "c_m":    (0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"]) * 1e-15,
+        "c_m":    (0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"]
+                   + record["gm_cell"]["wiring_ff"]) * 1e-15,
         "g_o":    figures["g_o_us"] * 1e-6,
         "settle": figures["settle"],
         "gm":     figures["gm_ms"] * 1e-3,
@@ -405,11 +406,12 @@ def _side_for(unit_ff):
 
 # ---------------------------------------------------------------- design
 
-def design(devices, estimate=None, passes=PASSES, **targets):
+def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
     """Every size of the block, iterated with the parasitic estimate to a fixed point.
 
     `estimate(record)` returns the parasitic of every node in fF from the
-    drawn core; by default the generators' own geometry is read back.
+    drawn core, and `gm_wiring(record)` the wiring that the drawn gm-cell
+    adds to M_P and M_N; by default the generators' own geometry is read back.
     """
     spec = dict(DEFAULTS, **targets)
     csfilter.check_kit(spec["kit"])
@@ -419,6 +421,8 @@ def design(devices, estimate=None, passes=PASSES, **targets):
         raise csfilter.TargetError(f"step rate {spec['fs_hz']} Hz is outside 0.1 to 3.2 GHz")
     if estimate is None:
         estimate = parasitics.estimate
+    if gm_wiring is None:
+        gm_wiring = parasitics.gm_wiring_ff
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     a = csfilter.solve_ratio_88(f_if, fs)
     table = corners.load()
@@ -430,11 +434,12 @@ def design(devices, estimate=None, passes=PASSES, **targets):
 
     nodes = first_guess(switches)
     side, count, lengths = None, None, None
+    wiring = 0.0
     history = []
     record = None
     for _ in range(passes):
         # the gm-cell lengths found on the first pass are tried first
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths, wiring)
         lengths = (record["gm_cell"]["nmos"]["length_um"], record["gm_cell"]["pmos"]["length_um"])
         core = model_core(record)
         a_target = ratio_for_centre(core, f_if, a)
@@ -442,7 +447,7 @@ def design(devices, estimate=None, passes=PASSES, **targets):
                            (side, count) if side else None)
         _check_unit(side, spec["gain_db"])
         _check_area(side, count + spec["cr_units"], spec["gain_db"])
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths, wiring)
         a_caps = record["caps"]["a_eff"]
         history.append(a_caps)
         if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
@@ -450,6 +455,7 @@ def design(devices, estimate=None, passes=PASSES, **targets):
         nodes = {node: float(value) for node, value in estimate(record).items()}
         if sorted(nodes) != sorted(primitives.NODES):
             raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
+        wiring = mixer_wiring(gm_wiring(record))
     else:
         raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
 
@@ -464,6 +470,17 @@ def design(devices, estimate=None, passes=PASSES, **targets):
     record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
     check_gm_cell(record)
     return record
+
+
+def mixer_wiring(drawn):
+    """Mean of the gm-cell's wiring on M_P and M_N, in fF."""
+    try:
+        values = [float(drawn[node]) for node in ("M_P", "M_N")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FixedPointError(f"the gm-cell wiring estimate has no figure for {error}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise FixedPointError(f"the gm-cell wiring estimate gives {values} fF on M_P and M_N")
+    return sum(values) / 2
 
 
 def check_gm_cell(record):
@@ -482,7 +499,7 @@ def check_gm_cell(record):
                                    f"over {G_O_LIMIT_US:g} uS")
 
 
-def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths=None):
+def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths=None, wiring=0.0):
     """The design record for one pass, the gm-cell sized on its caps."""
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     if side is None:
@@ -529,7 +546,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
     # sized twice, the second time with the first cell's own output capacitance on M
     output = 0.0
     for _ in range(2):
-        core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=(c_m + output) * 1e-15,
+        core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=(c_m + output + wiring) * 1e-15,
                           settle=settle_tt, float_s=mixer_float_s(fs))
         try:
             cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow, lengths and [lengths],
@@ -548,6 +565,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
         "side_ua": side_ua,
         "fast_ma": (2 * side_ua + bias["current_ua"]) * 1e-3,
         "output_ff": gmcell.output_ff(cell, bias),
+        "wiring_ff": wiring,
         "coupling_area_um2": 2 * (cell["nmos"]["coupling_ff"] + cell["pmos"]["coupling_ff"]) / primitives.MIM_AREA_FF_UM2,
         "bias_allowance_ua": BIAS_ALLOWANCE_UA,
         "divider_db": divider_db(),

@@ -350,3 +350,15 @@ def test_known_kit_in_pdk_is_the_one_run(tmp_path, monkeypatch):
     assert seen["PDK"] == "ihp-sg13g2"
     assert spice.kit_root().name == "ihp-sg13g2"
     assert (tmp_path / "run/.spiceinit").read_bytes() == (spice.kit_root() / "libs.tech/ngspice/.spiceinit").read_bytes()
+
+
+@pytest.mark.parametrize("drawn", [{"M_P": 80.0}, {"M_P": 80.0, "M_N": float("nan")}, {"M_P": 80.0, "M_N": -1.0},
+                                   {"M_P": "80", "M_N": None}])
+def test_bad_gm_cell_wiring_stops_the_fixed_point(drawn):
+    with pytest.raises(sizing.FixedPointError):
+        sizing.mixer_wiring(drawn)
+
+
+def test_gm_cell_wiring_is_the_mean_of_both_outputs():
+    assert sizing.mixer_wiring({"M_P": 80.0, "M_N": 90.0}) == pytest.approx(85.0)
+    assert sizing.mixer_wiring({"M_P": 90.0, "M_N": 80.0}) == pytest.approx(85.0)
