@@ -260,3 +260,34 @@ def test_core_estimate_within_bands_of_the_extraction(rules, case):
     for node, extracted in data["parasitic_ff"].items():
         band = {"R": 0.05, "H": 0.10, "M": 0.05}[node[0]]
         assert estimate[node] == pytest.approx(extracted, rel=band), node
+
+
+# ---------------------------------------------------------------- gm-cell outputs
+
+def outputs(monkeypatch, rules, *shapes):
+    layout, cell = drawing(*shapes)
+    monkeypatch.setattr(parasitics.gm, "build", lambda record: (layout, cell, {}))
+    return parasitics.gm_wiring_ff({}, rules)
+
+
+def test_gm_outputs_count_their_coupling_twice(monkeypatch, rules):
+    shapes = (("Metal3", "M_P", (0, 0, 0.5, 20)), ("Metal3", "M_N", (0.8, 0, 1.3, 20)))
+    layout, cell = drawing(*shapes)
+    alone = parasitics.wiring_ff(layout, cell, rules)
+    between = pair(layout, cell, rules, "M_P", "M_N")
+    wiring = outputs(monkeypatch, rules, *shapes)
+    assert between > 0
+    assert wiring["M_P"] == pytest.approx(alone["M_P"] + between)
+    assert wiring["M_N"] == pytest.approx(alone["M_N"] + between)
+
+
+def test_gm_outputs_of_unequal_length_in_both_orders(monkeypatch, rules):
+    longer = outputs(monkeypatch, rules, ("Metal3", "M_P", (0, 0, 0.5, 30)), ("Metal3", "M_N", (5, 0, 5.5, 20)))
+    assert longer["M_P"] > longer["M_N"]
+    shorter = outputs(monkeypatch, rules, ("Metal3", "M_P", (0, 0, 0.5, 20)), ("Metal3", "M_N", (5, 0, 5.5, 30)))
+    assert shorter["M_P"] < shorter["M_N"]
+
+
+def test_gm_cell_without_an_output_label_fails(monkeypatch, rules):
+    with pytest.raises(parasitics.LabelError, match="no net M_N"):
+        outputs(monkeypatch, rules, ("Metal3", "M_P", (0, 0, 0.5, 20)))
