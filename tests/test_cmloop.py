@@ -364,7 +364,7 @@ def test_command_with_a_garbled_record_fails(tmp_path, capsys):
 def test_command_exit_follows_the_worst_margin(tmp_path, monkeypatch, capsys, margins, status):
     (tmp_path / "design.json").write_text("{}")
 
-    def results(record, names, folder, jobs):
+    def results(record, names, folder, jobs, cell=None):
         return [{"corner": name, "dc_db": 20.0, "unity_hz": 20e6, "pm_deg": margin, "mp_v": 0.3, "vcm_v": 0.3,
                  "cmc_v": 0.45, "core_minutes": 0.01} for name, margin in zip(("tt", "slow"), margins)]
 
