@@ -49,12 +49,16 @@ ISLAND_GAP    = 0.80
 WELL_GAP      = 1.60
 TWIST         = 0.55
 SEGMENT_GAP   = snap(TRACK + METAL_SPACE)
+DRAIN_INSET   = snap(STRIP_LOW + devices.CUT_END + VIAS["Via1"]["size"] / 2)
 
 # ---------------------------------------------------------------- floorplan (um)
 
+# Neighbouring output buses always carry opposite outputs, so they stand
+# well apart; the pins stay PIN_X off the axis.
 BUS           = 0.50
-BUS_INNER     = 0.45
-BUS_OUTER     = 1.20
+BUS_INNER     = 1.75
+BUS_OUTER     = 5.00
+PIN_X         = 0.45
 JOIN_GAP      = 0.30
 RISER         = 0.30
 RISER_FIRST   = 2.50
@@ -296,6 +300,7 @@ class Row:
     segments: list = field(default_factory=list)
     twists: list = field(default_factory=list)
     stacks: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
     y: float = 0.0
 
     @property
@@ -340,6 +345,13 @@ class Row:
 def over_tracks(width, count):
     middle = ACTIV_LOW + width / 2
     return [snap(middle + (index - (count - 1) / 2) * OVER_PITCH) for index in range(count)]
+
+
+def shielded_tracks(width):
+    """Drain tracks at the two ends of the strips, a rail track halfway between them."""
+    low = snap(ACTIV_LOW + DRAIN_INSET)
+    high = snap(ACTIV_LOW + width - DRAIN_INSET)
+    return [low, high, snap((low + high) / 2)]
 
 
 def assign(row, wanted):
@@ -418,7 +430,7 @@ def inverter_rows(prefix, kind, size, rail, nets, exit_x, count):
         island = unit_island(kind, size, order, rail, rail)
         (n_gate, n_drain), (p_gate, p_drain) = nets
         row = Row(f"{prefix}{index}", kind, [island], [(-math.inf, math.inf, rail)],
-                  over=over_tracks(size.width, 2))
+                  over=shielded_tracks(size.width))
         row.segments += [
             side_piece(island, "over", n_drain, "left", 0, [-BUS_INNER]),
             side_piece(island, "over", p_drain, "left", 1, [-BUS_OUTER]),
@@ -427,6 +439,14 @@ def inverter_rows(prefix, kind, size, rail, nets, exit_x, count):
         ]
         row.stacks += [("over", 0, -BUS_INNER), ("over", 1, -BUS_OUTER), ("over", 0, BUS_INNER),
                        ("over", 1, BUS_OUTER)]
+
+        # M_P and M_N run the length of the row here. The rail track between
+        # them takes their coupling and also hides the far gates from each.
+        sources = [island.strip_x(index) for index, net in enumerate(island.strips)
+                   if net == rail and 0 < index < island.gates]
+        row.segments.append(Segment("over", 2, rail, min(sources), max(sources)))
+        row.ties += [("over", 2, x) for x in sources]
+
         row.segments += paired_pieces(island, "upper", (p_gate, n_gate),
                                       {(n_gate, "left"): [-exit_x], (p_gate, "right"): [exit_x]}, 0)
         row.twists.append(("upper", 0))
@@ -593,6 +613,8 @@ def draw_row(cell, row):
         twist(cell, row.track_y(zone, lower), row.track_y(zone, lower + 1))
     for zone, track, x in row.stacks:
         stack_to_metal4(cell, x, row.track_y(zone, track))
+    for zone, track, x in row.ties:
+        strip_via(cell, x, row.track_y(zone, track))
 
     _rails_and_wells(cell, row)
 
@@ -904,7 +926,7 @@ def _outputs(cell, rows, y):
     # leave as the core takes them: M_N on Metal2 left, M_P on Metal3 right.
     rect(cell, "Metal3", -BUS_INNER - BUS / 2, m_n - BUS / 2, BUS_OUTER + BUS / 2, m_n + BUS / 2)
     rect(cell, "Metal3", -BUS_OUTER - BUS / 2, m_p - BUS / 2, BUS_INNER + BUS / 2, m_p + BUS / 2)
-    cut(cell, "Via2", -BUS_INNER, m_n)
+    cut(cell, "Via2", -PIN_X, m_n)
     rows["join"] = (m_n, m_p)
     return snap(m_p + BUS / 2 + PIN_LENGTH)
 
@@ -983,8 +1005,8 @@ def _caps(cell, rows, coupling, side, inner, columns, risers, straps, filter_uni
 
 def _pins(cell, rows, straps, risers, top):
     m_n, m_p = rows["join"]
-    tech.pin(cell, "Metal2", "M_N", -BUS_INNER - BUS / 2, m_n - BUS / 2, -BUS_INNER + BUS / 2, top)
-    tech.pin(cell, "Metal3", "M_P", BUS_INNER - BUS / 2, m_p - BUS / 2, BUS_INNER + BUS / 2, top)
+    tech.pin(cell, "Metal2", "M_N", -PIN_X - BUS / 2, m_n - BUS / 2, -PIN_X + BUS / 2, top)
+    tech.pin(cell, "Metal3", "M_P", PIN_X - BUS / 2, m_p - BUS / 2, PIN_X + BUS / 2, top)
     for sign, suffix in ((-1, "N"), (1, "P")):
         plate = rows[f"plate_{suffix}"]
         x = plate.left if sign > 0 else plate.right - 2.0
