@@ -62,12 +62,10 @@ GM_LENGTHS           = ((1.0, 0.5),)
 PASSES               = 10
 A_TOLERANCE          = 1e-6
 # The gm-cell's drawn wiring is held once it moves by less than this. Its
-# finger widths snap to the grid, and at 14.8 dB two drawings 0.36 fF apart
-# flipped the trim between two unit sides for good.
+# finger widths snap to the grid: before its outputs were shielded, two
+# drawings 0.36 fF apart flipped the trim between two unit sides for good
+# at 14.8 dB.
 GM_WIRING_HOLD_FF    = 1.0
-# A two-pass swing of a this small is accepted; at 14.2 dB it was 1.2e-4,
-# about 0.14% of C_H/C_R, inside the ratio quantisation allowance.
-CYCLE_TOLERANCE      = 5e-4
 TRIM_TOLERANCE       = 0.002    # effective C_H/C_R against a/(1 - a)
 SIDE_STEP_UM         = 0.01
 
@@ -459,8 +457,6 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
         history.append(a_caps)
         if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
             break
-        if two_pass_cycle(history):
-            break
         nodes = {node: float(value) for node, value in estimate(record).items()}
         if sorted(nodes) != sorted(primitives.NODES):
             raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
@@ -471,8 +467,7 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
     else:
         raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
 
-    record["fixed_point"] = {"passes": len(history), "a_eff": history,
-                             "cycle": abs(history[-1] - history[-2]) if two_pass_cycle(history) else 0.0}
+    record["fixed_point"] = {"passes": len(history), "a_eff": history}
     fc = model.centre_hz(model_core(record), f_if)
     a_model = csfilter.solve_ratio_88(fc, fs)
     record["caps"] |= {
@@ -483,18 +478,6 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
     record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
     check_gm_cell(record)
     return record
-
-
-def two_pass_cycle(history):
-    """a alternates between two values closer than CYCLE_TOLERANCE.
-
-    The unit side and the gm-cell's widths snap to their grids, so near the
-    gm-cell's g_o bound the trim can swing between two neighbouring sides.
-    """
-    if len(history) < 4:
-        return False
-    repeats = abs(history[-1] - history[-3]) < A_TOLERANCE and abs(history[-2] - history[-4]) < A_TOLERANCE
-    return repeats and abs(history[-1] - history[-2]) < CYCLE_TOLERANCE
 
 
 def mixer_wiring(drawn):

@@ -362,3 +362,22 @@ def test_bad_gm_cell_wiring_stops_the_fixed_point(drawn):
 def test_gm_cell_wiring_is_the_mean_of_both_outputs():
     assert sizing.mixer_wiring({"M_P": 80.0, "M_N": 90.0}) == pytest.approx(85.0)
     assert sizing.mixer_wiring({"M_P": 90.0, "M_N": 80.0}) == pytest.approx(85.0)
+
+
+def alternating(*values):
+    reads = iter(range(100))
+    return lambda record: dict.fromkeys(("M_P", "M_N"), values[next(reads) % len(values)])
+
+
+def steady(record):
+    return sizing.first_guess(record["switches"])
+
+
+def test_gm_cell_wiring_is_held_once_it_moves_less_than_a_femtofarad(devices):
+    record = sizing.design(devices, estimate=steady, gm_wiring=alternating(80.0, 80.9))
+    assert record["gm_cell"]["wiring_ff"] == pytest.approx(80.9)
+
+
+def test_gm_cell_wiring_that_keeps_swinging_does_not_settle(devices):
+    with pytest.raises(sizing.FixedPointError, match="does not settle"):
+        sizing.design(devices, estimate=steady, gm_wiring=alternating(60.0, 90.0))
