@@ -364,18 +364,25 @@ def test_gm_cell_wiring_is_the_mean_of_both_outputs():
     assert sizing.mixer_wiring({"M_P": 90.0, "M_N": 80.0}) == pytest.approx(85.0)
 
 
+def reads(*values):
+    """Drawn wiring of successive passes, the last value repeated."""
+    passes = iter(range(100))
+    return lambda record: dict.fromkeys(("M_P", "M_N"), values[min(next(passes), len(values) - 1)])
+
+
 def alternating(*values):
-    reads = iter(range(100))
-    return lambda record: dict.fromkeys(("M_P", "M_N"), values[next(reads) % len(values)])
+    passes = iter(range(100))
+    return lambda record: dict.fromkeys(("M_P", "M_N"), values[next(passes) % len(values)])
 
 
 def steady(record):
     return sizing.first_guess(record["switches"])
 
 
-def test_gm_cell_wiring_is_held_once_it_moves_less_than_a_femtofarad(devices):
-    record = sizing.design(devices, estimate=steady, gm_wiring=alternating(80.0, 80.9))
-    assert record["gm_cell"]["wiring_ff"] == pytest.approx(80.9)
+@pytest.mark.parametrize("second, kept", [(80.9, 80.9), (81.1, 95.0)])
+def test_gm_cell_wiring_is_held_once_it_moves_less_than_a_femtofarad(devices, second, kept):
+    record = sizing.design(devices, estimate=steady, gm_wiring=reads(80.0, second, 95.0))
+    assert record["gm_cell"]["wiring_ff"] == pytest.approx(kept)
 
 
 def test_gm_cell_wiring_that_keeps_swinging_does_not_settle(devices):
