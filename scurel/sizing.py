@@ -462,7 +462,7 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
             raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
         if not held:
             drawn = mixer_wiring(gm_wiring(record))
-            held = abs(drawn - wiring) < GM_WIRING_HOLD_FF
+            held = wiring_settled(wiring, drawn)
             wiring = drawn
     else:
         raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
@@ -478,6 +478,10 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
     record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
     check_gm_cell(record)
     return record
+
+
+def wiring_settled(previous, drawn):
+    return abs(drawn - previous) < GM_WIRING_HOLD_FF
 
 
 def mixer_wiring(drawn):

@@ -379,7 +379,13 @@ def steady(record):
     return sizing.first_guess(record["switches"])
 
 
-@pytest.mark.parametrize("second, kept", [(80.9, 80.9), (81.1, 95.0)])
+@pytest.mark.parametrize("previous, drawn, settled", [(80.0, 80.99, True), (80.99, 80.0, True),
+                                                      (80.0, 81.01, False), (81.01, 80.0, False)])
+def test_gm_cell_wiring_settles_within_a_femtofarad(previous, drawn, settled):
+    assert sizing.wiring_settled(previous, drawn) is settled
+
+
+@pytest.mark.parametrize("second, kept", [(80.9, 80.9), (70.0, 95.0)])
 def test_gm_cell_wiring_is_held_once_it_moves_less_than_a_femtofarad(devices, second, kept):
     record = sizing.design(devices, estimate=steady, gm_wiring=reads(80.0, second, 95.0))
     assert record["gm_cell"]["wiring_ff"] == pytest.approx(kept)
