@@ -9,7 +9,7 @@ Two commands are needed, from the repository's root, with `PDK_ROOT` pointing at
 | command | what it does |
 |---|---|
 | `make` | builds the design record, the phase generator sizes, the schematics of the core and of `csbpf`, and the GDS of the core on the default targets (IF 20 MHz, fs 1.6 GHz, gain 12 dB at tt) |
-| `make check` | runs the own layout check, then `signoff run signoff/csbpf.toml` with pytest beside it at the lowest priority |
+| `make check` | runs the own layout checks, then `make gm-op cm-loop` on the schematic and extracted gm-cell, then `signoff run signoff/csbpf.toml` with pytest beside it at the lowest priority |
 
 Only the system `python3` (3.11 or later, with its venv module) is needed on the PATH. The first `make` creates `.venv`, installs the packages pinned in `requirements.txt` from PyPI into it, and installs the project itself from `pyproject.toml`, which gives the `scurel` command (`.venv/bin/scurel`, the same as `python -m scurel`). setuptools is pinned with the others because it builds that command: the copy that a Python 3.11 venv starts with is too old to. Every target runs the tool from `.venv`. The Makefile takes the kit from `PDK`, `ihp-sg13g2` when it is unset, and passes it to the tool, whose gm/ID, design and ngspice steps refuse any other kit: where the machine's default `PDK` names another kit, `export PDK=ihp-sg13g2` first (`.ci/run` does), for pytest too. `.ci/run` installs `python3-venv` with apt where it is missing, checks the other tools, and calls `make check`.
 
@@ -40,8 +40,8 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | `make startup` | the start-up bench at the six corners: four RSTB releases across a CK period, each of which must give exactly one token and a first full set of eight phases within 10 CK periods |
 | `make phase-mismatch` | the phase bench on the extracted phase generator with the extracted core's line wiring, 30 fixed seeds at fast and at slow_cold, judged at the mean less three sigma of each die's least gap (at least 15 ps) and least time above 0.9 VDD (at least 5.3 rotation-switch time constants); it exits non-zero on a miss (`JOBS` runs at a time, about 7.5 core-minutes a run, some 450 core-minutes in all) |
 | `make phase-table` | the phase bench on the schematic and on the extracted phase generator, both with the extracted core's line wiring, at the six corners and six tt mismatch samples, side by side, and exits non-zero when a point misses the pulse check (about 100 core-minutes, nearly all of it on the extracted view) |
-| `make cm-loop` | the loop gain of the gm-cell's CM loop at the six corners (DC gain, unity-gain frequency, phase margin and CM operating point), which exits non-zero when the least phase margin is under 45 degrees, and a closed-loop CM step at tt compared with the step that the loop gain predicts (`doc/reports/cmloop.rst`) |
-| `make gm-op` | the gm-cell alone at the six corners: node conductance and added capacitance at each mixer node, device conductances and operating point, which exits non-zero when a node conductance reaches 150 uS or any conductance is negative |
+| `make cm-loop` | the loop gain of the gm-cell's CM loop at the six corners (DC gain, unity-gain frequency, phase margin and CM operating point) on the schematic and on the extracted `csbpf_gm` (`signoff extract`), which exits non-zero when the least phase margin of either is under 45 degrees, and a closed-loop CM step of the schematic at tt compared with the step that the loop gain predicts (`doc/reports/cmloop.rst`) |
+| `make gm-op` | the gm-cell alone at the six corners, schematic and extracted side by side: node conductance and added capacitance at each mixer node, device conductances and operating point, which exits non-zero when a node conductance reaches 150 uS, any conductance is negative, or the tool's estimate of the added capacitance (devices and drawn wiring) is more than 10% off the extracted cell at tt |
 | `make layout` | `build/gds/csbpf_core.gds`, `build/gds/csbpf_phases.gds` (the phase generator drawn from `build/csbpf/phases.json`) and `build/gds/csbpf_gm.gds` (the gm-cell drawn from the design record) |
 | `make phases-picture` | `doc/reports/phases_layout.png`, the picture of the phase generator made from its GDS (committed, so made on request only) |
 | `make gm-picture` | `doc/reports/gm_layout.png`, the picture of the gm-cell made from its GDS (committed, so made on request only) |
@@ -79,4 +79,4 @@ The repository is laid out as follows.
 | `signoff/` | `csbpf.toml`, the copies of the locked limits, and `pending` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `benches/` | ngspice decks |
-| `doc/` | design review and reports (core, Release 1, Release 1 sizing, phase generator, gm-cell CM loop, gm-cell layout, csbpf schematic) |
+| `doc/` | design review and reports (core, Release 1, Release 1 sizing, phase generator, gm-cell CM loop, gm-cell layout and extracted benches, csbpf schematic) |
