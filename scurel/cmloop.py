@@ -509,9 +509,9 @@ def main(argv=None):
         if not passes(least[view]):
             status = 1
 
-        # Step against the prediction, on the schematic only. On the extracted
-        # cell at commit 7dace02 the waveforms agreed within 2.19% of the step,
-        # but a slow tail of 0.3% put the 1% settling at 66.9 against 86.9 ns.
+        # Step against the prediction, on the schematic only. On an extracted
+        # cell the waveforms agreed within 2.19% of the step, but a slow tail
+        # of 0.3% put the 1% settling 23% off (gm-cell report, section 6).
         if args.step and view == "schematic":
             by_corner = {result["corner"]: result for result in found}
             if STEP_CORNER not in by_corner:
