@@ -169,7 +169,7 @@ A reviewer read the landed schematic, its reports and benches at commit 8e7f7d9,
      - medium
      - The estimate takes the gm-cell, the top-cell routes and the output load, ``model_fc`` is found or listed, and the trim centres the extracted block between its extreme corners.
      - The centre-frequency row after extraction.
-     - open (``model_fc``, ``centre_spread``)
+     - partly fixed; ``model_fc`` is found and mended, because the mixer nodes float between their shares and g_o drains the charge that C_M carries, which puts the model within 0.33% of the bench at tt (csbpf schematic report, section 6); the estimate takes the gm-cell's devices and its drawn wiring, within 1.0% of the extracted cell (gm-cell report, section 7); the top-cell routes and the trim between the extracted block's extreme corners are open (``centre_spread``)
    * - 17
      - One tt response run cost 3.6 core-minutes and CI took 3173 s of its 3600 on the schematic alone, leaving no room for the extracted block.
      - high
