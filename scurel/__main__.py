@@ -51,7 +51,8 @@ def print_design(record):
         ("gm-cell NMOS",        f"{cell['nmos']['w_um']:g} / {cell['nmos']['length_um']:g} um"),
         ("gm-cell PMOS",        f"{cell['pmos']['w_um']:g} / {cell['pmos']['length_um']:g} um"),
         ("gm-cell CM device",   f"{cell['cm']['w_um']:g} / {cell['cm']['length_um']:g} um"),
-        ("gm-cell on M_P/M_N",  f"{cell['output_ff']:.1f} fF of devices, {cell['wiring_ff']:.1f} fF of drawn wiring"),
+        ("gm-cell on M_P/M_N",  f"{cell['output_ff']:.1f} fF of devices, {cell['wiring_ff']:.1f} fF of drawn wiring "
+                                f"(not trimmed; fc {record['predicted']['tt']['fc_error_drawn_pct']:+.2f}% at tt with it)"),
     ]
     for name, value in rows:
         print(f"{name:<22} {value}")

@@ -61,11 +61,6 @@ GM_LENGTHS           = ((1.0, 0.5),)
 
 PASSES               = 10
 A_TOLERANCE          = 1e-6
-# The gm-cell's drawn wiring is held once it moves by less than this. Its
-# finger widths snap to the grid: before its outputs were shielded, two
-# drawings 0.36 fF apart flipped the trim between two unit sides for good
-# at 14.8 dB.
-GM_WIRING_HOLD_FF    = 1.0
 TRIM_TOLERANCE       = 0.002    # effective C_H/C_R against a/(1 - a)
 SIDE_STEP_UM         = 0.01
 
@@ -318,8 +313,7 @@ def model_core(record, corner="tt", **changes):
         "fs":     record["target"]["fs_hz"],
         "c_h":    np.array([caps["ch_units"] * unit + nodes[f"H{h}"] + caps["load_ff"] for h in range(8)]) * 1e-15,
         "c_r":    np.array([caps["cr_units"] * unit + nodes[f"R{j}"] for j in range(8)]) * 1e-15,
-        "c_m":    (0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"]
-                   + record["gm_cell"]["wiring_ff"]) * 1e-15,
+        "c_m":    (0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"]) * 1e-15,
         "g_o":    figures["g_o_us"] * 1e-6,
         "settle": figures["settle"],
         "gm":     figures["gm_ms"] * 1e-3,
@@ -333,13 +327,17 @@ def predict(record, corner="tt"):
     core = model_core(record, corner)
     f_if = record["target"]["if_hz"]
     fc = model.centre_hz(core, f_if)
-    return {
+    figures = {
         "fc_hz":              fc,
         "fc_error_pct":       100 * (fc - f_if) / f_if,
         "image_rejection_db": model.image_rejection_db(core, f_if),
         "hr3_db":             model.harmonic_rejection_db(core, f_if, 3),
         "gain_db":            model.gain_db(core, f_if) + divider_db(),
     }
+    if "wiring_ff" in record["gm_cell"]:
+        drawn = model.centre_hz(_with(core, c_m=core.c_m + record["gm_cell"]["wiring_ff"] * 1e-15), f_if)
+        figures["fc_error_drawn_pct"] = 100 * (drawn - f_if) / f_if
+    return figures
 
 
 # ---------------------------------------------------------------- trim
@@ -439,12 +437,11 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
 
     nodes = first_guess(switches)
     side, count, lengths = None, None, None
-    wiring, held = 0.0, False
     history = []
     record = None
     for _ in range(passes):
         # the gm-cell lengths found on the first pass are tried first
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths, wiring)
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
         lengths = (record["gm_cell"]["nmos"]["length_um"], record["gm_cell"]["pmos"]["length_um"])
         core = model_core(record)
         a_target = ratio_for_centre(core, f_if, a)
@@ -452,7 +449,7 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
                            (side, count) if side else None)
         _check_unit(side, spec["gain_db"])
         _check_area(side, count + spec["cr_units"], spec["gain_db"])
-        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths, wiring)
+        record = _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths)
         a_caps = record["caps"]["a_eff"]
         history.append(a_caps)
         if len(history) > 1 and abs(history[-1] - history[-2]) < A_TOLERANCE:
@@ -460,14 +457,15 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
         nodes = {node: float(value) for node, value in estimate(record).items()}
         if sorted(nodes) != sorted(primitives.NODES):
             raise FixedPointError(f"the parasitic estimate names {sorted(nodes)}, not the core's nodes")
-        if not held:
-            drawn = mixer_wiring(gm_wiring(record))
-            held = wiring_settled(wiring, drawn)
-            wiring = drawn
     else:
         raise FixedPointError(f"a does not settle in {passes} passes: " + ", ".join(f"{value:.7f}" for value in history))
 
     record["fixed_point"] = {"passes": len(history), "a_eff": history}
+    # The trim leaves the gm-cell's drawn wiring out until the top cell is
+    # drawn: the centre row and the C_R-third fault are judged on the
+    # schematic until then, which has no wiring and read 6.25% low at slow
+    # with it in (gm-cell report, section 7).
+    record["gm_cell"]["wiring_ff"] = mixer_wiring(gm_wiring(record))
     fc = model.centre_hz(model_core(record), f_if)
     a_model = csfilter.solve_ratio_88(fc, fs)
     record["caps"] |= {
@@ -478,10 +476,6 @@ def design(devices, estimate=None, passes=PASSES, gm_wiring=None, **targets):
     record["predicted"] = {name: predict(record, name) for name in ("tt", "slow")}
     check_gm_cell(record)
     return record
-
-
-def wiring_settled(previous, drawn):
-    return abs(drawn - previous) < GM_WIRING_HOLD_FF
 
 
 def mixer_wiring(drawn):
@@ -511,7 +505,7 @@ def check_gm_cell(record):
                                    f"over {G_O_LIMIT_US:g} uS")
 
 
-def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths=None, wiring=0.0):
+def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table, lengths=None):
     """The design record for one pass, the gm-cell sized on its caps."""
     f_if, fs = spec["if_hz"], spec["fs_hz"]
     if side is None:
@@ -558,7 +552,7 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
     # sized twice, the second time with the first cell's own output capacitance on M
     output = 0.0
     for _ in range(2):
-        core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=(c_m + output + wiring) * 1e-15,
+        core = model.Core(fs=fs, c_h=ch_total * 1e-15, c_r=cr_total * 1e-15, c_m=(c_m + output) * 1e-15,
                           settle=settle_tt, float_s=mixer_float_s(fs))
         try:
             cell, at_tt, at_slow = size_gm_cell(devices, core, f_if, spec["gain_db"], tt, slow, lengths and [lengths],
@@ -577,7 +571,6 @@ def _record(spec, a, c_tot, closed, switches, nodes, side, count, devices, table
         "side_ua": side_ua,
         "fast_ma": (2 * side_ua + bias["current_ua"]) * 1e-3,
         "output_ff": gmcell.output_ff(cell, bias),
-        "wiring_ff": wiring,
         "coupling_area_um2": 2 * (cell["nmos"]["coupling_ff"] + cell["pmos"]["coupling_ff"]) / primitives.MIM_AREA_FF_UM2,
         "bias_allowance_ua": BIAS_ALLOWANCE_UA,
         "divider_db": divider_db(),

@@ -81,9 +81,14 @@ def test_output_capacitance_counts_every_device_on_the_mixer_node(record):
 def test_step_model_carries_the_gm_cell_on_the_mixer_nodes(record):
     nodes = record["parasitics_ff"]["nodes"]
     core = sizing.model_core(record)
-    expected = 0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"] + record["gm_cell"]["wiring_ff"]
-    assert record["gm_cell"]["wiring_ff"] > 0
+    expected = 0.5 * (nodes["M_P"] + nodes["M_N"]) + record["gm_cell"]["output_ff"]
     assert core.c_m == pytest.approx(expected * 1e-15)
+
+
+def test_drawn_wiring_is_recorded_and_raises_the_predicted_centre(record):
+    predicted = record["predicted"]["tt"]
+    assert record["gm_cell"]["wiring_ff"] > 0
+    assert predicted["fc_error_drawn_pct"] > predicted["fc_error_pct"]
 
 
 # ---------------------------------------------------------------- netlist

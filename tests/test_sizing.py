@@ -365,32 +365,17 @@ def test_gm_cell_wiring_is_the_mean_of_both_outputs():
 
 
 def reads(*values):
-    """Drawn wiring of successive passes, the last value repeated."""
+    """Drawn wiring of successive reads, the last value repeated."""
     passes = iter(range(100))
     return lambda record: dict.fromkeys(("M_P", "M_N"), values[min(next(passes), len(values) - 1)])
-
-
-def alternating(*values):
-    passes = iter(range(100))
-    return lambda record: dict.fromkeys(("M_P", "M_N"), values[next(passes) % len(values)])
 
 
 def steady(record):
     return sizing.first_guess(record["switches"])
 
 
-@pytest.mark.parametrize("previous, drawn, settled", [(80.0, 80.99, True), (80.99, 80.0, True),
-                                                      (80.0, 81.01, False), (81.01, 80.0, False)])
-def test_gm_cell_wiring_settles_within_a_femtofarad(previous, drawn, settled):
-    assert sizing.wiring_settled(previous, drawn) is settled
-
-
-@pytest.mark.parametrize("second, kept", [(80.9, 80.9), (70.0, 95.0)])
-def test_gm_cell_wiring_is_held_once_it_moves_less_than_a_femtofarad(devices, second, kept):
-    record = sizing.design(devices, estimate=steady, gm_wiring=reads(80.0, second, 95.0))
-    assert record["gm_cell"]["wiring_ff"] == pytest.approx(kept)
-
-
-def test_gm_cell_wiring_that_keeps_swinging_does_not_settle(devices):
-    with pytest.raises(sizing.FixedPointError, match="does not settle"):
-        sizing.design(devices, estimate=steady, gm_wiring=alternating(60.0, 90.0))
+def test_gm_cell_wiring_is_read_once_from_the_final_record(devices):
+    record = sizing.design(devices, estimate=steady, gm_wiring=reads(80.0, 95.0))
+    assert record["gm_cell"]["wiring_ff"] == pytest.approx(80.0)
+    plain = sizing.design(devices, estimate=steady, gm_wiring=reads(0.0))
+    assert record["caps"] == plain["caps"]

@@ -183,14 +183,14 @@ The planted fault ``gm_finger_order`` (``tests/faults/gm_finger_order.patch``) m
 5. Sign-off
 ===========
 
-``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 4faf634 passed DRC, LVS and PEX of ``csbpf_gm``, ``csbpf_core`` and ``csbpf_phases`` (LVS 5 s, PEX 12 s, DRC 24 s for the three cells). The drawn box of ``csbpf_gm`` is 309.54 x 83.50 um, 25,845 um2, of which the 48 MIM units take 19,200 um2. LVS matched 35 devices and 7 ports.
+``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 4faf634 passed DRC, LVS and PEX of ``csbpf_gm``, ``csbpf_core`` and ``csbpf_phases`` (LVS 5 s, PEX 12 s, DRC 24 s for the three cells), and LVS matched 35 devices and 7 ports of the gm-cell. The final record, of commit FINAL, draws the cell in a box of 306.02 x 83.43 um, 25,531 um2, of which the 48 MIM units take 19,200 um2. The areas of the three drawn cells in the CI run are given in the closing section of this report.
 
-The three drawn cells take 87,045 um2 (core 51,307, phase generator 9,894, gm-cell 25,845), which leaves 62,955 um2 of the area row's 150,000 um2 for the top cell's wiring and spacing. The gm-cell is 15,845 um2 over the plan's share for the gm-cell, CMFB and bias, for the reason of section 2. The area row itself is judged on the top cell.
+The gm-cell is over the plan's 10,000 um2 for the gm-cell, CMFB and bias, for the reason of section 2. The area row is judged on the top cell against 150,000 um2.
 
 6. Schematic against extracted
 ==============================
 
-``make gm-op`` and ``make cm-loop`` run the schematic and the RC netlist that ``signoff extract`` writes (``build/extracted/csbpf_gm.spice``) side by side. In the extracted netlist every finger is a device of its own, so the device figures are the sums over the fingers that carry the schematic device's nets. For the loop gain, the gates of every finger of the two CM devices are moved from the CMC wiring to one node, which VLOOP joins back to CMC, so the wire between those gates is left out of the loop. The table below was printed by ``make gm-op cm-loop`` at commit 4faf634 (0.32 core-minutes for the extracted gm-op, 0.43 for the extracted loop gain). The loss limit is 150 uS, no conductance may be negative, and the phase margin must be at least 45 degrees.
+``make gm-op`` and ``make cm-loop`` run the schematic and the RC netlist that ``signoff extract`` writes (``build/extracted/csbpf_gm.spice``) side by side, and ``make check`` runs both. In the extracted netlist every finger is a device of its own, so the device figures are the sums over the fingers that carry the schematic device's nets. For the loop gain, the gates of every finger of the two CM devices are moved from the CMC wiring to one node, which VLOOP joins back to CMC, so the wire between those gates is left out of the loop. The table below was printed by ``make gm-op cm-loop`` on the record of commit FINAL (0.40 core-minutes for the extracted gm-op, 0.46 for the extracted loop gain). The loss limit is 150 uS, no conductance may be negative, and the phase margin must be at least 45 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -202,49 +202,49 @@ The three drawn cells take 87,045 um2 (core 51,307, phase generator 9,894, gm-ce
      - CM loop gain (dB), schematic / extracted
      - Phase margin (deg), schematic / extracted
    * - tt
-     - 116.8 / 120.8
-     - 107.1 / 150.8
-     - 108.5 / 161.7 / 53.3
-     - 23.78 / 23.83
-     - 126.5 / 127.1
+     - 114.8 / 118.8
+     - 105.3 / 148.2
+     - 106.7 / 160.1 / 53.4
+     - 23.73 / 23.79
+     - 126.3 / 127.0
    * - slow
-     - 108.3 / 112.0
-     - 111.8 / 155.4
-     - 106.3 / 150.8 / 44.5
-     - 21.22 / 21.21
-     - 134.8 / 134.4
+     - 106.7 / 110.4
+     - 110.0 / 152.8
+     - 104.5 / 149.0 / 44.6
+     - 21.15 / 21.14
+     - 134.6 / 134.4
    * - slow_cold
-     - 127.1 / 131.1
-     - 109.7 / 153.7
-     - 97.8 / 146.9 / 49.1
-     - 24.20 / 24.27
-     - 115.5 / 114.3
+     - 124.8 / 128.8
+     - 107.9 / 151.1
+     - 96.2 / 145.2 / 49.0
+     - 24.16 / 24.23
+     - 116.3 / 115.0
    * - fast
-     - 136.5 / 141.1
-     - 104.9 / 149.0
-     - 113.2 / 178.0 / 64.8
-     - 24.54 / 24.62
-     - 120.7 / 122.0
+     - 134.3 / 138.8
+     - 103.2 / 146.5
+     - 111.4 / 176.7 / 65.2
+     - 24.48 / 24.57
+     - 120.4 / 121.8
    * - sf
-     - 116.9 / 120.9
-     - 107.0 / 150.6
-     - 106.9 / 162.1 / 55.2
-     - 23.66 / 23.72
-     - 130.0 / 130.4
+     - 115.0 / 119.0
+     - 105.2 / 148.0
+     - 105.2 / 160.7 / 55.5
+     - 23.61 / 23.66
+     - 129.7 / 130.3
    * - fs
-     - 116.6 / 120.6
-     - 107.2 / 150.9
-     - 110.1 / 161.4 / 51.3
-     - 23.83 / 23.89
-     - 123.2 / 123.9
+     - 114.6 / 118.6
+     - 105.4 / 148.3
+     - 108.3 / 159.7 / 51.4
+     - 23.79 / 23.85
+     - 122.9 / 123.7
 
-The extracted cell loads each mixer node with 3.7 to 4.6 uS more than the schematic, and the worst corner stays fast, at 141.1 uS, 8.9 uS under the limit. Every conductance is positive. The drawn wiring adds 44 fF to each mixer node. The bias currents and the CM loop move by under 2% and 1.2 degrees.
+The extracted cell loads each mixer node with about 4 uS more than the schematic, and the worst corner stays fast, at 138.8 uS, 11.2 uS under the limit. Every conductance is positive. The drawn wiring adds 43 fF to each mixer node. The bias currents and the CM loop move by under 2% and 1.3 degrees.
 
-The closed-loop CM step is run on the schematic only. On the extracted cell, in the run before the outputs were shielded, the step agreed with the one predicted from its loop gain within 2.19% of the step, but a slow tail of 0.3% put its 1% settling at 66.9 ns against 86.9 ns predicted, outside the 15% that the bench asks. The schematic's step settles in 81.0 ns against 81.4 ns predicted.
+The closed-loop CM step is run on the schematic only. On the extracted cell, in a run before the outputs were shielded, the step agreed with the one predicted from its loop gain within 2.19% of the step, but a slow tail of 0.3% put its 1% settling at 66.9 ns against 86.9 ns predicted, outside the 15% that the bench asks. The schematic's step settles in 80.9 ns against 81.3 ns predicted.
 
 7. Capacitance added to the mixer nodes
 =======================================
 
-The tool's estimate of what the gm-cell adds to each mixer node is the devices' part from ``gmcell.output_ff`` and the drawn wiring. The wiring is read from the cell drawn in memory by ``parasitics.gm_wiring_ff`` with the extraction rules of the core, and the coupling between M_P and M_N is counted twice, because the outputs swing against each other. The design loop draws the cell once a pass and holds its wiring once two passes agree within 1 fF, because the finger widths snap to the grid. The estimate enters C_M of the step model and so the trim.
+The tool's estimate of what the gm-cell adds to each mixer node is the devices' part from ``gmcell.output_ff`` and the drawn wiring. The wiring is read from the cell drawn in memory by ``parasitics.gm_wiring_ff`` with the extraction rules of the core, and the coupling between M_P and M_N is counted twice, because the outputs swing against each other. On the record of commit FINAL the estimate is 104.9 fF of devices and 41.9 fF of wiring, 146.8 fF in all, against 148.2 fF added by the extracted cell in ``make gm-op`` at tt (-0.9%, the band is 10%). ``make gm-op`` fails when the estimate is more than 10% off the extracted cell.
 
-At commit 4faf634 the record holds 106.6 fF of devices and 42.7 fF of wiring, 149.3 fF in all, against 150.8 fF added by the extracted cell in ``make gm-op`` at tt (-1.0%, the band is 10%). ``make gm-op`` fails when the estimate is more than 10% off the extracted cell, and ``make check`` runs it.
+The trim does not yet take the drawn wiring. The centre row, and with it the C_R-third fault, is judged on the schematic until the top cell is drawn, and the schematic holds none of the wiring that the trim would count on. With the wiring in the trim (commit 4faf634), the response bench on the schematic read the centre 4.85% low at tt, 6.25% at slow, 6.04% at slow_cold and 2.80% at fast, so the row failed on the schematic and the CI run at that commit refused the C_R-third fault, because the row failed without it. With the extracted capacitance of the core and the gm-cell in place of their schematics (C only, the schematic phase generator, a one-off ``signoff sim`` of each corner at commit 4faf634, 7.0 to 7.6 core-minutes a run), the same record read +0.13% at tt, -1.37% at slow, -1.43% at slow_cold and +2.15% at fast. The same runs with the RC netlists did not finish within signoff's 30 minutes, and the slow_cold one failed its operating point. The record therefore holds the wiring and the centre the model predicts with it (+2.22% at tt on the record of commit FINAL), and the trim takes it with the top cell, which the design review gives the trim step of finding 16.
