@@ -82,7 +82,7 @@ A ratio of 10 or less misses the 150 uS at fast. A ratio of 12 holds it by 5.4 u
 3. Layout
 =========
 
-The cell is drawn by ``scurel/layout/gm.py`` from the ``gm_cell`` and ``bias`` entries of the design record. ``make layout`` draws it beside the core and the phase generator (``python -m scurel layout-gm``), and every finger count, finger width, length and MIM unit count is taken from the record. A paired device with an odd finger count is refused. Figure 1 shows the cell drawn from the record of commit 4faf634.
+The cell is drawn by ``scurel/layout/gm.py`` from the ``gm_cell`` and ``bias`` entries of the design record. ``make layout`` draws it beside the core and the phase generator (``python -m scurel layout-gm``), and every finger count, finger width, length and MIM unit count is taken from the record. A paired device with an odd finger count is refused. Figure 1 shows the cell drawn from the record of commit bef9a88.
 
 .. figure:: gm_layout.png
    :width: 100%
@@ -176,21 +176,21 @@ Every net of a pair that has devices on both sides must cross the axis, and a cr
 4. Layout check and planted fault
 =================================
 
-``make check-layout`` runs the project's matched-row check on the cell after the array check of the core (``python -m scurel check-layout build/gds/csbpf_gm.gds --top csbpf_gm --matched build/spice/csbpf_gm.spice``). It extracts every transistor finger with KLayout, names each one after the schematic device of the same kind, gate and diffusion nets, and finds the following faults: a group whose fingers are not in units of two around a shared drain or whose neighbouring units belong to one device ("finger order"), a matched run without a dummy at either end ("dummy"), and a finger of a pair without its partner's finger at the mirror position ("mirror"). A finger shorted on one net is a dummy, as LVS drops it. The rules and the wording of each finding are listed in the README. On the cell of commit 4faf634 the check reports 0 findings.
+``make check-layout`` runs the project's matched-row check on the cell after the array check of the core (``python -m scurel check-layout build/gds/csbpf_gm.gds --top csbpf_gm --matched build/spice/csbpf_gm.spice``). It extracts every transistor finger with KLayout, names each one after the schematic device of the same kind, gate and diffusion nets, and finds the following faults: a group whose fingers are not in units of two around a shared drain or whose neighbouring units belong to one device ("finger order"), a matched run without a dummy at either end ("dummy"), and a finger of a pair without its partner's finger at the mirror position ("mirror"). A finger shorted on one net is a dummy, as LVS drops it. The rules and the wording of each finding are listed in the README. On the cell of commit bef9a88 the check reports 0 findings.
 
 The planted fault ``gm_finger_order`` (``tests/faults/gm_finger_order.patch``) makes the third and fourth units of the first inverter NMOS row trade places. Every unit keeps its nets, and ``make check-layout`` must fail with "finger order". On a copy of commit 8c99854 it printed two "finger order" findings (two XMNP units together, then two XMNN units) and eight others. DRC and LVS were not run on the faulted cell.
 
 5. Sign-off
 ===========
 
-``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 4faf634 passed DRC, LVS and PEX of ``csbpf_gm``, ``csbpf_core`` and ``csbpf_phases`` (LVS 5 s, PEX 12 s, DRC 24 s for the three cells), and LVS matched 35 devices and 7 ports of the gm-cell. The final record, of commit FINAL, draws the cell in a box of 306.02 x 83.43 um, 25,531 um2, of which the 48 MIM units take 19,200 um2. The areas of the three drawn cells in the CI run are given in the closing section of this report.
+``signoff run signoff/csbpf.toml --only drc,lvs,pex`` at commit 4faf634 passed DRC, LVS and PEX of ``csbpf_gm``, ``csbpf_core`` and ``csbpf_phases`` (LVS 5 s, PEX 12 s, DRC 24 s for the three cells), and LVS matched 35 devices and 7 ports of the gm-cell. The final record, of commit bef9a88, draws the cell in a box of 306.02 x 83.43 um, 25,531 um2, of which the 48 MIM units take 19,200 um2. The three drawn cells of that record take 85,871 um2 by their drawn boxes (core 50,446, phase generator 9,894, gm-cell 25,531), which leaves 64,129 um2 of the area row's 150,000 um2 for the top cell's wiring and spacing.
 
 The gm-cell is over the plan's 10,000 um2 for the gm-cell, CMFB and bias, for the reason of section 2. The area row is judged on the top cell against 150,000 um2.
 
 6. Schematic against extracted
 ==============================
 
-``make gm-op`` and ``make cm-loop`` run the schematic and the RC netlist that ``signoff extract`` writes (``build/extracted/csbpf_gm.spice``) side by side, and ``make check`` runs both. In the extracted netlist every finger is a device of its own, so the device figures are the sums over the fingers that carry the schematic device's nets. For the loop gain, the gates of every finger of the two CM devices are moved from the CMC wiring to one node, which VLOOP joins back to CMC, so the wire between those gates is left out of the loop. The table below was printed by ``make gm-op cm-loop`` on the record of commit FINAL (0.40 core-minutes for the extracted gm-op, 0.46 for the extracted loop gain). The loss limit is 150 uS, no conductance may be negative, and the phase margin must be at least 45 degrees.
+``make gm-op`` and ``make cm-loop`` run the schematic and the RC netlist that ``signoff extract`` writes (``build/extracted/csbpf_gm.spice``) side by side, and ``make check`` runs both. In the extracted netlist every finger is a device of its own, so the device figures are the sums over the fingers that carry the schematic device's nets. For the loop gain, the gates of every finger of the two CM devices are moved from the CMC wiring to one node, which VLOOP joins back to CMC, so the wire between those gates is left out of the loop. The table below was printed by ``make gm-op cm-loop`` on the record of commit bef9a88 (0.40 core-minutes for the extracted gm-op, 0.46 for the extracted loop gain). The loss limit is 150 uS, no conductance may be negative, and the phase margin must be at least 45 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,6 @@ The closed-loop CM step is run on the schematic only. On the extracted cell, in 
 7. Capacitance added to the mixer nodes
 =======================================
 
-The tool's estimate of what the gm-cell adds to each mixer node is the devices' part from ``gmcell.output_ff`` and the drawn wiring. The wiring is read from the cell drawn in memory by ``parasitics.gm_wiring_ff`` with the extraction rules of the core, and the coupling between M_P and M_N is counted twice, because the outputs swing against each other. On the record of commit FINAL the estimate is 104.9 fF of devices and 41.9 fF of wiring, 146.8 fF in all, against 148.2 fF added by the extracted cell in ``make gm-op`` at tt (-0.9%, the band is 10%). ``make gm-op`` fails when the estimate is more than 10% off the extracted cell.
+The tool's estimate of what the gm-cell adds to each mixer node is the devices' part from ``gmcell.output_ff`` and the drawn wiring. The wiring is read from the cell drawn in memory by ``parasitics.gm_wiring_ff`` with the extraction rules of the core, and the coupling between M_P and M_N is counted twice, because the outputs swing against each other. On the record of commit bef9a88 the estimate is 104.9 fF of devices and 41.9 fF of wiring, 146.8 fF in all, against 148.2 fF added by the extracted cell in ``make gm-op`` at tt (-0.9%, the band is 10%). ``make gm-op`` fails when the estimate is more than 10% off the extracted cell.
 
-The trim does not yet take the drawn wiring. The centre row, and with it the C_R-third fault, is judged on the schematic until the top cell is drawn, and the schematic holds none of the wiring that the trim would count on. With the wiring in the trim (commit 4faf634), the response bench on the schematic read the centre 4.85% low at tt, 6.25% at slow, 6.04% at slow_cold and 2.80% at fast, so the row failed on the schematic and the CI run at that commit refused the C_R-third fault, because the row failed without it. With the extracted capacitance of the core and the gm-cell in place of their schematics (C only, the schematic phase generator, a one-off ``signoff sim`` of each corner at commit 4faf634, 7.0 to 7.6 core-minutes a run), the same record read +0.13% at tt, -1.37% at slow, -1.43% at slow_cold and +2.15% at fast. The same runs with the RC netlists did not finish within signoff's 30 minutes, and the slow_cold one failed its operating point. The record therefore holds the wiring and the centre the model predicts with it (+2.22% at tt on the record of commit FINAL), and the trim takes it with the top cell, which the design review gives the trim step of finding 16.
+The trim does not yet take the drawn wiring. The centre row, and with it the C_R-third fault, is judged on the schematic until the top cell is drawn, and the schematic holds none of the wiring that the trim would count on. With the wiring in the trim (commit 4faf634), the response bench on the schematic read the centre 4.85% low at tt, 6.25% at slow, 6.04% at slow_cold and 2.80% at fast, so the row failed on the schematic and the CI run at that commit refused the C_R-third fault, because the row failed without it. With the extracted capacitance of the core and the gm-cell in place of their schematics (C only, the schematic phase generator, a one-off ``signoff sim`` of each corner at commit 4faf634, 7.0 to 7.6 core-minutes a run), the same record read +0.13% at tt, -1.37% at slow, -1.43% at slow_cold and +2.15% at fast. The same runs with the RC netlists did not finish within signoff's 30 minutes, and the slow_cold one failed its operating point. The record therefore holds the wiring and the centre the model predicts with it (+2.22% at tt on the record of commit bef9a88), and the trim takes it with the top cell, which the design review gives the trim step of finding 16.
