@@ -110,10 +110,7 @@ def layout_phases(args):
     except generator.LayoutError as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
-    box = generator.drawn_box(path)
-    print(f"{'drawn box':<22} {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    print(f"{'layout':<22} {path}")
-    return 0
+    return print_layout(path, generator.drawn_box(path))
 
 
 def layout_gm(args):
@@ -123,7 +120,10 @@ def layout_gm(args):
     except (FileNotFoundError, gm.LayoutError) as error:
         print(f"scurel: {error}", file=sys.stderr)
         return 2
-    box = gm.drawn_box(path)
+    return print_layout(path, gm.drawn_box(path))
+
+
+def print_layout(path, box):
     print(f"{'drawn box':<22} {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     print(f"{'layout':<22} {path}")
     return 0

@@ -537,9 +537,7 @@ def read_sizes(path):
 
 
 def drawn_box(path, name="csbpf_phases"):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout.cell(name).dbbox()
+    return tech.drawn_box(path, name)
 
 
 def write_phases(sizes, path):
@@ -547,7 +545,4 @@ def write_phases(sizes, path):
         layout, _, _ = build(sizes)
     except ValueError as error:
         raise LayoutError(str(error)) from None
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return tech.write(layout, path)

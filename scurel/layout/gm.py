@@ -4,7 +4,6 @@
 
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -1035,9 +1034,7 @@ def _labels(cell, rows):
 # ---------------------------------------------------------------- files
 
 def drawn_box(path, name=NAME):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout.cell(name).dbbox()
+    return tech.drawn_box(path, name)
 
 
 def write_gm(record, path):
@@ -1045,7 +1042,4 @@ def write_gm(record, path):
         layout, _, _ = build(record)
     except ValueError as error:
         raise LayoutError(str(error)) from None
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return tech.write(layout, path)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -137,3 +138,18 @@ def wire(cell, name, points, width):
     """A Manhattan path of one metal, square ends extended by half the width."""
     path = db.DPath([db.DPoint(snap(x), snap(y)) for x, y in points], width, width / 2, width / 2)
     cell.shapes(layer(cell.layout(), name)).insert(path.polygon())
+
+
+# ---------------------------------------------------------------- files
+
+def write(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def drawn_box(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout.cell(name).dbbox()
