@@ -247,4 +247,4 @@ The closed-loop CM step is run on the schematic only. On the extracted cell, in 
 
 The tool's estimate of what the gm-cell adds to each mixer node is the devices' part from ``gmcell.output_ff`` and the drawn wiring. The wiring is read from the cell drawn in memory by ``parasitics.gm_wiring_ff`` with the extraction rules of the core, and the coupling between M_P and M_N is counted twice, because the outputs swing against each other. On the record of commit bef9a88 the estimate is 104.9 fF of devices and 41.9 fF of wiring, 146.8 fF in all, against 148.2 fF added by the extracted cell in ``make gm-op`` at tt (-0.9%, the band is 10%). ``make gm-op`` fails when the estimate is more than 10% off the extracted cell.
 
-The trim does not yet take the drawn wiring. The centre row, and with it the C_R-third fault, is judged on the schematic until the top cell is drawn, and the schematic holds none of the wiring that the trim would count on. With the wiring in the trim (commit 4faf634), the response bench on the schematic read the centre 4.85% low at tt, 6.25% at slow, 6.04% at slow_cold and 2.80% at fast, so the row failed on the schematic and the CI run at that commit refused the C_R-third fault, because the row failed without it. With the extracted capacitance of the core and the gm-cell in place of their schematics (C only, the schematic phase generator, a one-off ``signoff sim`` of each corner at commit 4faf634, 7.0 to 7.6 core-minutes a run), the same record read +0.13% at tt, -1.37% at slow, -1.43% at slow_cold and +2.15% at fast. The same runs with the RC netlists did not finish within signoff's 30 minutes, and the slow_cold one failed its operating point. The record therefore holds the wiring and the centre the model predicts with it (+2.22% at tt on the record of commit bef9a88), and the trim takes it with the top cell, which the design review gives the trim step of finding 16.
+The trim does not yet take the drawn wiring. The centre row, and with it the C_R-third fault, is judged on the schematic until the top cell is drawn, and the schematic holds none of the wiring that the trim would count on. With the wiring in the trim (commit 4faf634), the response bench on the schematic read the centre 4.85% low at tt, 6.25% at slow, 6.04% at slow_cold and 2.80% at fast, so the row failed on the schematic, and the CI run at commit 0a084ea, which had that record, refused the C_R-third fault because the row failed without it. With the extracted capacitance of the core and the gm-cell in place of their schematics (C only, the schematic phase generator, a one-off ``signoff sim`` of each corner at commit 4faf634, 7.0 to 7.6 core-minutes a run), the same record read +0.13% at tt, -1.37% at slow, -1.43% at slow_cold and +2.15% at fast. The same runs with the RC netlists did not finish within signoff's 30 minutes, and the slow_cold one failed its operating point. The record therefore holds the wiring and the centre the model predicts with it (+2.22% at tt on the record of commit bef9a88), and the trim takes it with the top cell, which the design review gives the trim step of finding 16.
