@@ -18,7 +18,7 @@ With the gm-cell in place the schematic of ``csbpf`` runs from IN_P/IN_N to OUT0
      - RF input, AC-coupled inside
    * - OUT0 .. OUT7
      - output
-     - history nodes H0..H7 at V_CM
+     - history nodes H0..H7 at V_CM, 50 fF to VSS each
    * - CK, CKB
      - input
      - 800 MHz differential clock
@@ -31,6 +31,8 @@ With the gm-cell in place the schematic of ``csbpf`` runs from IN_P/IN_N to OUT0
    * - VDD, VSS
      - supply
      - 1.2 V and ground
+
+Every figure holds with 50 fF to VSS on each output, which the trim counts in C_H. A larger load lowers the centre frequency and a smaller one raises it, and with no load the centre is outside the 5% row with the fast transistors at 125 C.
 
 Each side of the gm-cell is an inverter whose NMOS and PMOS gates are coupled from its input pin by their own cap_cmim and biased apart. The NMOS gates sit at VGN, the gate of a diode-connected replica of the inverter NMOS, and the PMOS gates at VGP, from a replica of the inverter PMOS. Each gate is fed through a long MOSFET in triode (0.3 um / 5 um), so the gate bias is exactly that of its replica at DC. The replicas carry an eighth of the inverter currents and take them from copies of the 50 uA that IBIAS draws through the reference PMOS. Because a diode sits at VDS = VGS and not at the inverter's own VDS, each replica width is scaled by the ratio of the two current densities in the gm/ID table.
 

@@ -34,7 +34,7 @@ Other targets can be given on the command line, for example `make IF=15e6 FS=1.6
 | target | output |
 |---|---|
 | `make gmid` | `build/gmid/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the tt, slow, slow_cold and fast corners and their manifest, which the design record is built after (`JOBS=2` ngspice runs at a time) |
-| `make design` | `build/csbpf/design.json`, the design record that every generator reads: ratio, C_tot, trimmed unit, switch widths, gm-cell sizes and the parasitic estimate from the drawn core, iterated to a fixed point, with the step model's figures at tt and at the slow corner |
+| `make design` | `build/csbpf/design.json`, the design record that every generator reads: ratio, C_tot, trimmed unit, switch widths, gm-cell sizes and the parasitic estimate from the drawn core and 50 fF of load on each output, iterated to a fixed point, with the step model's figures at tt and at the slow corner |
 | `make phases` | `build/csbpf/phases.json`, the phase generator's cell sizes and the driver chain, sized for the largest phase line load (switch gates from the record, wiring of the drawn core and an allowance for the routes to the core) |
 | `make netlist` | `build/spice/csbpf_core.spice`, `build/spice/csbpf_phases.spice` (the phase generator alone, for its sign-off as a cell), and `build/spice/csbpf.spice` with the core, the gm-cell, the phase generator and the top cell |
 | `make startup` | the start-up bench at the six corners: four RSTB releases across a CK period, each of which must give exactly one token and a first full set of eight phases within 10 CK periods |
